@@ -1,0 +1,73 @@
+# Corners and the operating point of a run: process corner (TT/FF/SS, model card 7nm_<c>.pm),
+# threshold flavour (R/L/SL), netlist view (extracted/schematic), supply and temperature.
+# A corner's default supply and temperature are read from the matching shipped Liberty header.
+
+namespace eval scathe::corner {
+    variable state
+    array set state {corner TT flavour R view extracted voltage "" temp "" }
+    variable vt_name {R RVT L LVT SL SLVT}
+    variable temp_range {-40 125}
+}
+
+proc scathe::corner::vt {flavour} {
+    variable vt_name
+    if {![dict exists $vt_name $flavour]} {
+        scathe_error 401 "unknown flavour '$flavour'; the kit has R, L and SL."
+    }
+    return [dict get $vt_name $flavour]
+}
+
+# Header of the shipped SEQ library of the current corner and flavour.
+proc scathe::corner::header {{group SEQ}} {
+    variable state
+    set lib [scathe::env::shipped_lib $group [vt $state(flavour)] $state(corner)]
+    return [scathe::liberty::header $lib]
+}
+
+# Set corner; voltage/temp default to the shipped header's nominal values.
+proc scathe::corner::set_corner {corner flavour view voltage temp} {
+    variable state
+    if {$corner ni {TT FF SS}} { scathe_error 402 "unknown corner '$corner'; the kit has TT, FF and SS." }
+    vt $flavour
+    if {$view ni {extracted schematic}} { scathe_error 403 "unknown view '$view'; use extracted or schematic." }
+    set state(corner) $corner
+    set state(flavour) $flavour
+    set state(view) $view
+    set state(voltage) $voltage
+    set state(temp) $temp
+    scathe::env::model_card $corner
+}
+
+proc scathe::corner::voltage {} {
+    variable state
+    if {$state(voltage) ne ""} { return $state(voltage) }
+    return [dict get [header] nom_voltage]
+}
+
+proc scathe::corner::temp {} {
+    variable state
+    if {$state(temp) ne ""} { return $state(temp) }
+    return [dict get [header] nom_temperature]
+}
+
+# "extrapolated" when the temperature lies outside the kit's -40..125 C, else "".
+proc scathe::corner::temp_flag {} {
+    variable temp_range
+    lassign $temp_range lo hi
+    set t [temp]
+    return [expr {($t < $lo || $t > $hi) ? "extrapolated" : ""}]
+}
+
+# One-line description for every output header and log line.
+proc scathe::corner::describe {} {
+    variable state
+    set s [format "corner %s flavour %s view %s VDD %.4g V temp %.4g C" \
+        $state(corner) $state(flavour) $state(view) [voltage] [temp]]
+    if {[temp_flag] ne ""} { append s " ([temp_flag]: outside -40..125 C)" }
+    return $s
+}
+
+proc scathe::corner::get {key} {
+    variable state
+    return $state($key)
+}

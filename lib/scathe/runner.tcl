@@ -1,0 +1,142 @@
+# The one place that runs ngspice: a bounded pool of `ngspice -b` processes (default: number
+# of cores, $SCATHE_JOBS or set_jobs to change), cache first. Each finished deck is cached at
+# once, so a killed batch loses only the decks that were running, and a rerun resumes.
+# Decks and logs are kept under <cache>/decks/<key>.{sp,log} to rerun by hand.
+
+namespace eval scathe::run {
+    variable jobs ""
+    variable stats
+    array set stats {ran 0 hits 0 proc_seconds 0.0}
+    variable running
+    array set running {}
+    variable progress_every_ms 5000
+}
+
+proc scathe::run::set_jobs {n} {
+    variable jobs
+    if {![string is integer -strict $n] || $n < 1} { scathe_error 1101 "set_jobs: need a positive integer, not '$n'." }
+    set jobs $n
+}
+
+proc scathe::run::pool_size {} {
+    variable jobs
+    if {$jobs ne ""} { return $jobs }
+    return [scathe::env::ncores]
+}
+
+# The ngspice command; $SCATHE_NGSPICE replaces it (tests use a wrapper that counts runs).
+proc scathe::run::ngspice_cmd {} {
+    if {[info exists ::env(SCATHE_NGSPICE)] && $::env(SCATHE_NGSPICE) ne ""} { return $::env(SCATHE_NGSPICE) }
+    return [scathe::env::ngspice]
+}
+
+# batch DECKS ?LABEL? -> list of measure dicts, in order. Raises on the first failure after
+# every other deck of the batch has finished (and been cached).
+proc scathe::run::batch {decks {label "ngspice"}} {
+    variable stats
+    variable running
+    variable progress_every_ms
+    set n [llength $decks]
+    set results [lrepeat $n ""]
+    set todo {}
+    set keys {}
+    for {set i 0} {$i < $n} {incr i} {
+        set deck [lindex $decks $i]
+        set k [scathe::cache::key $deck]
+        lappend keys $k
+        set hit [scathe::cache::lookup $k]
+        if {$hit ne ""} {
+            lset results $i $hit
+            incr stats(hits)
+        } else {
+            lappend todo $i
+        }
+    }
+    if {![llength $todo]} { return $results }
+    set dir [file join [scathe::env::cache_dir] decks]
+    file mkdir $dir
+    set t0 [clock milliseconds]
+    set last $t0
+    set done 0
+    set total [llength $todo]
+    set errors {}
+    set pool [pool_size]
+    array unset running
+    set queue $todo
+    set ::scathe::run::event ""
+    while {[llength $queue] || [array size running]} {
+        while {[llength $queue] && [array size running] < $pool} {
+            set i [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set k [lindex $keys $i]
+            set dpath [file join $dir $k.sp]
+            scathe::cache::write_atomic $dpath [lindex $decks $i]
+            start $i $dpath
+        }
+        vwait ::scathe::run::event
+        foreach i [array names running] {
+            set r $running($i)
+            if {![dict get $r finished]} continue
+            unset running($i)
+            incr done
+            set dpath [dict get $r deck]
+            set log [dict get $r out]
+            scathe::cache::write_atomic [file rootname $dpath].log $log
+            if {[catch {scathe::measure::parse $dpath [lindex $decks $i] $log [dict get $r rc]} m opts]} {
+                lappend errors $m
+            } else {
+                scathe::cache::store [lindex $keys $i] $m
+                lset results $i $m
+            }
+        }
+        set now [clock milliseconds]
+        if {$now - $last >= $progress_every_ms && $done < $total} {
+            scathe::log::progress $label $done $total $t0
+            set last $now
+        }
+    }
+    if {$total >= 16} { scathe::log::progress $label $done $total $t0 }
+    if {[llength $errors]} {
+        set more [expr {[llength $errors] > 1 ? " ([llength $errors] decks failed in this batch)" : ""}]
+        return -code error -errorcode [list SCATHE 1001] "[lindex $errors 0]$more"
+    }
+    return $results
+}
+
+proc scathe::run::start {i dpath} {
+    variable running
+    variable stats
+    set cmd [list | [ngspice_cmd] -b [file tail $dpath] 2>@1]
+    set cwd [pwd]
+    cd [file dirname $dpath]
+    set ch [open $cmd r]
+    cd $cwd
+    fconfigure $ch -blocking 0 -translation auto
+    set running($i) [dict create ch $ch deck $dpath out "" finished 0 rc 0 t0 [clock microseconds]]
+    fileevent $ch readable [list scathe::run::readable $i]
+    incr stats(ran)
+}
+
+proc scathe::run::readable {i} {
+    variable running
+    variable stats
+    set ch [dict get $running($i) ch]
+    dict append running($i) out [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc 0
+    if {[catch {close $ch} msg opts]} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} { set rc [lindex $code 2] } else { set rc 1 }
+    }
+    set dt [expr {([clock microseconds] - [dict get $running($i) t0]) / 1e6}]
+    set stats(proc_seconds) [expr {$stats(proc_seconds) + $dt}]
+    dict set running($i) rc $rc
+    dict set running($i) finished 1
+    set ::scathe::run::event $i
+}
+
+# Run one deck: convenience over batch.
+proc scathe::run::one {deck {label ngspice}} {
+    return [lindex [batch [list $deck] $label] 0]
+}

@@ -1,0 +1,21 @@
+# Scathe: ageing-aware characteriser for ASAP7 sequential cells.
+# Loads the package files in data-flow order (command -> deck -> run -> measure -> table -> Liberty).
+package require Tcl 8.6
+package require sha256
+package require math::statistics
+
+namespace eval scathe {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable version 0.1
+}
+
+foreach f {
+    errors.tcl cmdargs.tcl units.tcl log.tcl
+    env.tcl libheader.tcl corners.tcl netlist.tcl ageing.tcl
+    cells.tcl stimulus.tcl deck.tcl cache.tcl runner.tcl measure.tcl search.tcl
+    comb.tcl device.tcl
+    commands.tcl
+} {
+    source [file join [file dirname [info script]] $f]
+}
+package provide scathe $scathe::version
