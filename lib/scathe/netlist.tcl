@@ -15,6 +15,10 @@ namespace eval scathe::netlist {
     variable clamp_below 1e-3
     variable clamp_to 0.01
     variable prep_version 1
+    # clamp (default) | short (0 V sources: the ideal reference) | none (kit values, for tests)
+    variable clamp_mode clamp
+    # Planted-fault mutations for the landing check (empty in normal use).
+    variable mutate {}
 }
 
 proc scathe::netlist::cell_name {base flavour} { return "${base}_ASAP7_75t_$flavour" }
@@ -118,8 +122,10 @@ proc scathe::netlist::spice_number {s} {
 proc scathe::netlist::prepare {base args} {
     variable index
     variable prep_version
+    variable clamp_mode
+    variable mutate
     array set o [list -view [scathe::corner::get view] -flavour [scathe::corner::get flavour] \
-        -clamp clamp -mutate {}]
+        -clamp $clamp_mode -mutate $mutate]
     array set o $args
     set flavour $o(-flavour)
     set view $o(-view)
