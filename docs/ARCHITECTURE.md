@@ -1,0 +1,47 @@
+# Scathe architecture (for contributors)
+
+Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer.
+
+| file (lib/scathe/) | concern |
+|---|---|
+| errors.tcl | `scathe_error ID msg` / `scathe_warn`: messages with stable IDs; bin/scathe prints them without traceback |
+| cmdargs.tcl | `define_cmd_args`, `parse_key_args`, `check_argc`, `help` (OpenSTA style) |
+| units.tcl | `scathe::units::parse_quantity "41mV" V cmd` -> SI value |
+| log.tcl | `scathe::log::msg`, `scathe::log::progress` |
+| env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache), ngspice version, cores |
+| libheader.tcl | shipped Liberty: `scathe::liberty::header path` (units, thresholds, derate, PVT, templates, driver waveforms); `ref_table` / `ref_pin_attr` read reference values (reports and tests only) |
+| corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), `describe`, `temp_flag` |
+| netlist.tcl | `scathe::netlist::prepare CELL` -> dict path ports subckt ...: generated copy of the kit netlist (M->N, W dropped, 1e-5 ohm clamp, delvtrand={scathe_dvtp}/{scathe_dvtn}) |
+| ageing.tcl | `set_age` state, stress law, `scathe::age::params` (the two .param values), `tag`, `describe` |
+| cells.tcl | registry of `define_cell` / `define_arc` |
+| stimulus.tcl | `scathe::stim::pwl start_level {t50 dir ...} slew vdd`: normalized_driver_waveform PWL, edges placed by their 50% crossing |
+| deck.tcl | `scathe::deck::fill TEMPLATE values`, `scathe::deck::common title netlists` (TITLE MODEL_CARD OSDI NETLISTS TEMP VDD AGE_PARAMS) |
+| cache.tcl | deck-hash key, atomic entries with checksums |
+| runner.tcl | `scathe::run::batch decks label` -> list of measure dicts (bounded pool, cache first) |
+| measure.tcl | parse .measure output; failures raise error 1001 naming the deck; `* scathe-optional: name` lets a measure fail as the word `failed` |
+| search.tcl | `scathe::search::bisect searches make_deck judge resolution label` (lockstep batch bisection) |
+| comb.tcl | combinational arc measurement (templates/comb_delay.sp) |
+| device.tcl | single-device threshold (templates/vth_device.sp) |
+| commands.tcl | user commands of the core |
+
+Templates live in `templates/*.sp` with `{{NAME}}` placeholders; every deck ends with a
+`.control pre_osdi <osdi> .endc` block so it reruns by hand with `ngspice -b`.
+
+## Table files (measurement -> Liberty writer)
+`char_timing` stores one Tcl dict per cell and (flavour, corner, age, stress) in
+`build/tables/<flavour>_<corner>_<age>_<stress>/<CELL>.tcl` (Liberty units: ps, fF):
+
+```
+cell DFFHQNx1  flavour R  corner TT  age fresh  stress dc  meta {ngspice .. describe .. criterion ..}
+kind flop  area 0.2916
+ff {IQN IQNN clocked_on CLK next_state D}          ;# or latch {...} / statetable {...} / clock_gating_integrated_cell ...
+pins {
+  CLK {direction input clock true capacitance 0.52 rise_capacitance .. fall_capacitance ..}
+  QN  {direction output function "IQN"}
+}
+timing {
+  {pin QN related_pin CLK timing_type rising_edge timing_sense non_unate
+   tables {cell_rise {template delay_template_7x7 index_1 {..} index_2 {..} values {{..} ..}} cell_fall {..} ..}}
+  {pin D related_pin CLK timing_type setup_rising tables {rise_constraint {template constraint_template_7x7 ..} fall_constraint {..}}}
+}
+```
