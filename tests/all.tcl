@@ -3,17 +3,21 @@
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -singleproc 1 {*}$argv
 # Fresh cache for the whole suite unless the caller set one (CI characterises afresh).
 if {![info exists ::env(SCATHE_CACHE)]} {
-    set ::env(SCATHE_CACHE) [file join [file dirname $here] build test-cache-[pid]]
+    set ::env(SCATHE_CACHE) [file join [file dirname $here] build test-cache]
     file delete -force $::env(SCATHE_CACHE)
 }
-# Count results across files (singleproc keeps the counters in this interpreter).
-proc tcltest::cleanupTestsHook {} {}
+set outfile [file join [file dirname $here] build tests.out]
+file mkdir [file dirname $outfile]
+file delete -force $outfile
+configure -testdir $here -singleproc 1 -outfile $outfile {*}$argv
 runAllTests
-set p $tcltest::numTests(Passed)
-set f $tcltest::numTests(Failed)
-set s $tcltest::numTests(Skipped)
-puts "$p passed, $f failed, $s skipped"
-exit [expr {$f > 0 || $p == 0}]
+set f [open $outfile]; set text [read $f]; close $f
+puts -nonewline $text
+set p 0; set n 0; set s 0
+foreach {- t p1 s1 n1} [regexp -all -inline {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text] {
+    incr p $p1; incr s $s1; incr n $n1
+}
+puts "$p passed, $n failed, $s skipped"
+exit [expr {$n > 0 || $p == 0}]

@@ -61,7 +61,9 @@ proc scathe::age::params {} {
     if {$state(devices) eq "p"} {
         return [dict create scathe_dvtp [format %.6g [expr {-$d}]] scathe_dvtn 0]
     }
-    return [dict create scathe_dvtp 0 scathe_dvtn [format %.6g $d]]
+    # Measured (tests/core_ageing.test): in this BSIM-CMG build a negative DELVTRAND raises the
+    # threshold magnitude of both n- and p-devices, so the planted n-device fault uses -d too.
+    return [dict create scathe_dvtp 0 scathe_dvtn [format %.6g [expr {-$d}]]]
 }
 
 proc scathe::age::fresh {} {

@@ -29,7 +29,12 @@ proc scathe::cache::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
-# SHA-256 of a file's content, memoised on (path, size, mtime).
+# SHA-256 of a file's content, memoised on (path, size, mtime) within one batch only
+# (forget is called at the start and end of every batch, since mtime has 1 s resolution).
+proc scathe::cache::forget {} {
+    variable filehash
+    array unset filehash
+}
 proc scathe::cache::file_sha {path} {
     variable filehash
     if {![file readable $path]} { scathe_error 901 "deck includes a file that cannot be read: $path" }

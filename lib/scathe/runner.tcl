@@ -36,6 +36,7 @@ proc scathe::run::batch {decks {label "ngspice"}} {
     variable stats
     variable running
     variable progress_every_ms
+    scathe::cache::forget
     set n [llength $decks]
     set results [lrepeat $n ""]
     set todo {}
@@ -52,6 +53,7 @@ proc scathe::run::batch {decks {label "ngspice"}} {
             lappend todo $i
         }
     }
+    scathe::cache::forget
     if {![llength $todo]} { return $results }
     set dir [file join [scathe::env::cache_dir] decks]
     file mkdir $dir

@@ -14,6 +14,7 @@ foreach f {
     env.tcl libheader.tcl corners.tcl netlist.tcl ageing.tcl
     cells.tcl stimulus.tcl deck.tcl cache.tcl runner.tcl measure.tcl search.tcl
     comb.tcl device.tcl
+    seqinfo.tcl
     commands.tcl
 } {
     source [file join [file dirname [info script]] $f]

@@ -1,0 +1,95 @@
+# Reference: the runner's own counter and an independent counting wrapper around ngspice
+# (tests/cases/count_ngspice.sh); cached values must equal those of the original runs exactly.
+source [file join [file dirname [info script]] testlib.tcl]
+load_cells comb
+
+proc inv_decks {} {
+    set decks {}
+    foreach l {1.44 2.88 5.76 11.52} { lappend decks [scathe::comb::deck INVx1 A Y negative_unate {} 20e-12 [expr {$l*1e-15}]] }
+    return $decks
+}
+
+test cache-hit-1 {a second run of the same batch runs no ngspice process and returns the same values} -setup {
+    reset_scathe; fresh_cache hit; set cnt [count_ngspice]
+} -body {
+    set a [scathe::run::batch [inv_decks]]
+    set n1 [ngspice_runs $cnt]
+    set b [scathe::run::batch [inv_decks]]
+    list $n1 [ngspice_runs $cnt] [expr {$a eq $b}]
+} -cleanup { unset ::env(SCATHE_NGSPICE) } -result {4 4 1}
+
+test cache-miss-netlist-1 {changing one byte of the prepared netlist misses} -setup {
+    reset_scathe; fresh_cache netbyte; set cnt [count_ngspice]
+} -body {
+    set d [lindex [inv_decks] 0]
+    scathe::run::one $d
+    set nl [dict get [scathe::netlist::prepare INVx1] path]
+    set text [scathe::cache::read_file $nl]
+    # One byte: a comment character of the header line becomes another.
+    scathe::cache::write_atomic $nl [string replace $text 2 2 "s"]
+    set k2 [scathe::cache::key $d]
+    scathe::run::one $d
+    list [ngspice_runs $cnt] [expr {[scathe::cache::lookup $k2] ne ""}]
+} -cleanup { unset ::env(SCATHE_NGSPICE) } -result {2 1}
+
+test cache-miss-model-1 {a different model card (a kit copy with one byte changed) misses} -setup {
+    reset_scathe; fresh_cache model; set cnt [count_ngspice]
+    set kit [file join [scathe::env::cache_dir] fakekit]
+    set real $::env(PDK_ROOT)
+    file mkdir $kit/asap7/models/ngspice
+    foreach d {netlist models/osdi} { file link -symbolic $kit/asap7/$d $real/asap7/$d }
+    foreach c {FF SS} { file link -symbolic $kit/asap7/models/ngspice/7nm_$c.pm $real/asap7/models/ngspice/7nm_$c.pm }
+    set text [scathe::cache::read_file $real/asap7/models/ngspice/7nm_TT.pm]
+    scathe::cache::write_atomic $kit/asap7/models/ngspice/7nm_TT.pm "$text\n* one more line\n"
+} -body {
+    set d1 [lindex [inv_decks] 0]
+    scathe::run::one $d1
+    set ::env(PDK_ROOT) $kit
+    set d2 [lindex [inv_decks] 0]
+    scathe::run::one $d2
+    list [ngspice_runs $cnt] [expr {[scathe::cache::key $d1] ne [scathe::cache::key $d2]}]
+} -cleanup { set ::env(PDK_ROOT) $real; unset ::env(SCATHE_NGSPICE) } -result {2 1}
+
+test cache-corrupt-1 {a corrupted cache entry is detected, removed and rerun, not trusted} -setup {
+    reset_scathe; fresh_cache corrupt; set cnt [count_ngspice]
+} -body {
+    set d [lindex [inv_decks] 1]
+    set a [scathe::run::one $d]
+    set p [scathe::cache::path [scathe::cache::key $d]]
+    set text [scathe::cache::read_file $p]
+    # Change a digit of a stored value, keep the file well formed otherwise.
+    regsub {(cell_rise \S*?)([0-9])(e)} $text {\1\2\2\3} bad
+    scathe::cache::write_atomic $p $bad
+    set b [scathe::run::one $d]
+    # Truncated entry too.
+    scathe::cache::write_atomic $p [string range $text 0 20]
+    set c [scathe::run::one $d]
+    list [expr {$bad ne $text}] [ngspice_runs $cnt] [expr {$a eq $b && $b eq $c}]
+} -cleanup { unset ::env(SCATHE_NGSPICE) } -result {1 3 1}
+
+test cache-resume-1 {a batch killed mid-run leaves no corrupt entry and the rerun resumes} -setup {
+    reset_scathe; set dir [fresh_cache resume]; set cnt [count_ngspice]
+} -body {
+    set ::env(SCATHE_JOBS) 2
+    set cmd [list [file join $::T(root) bin scathe] [file join $::T(root) tests cases inv_batch.tcl]]
+    set pid [exec setsid {*}$cmd >/dev/null 2>/dev/null &]
+    # Wait for some entries, then kill the whole process group (scathe and its ngspice runs).
+    for {set i 0} {$i < 600} {incr i} {
+        after 100
+        if {[llength [glob -nocomplain $dir/results/*/*.res]] >= 10} break
+    }
+    exec kill -9 -- -$pid
+    after 300
+    set before [llength [glob -nocomplain $dir/results/*/*.res]]
+    set ok 1
+    foreach p [glob -nocomplain $dir/results/*/*.res] {
+        if {[scathe::cache::lookup [file rootname [file tail $p]]] eq ""} { set ok 0 }
+    }
+    set runs_killed [ngspice_runs $cnt]
+    file delete $cnt
+    uplevel #0 [list source [file join $::T(root) tests cases inv_batch.tcl]]
+    set rerun [ngspice_runs $cnt]
+    list [expr {$before >= 10 && $before < 64}] $ok [expr {$rerun == 64 - $before}] [llength $::inv_batch_values]
+} -cleanup { unset ::env(SCATHE_NGSPICE); unset ::env(SCATHE_JOBS) } -result {1 1 1 64}
+
+cleanupTests
