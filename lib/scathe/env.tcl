@@ -83,7 +83,8 @@ proc scathe::env::ncores {} {
     if {[info exists ::env(SCATHE_JOBS)] && [string is integer -strict $::env(SCATHE_JOBS)]} {
         return $::env(SCATHE_JOBS)
     }
+    # nproc honours CPU affinity (taskset) but also OMP_NUM_THREADS, which the runner sets to 1.
     set n 1
-    catch {set n [exec nproc]}
+    catch {set n [exec env -u OMP_NUM_THREADS nproc]}
     return $n
 }

@@ -108,6 +108,9 @@ proc scathe::run::batch {decks {label "ngspice"}} {
 proc scathe::run::start {i dpath} {
     variable running
     variable stats
+    # ngspice is built with OpenMP: one thread per process, parallelism comes from the pool
+    # (measured: 64 INVx1 decks took 50 s with default threads on 8 busy cores, 2 s with one).
+    set ::env(OMP_NUM_THREADS) 1
     set cmd [list | [ngspice_cmd] -b [file tail $dpath] 2>@1]
     set cwd [pwd]
     cd [file dirname $dpath]

@@ -14,8 +14,10 @@ foreach f {
     env.tcl libheader.tcl corners.tcl netlist.tcl ageing.tcl
     cells.tcl stimulus.tcl deck.tcl cache.tcl runner.tcl measure.tcl search.tcl
     comb.tcl device.tcl
-    seqinfo.tcl
+    seqinfo.tcl seq_deck.tcl seq_delay.tcl
+    liberty_writer.tcl
     commands.tcl
+    commands_liberty.tcl
 } {
     source [file join [file dirname [info script]] $f]
 }

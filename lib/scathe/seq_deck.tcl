@@ -1,0 +1,146 @@
+# Sequential deck plumbing shared by seq_delay, constraint, mpw and pincap: the DUT's port map,
+# one source line per input (constant or normalized_driver_waveform PWL), the clocking of a cell
+# read from its state group, Liberty boolean functions, and the phase length of a deck.
+
+namespace eval scathe::seqdeck {}
+
+# Node of a pin in every sequential deck: inputs by lower-case name, the one output "out".
+proc scathe::seqdeck::node {cell pin} {
+    set c [scathe::cells::get $cell]
+    if {$pin in [dict get $c outputs]} { return out }
+    if {$pin eq "VDD"} { return vdd }
+    if {$pin eq "VSS"} { return vss }
+    return [string tolower $pin]
+}
+
+proc scathe::seqdeck::dut_ports {cell} {
+    set out {}
+    foreach p [scathe::netlist::ports $cell] { lappend out [node $cell $p] }
+    return [join $out " "]
+}
+
+# Source lines. drives: dict pin -> {const 0|1} or {pwl START_LEVEL {t50 dir ...} SLEW}.
+# Every input of the cell must be driven: a floating input is an error, not a guess.
+proc scathe::seqdeck::sources {cell drives} {
+    set c [scathe::cells::get $cell]
+    set vdd [scathe::corner::voltage]
+    set lines {}
+    foreach p [dict get $c inputs] {
+        if {![dict exists $drives $p]} { scathe_error 1601 "$cell: input $p is not driven in this deck (give it a level)." }
+        set d [dict get $drives $p]
+        set n [node $cell $p]
+        switch -- [lindex $d 0] {
+            const { lappend lines "V_$p $n 0 [expr {[lindex $d 1] ? $vdd : 0}]" }
+            pwl {
+                lassign $d - start edges slew
+                lappend lines "V_$p $n 0 [scathe::stim::pwl $start $edges $slew $vdd]"
+            }
+            default { scathe_error 1602 "$cell: bad drive for $p: $d" }
+        }
+    }
+    return [join $lines \n]
+}
+
+# Values every sequential deck shares (deck::common + DUT).
+proc scathe::seqdeck::common {cell title} {
+    set nl [scathe::netlist::prepare $cell]
+    set v [scathe::deck::common "$title" [list [dict get $nl path]]]
+    dict set v DUT_PORTS [dut_ports $cell]
+    dict set v SUBCKT [dict get $nl subckt]
+    return $v
+}
+
+# Header thresholds in volts (same as the combinational arcs).
+proc scathe::seqdeck::th {key} { return [dict get [scathe::comb::thresholds] $key] }
+
+# Whole duration of one driver-waveform edge at this slew (s).
+proc scathe::seqdeck::span {slew} {
+    lassign [scathe::stim::shape $slew rise] volts times
+    return [lindex $times end]
+}
+
+# Phase length: long enough for the slowest edge in the deck and for the output to settle.
+proc scathe::seqdeck::phase {slews {load 0}} {
+    set m 0
+    foreach s $slews { set m [expr {max($m, [span $s])}] }
+    return [expr {1.4 * $m + 150e-12 + 8e-12 * $load / 1e-15}]
+}
+
+# Evaluate a Liberty boolean expression (! ' * & + | ^, parentheses) with pin values.
+proc scathe::seqdeck::eval_bool {fn values} {
+    set e $fn
+    # postfix complement: A' -> !A
+    regsub -all {([A-Za-z_][A-Za-z0-9_]*)'} $e {!\1} e
+    set out ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!*&+|^()]} $e] {
+        switch -- $tok {
+            * - & { append out " && " }
+            + - | { append out " || " }
+            ^ { append out " ^ " }
+            ! - ( - ) { append out $tok }
+            default {
+                if {![dict exists $values $tok]} { scathe_error 1603 "function '$fn': no value for '$tok'." }
+                append out [expr {[dict get $values $tok] ? 1 : 0}]
+            }
+        }
+    }
+    return [expr "($out) ? 1 : 0"]
+}
+
+# Clocking of a sequential cell: dict kind (flop|latch|icg) clock PIN active rise|fall, where
+# active is the capturing edge of a flop, the opening edge of a latch, the enabling edge of an ICG;
+# close is the other edge.
+proc scathe::seqdeck::clocking {cell} {
+    set c [scathe::cells::get $cell]
+    set st [scathe::seqinfo::get $cell]
+    set kind [dict get $c kind]
+    set clk [dict get $c clock]
+    if {$clk eq ""} { scathe_error 1604 "$cell has no -clock pin." }
+    switch -- $kind {
+        flop { set e [dict get $st ff clocked_on] }
+        latch { set e [dict get $st latch enable] }
+        icg { set e $clk }
+        default { scathe_error 1605 "$cell is $kind, not sequential." }
+    }
+    set e [string map {" " ""} $e]
+    if {$e eq $clk} { set act rise } elseif {$e eq "!$clk"} { set act fall } else {
+        scathe_error 1606 "$cell: clock expression '$e' not understood."
+    }
+    return [dict create kind $kind clock $clk active $act close [expr {$act eq "rise" ? "fall" : "rise"}]]
+}
+
+# Output value after the cell captures (flop) or passes (latch) the given input levels.
+proc scathe::seqdeck::captured_output {cell levels} {
+    set c [scathe::cells::get $cell]
+    set st [scathe::seqinfo::get $cell]
+    set out [lindex [dict get $c outputs] 0]
+    set fn [dict get [dict get $c function] $out]
+    switch -- [dict get $c kind] {
+        flop {
+            set ff [dict get $st ff]
+            set v [eval_bool [dict get $ff next_state] $levels]
+            set vals [dict create [dict get $ff var1] $v [dict get $ff var2] [expr {!$v}]]
+        }
+        latch {
+            set l [dict get $st latch]
+            set v [eval_bool [dict get $l data_in] $levels]
+            set vals [dict create [dict get $l var1] $v [dict get $l var2] [expr {!$v}]]
+        }
+        icg {
+            set v [expr {[dict get $levels ENA] || [dict get $levels SE]}]
+            set vals [dict merge $levels [dict create IQ $v CLK 1]]
+        }
+    }
+    return [eval_bool $fn [dict merge $levels $vals]]
+}
+
+proc scathe::seqdeck::other {dir} { return [expr {$dir eq "rise" ? "fall" : "rise"}] }
+proc scathe::seqdeck::level_after {dir} { return [expr {$dir eq "rise" ? 1 : 0}] }
+
+# Extra simulator options of sequential decks. Aged cells can fail ngspice's first operating
+# point with NaN; skipping the op iteration (noopiter, straight to gmin/source stepping) lets
+# them start. It is a convergence aid only: every value still comes from a converged run.
+proc scathe::seqdeck::options {} {
+    if {[scathe::age::fresh]} { return "" }
+    return ".option noopiter"
+}

@@ -1,0 +1,73 @@
+# Scathe
+
+Ageing-aware characterisation of ASAP7 sequential cells with ngspice: how much slower clk-to-Q
+and setup are on an NBTI-aged die, and how much charge flips a storage node.
+
+```sh
+make setup example      # installs what is missing (Debian: tcllib tcllib-critcl gnuplot-nox) and runs examples/default.tcl
+make test               # installs what is missing and runs the whole test suite (what .ci/run calls)
+```
+
+Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
+`char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, ...) run by `bin/scathe SCRIPT.tcl`;
+`bin/scathe` alone opens a shell where `help` lists the commands and `help CMD` explains one.
+It writes SPICE decks from templates, runs `ngspice -b` in a bounded pool of processes (one per core,
+`set_jobs N` or `$SCATHE_JOBS` to change), caches results by deck hash, and writes Liberty that
+OpenSTA and Yosys read.
+
+## What it reads from the machine
+Everything is read through environment variables; nothing of the kit is copied into this repository.
+Generated copies (prepared netlists, decks, logs, cached results) go to `$SCATHE_CACHE`
+(default `build/cache/`, ignored by git).
+
+| what | file | from |
+|---|---|---|
+| extracted cell netlists (default view) | `asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` | `$PDK_ROOT` |
+| schematic cell netlists (`set_corner -view schematic`) | `asap7/netlist/asap7sc7p5t_28_{R,L,SL}.cdl` | `$PDK_ROOT` |
+| BSIM-CMG model cards for TT, FF, SS | `asap7/models/ngspice/7nm_{TT,FF,SS}.pm` | `$PDK_ROOT` |
+| BSIM-CMG OSDI library (loaded by `pre_osdi` in every deck) | `asap7/models/osdi/bsimcmg.osdi` | `$PDK_ROOT` |
+| Liberty header (units, thresholds, derate, PVT, index grids, `normalized_driver_waveform`) and reference tables | `platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_{RVT,LVT,SLVT}_{TT,FF,SS}_nldm_220123.lib`, `..._INVBUF_..._220122.lib.gz`, `..._SIMPLE_..._211120.lib.gz` | `$FLOW_HOME` |
+| cell areas | `platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_*.lef` | `$FLOW_HOME` |
+
+The shipped Liberty is read only for its header and as the reference our error is measured
+against; every number Scathe writes comes from its own ngspice runs.
+
+**Cells.** Sequential: DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx2, SDFHx1 and DFFASRHQNx1.
+The kit has no `ASYNC_DFFHx1` netlist: its asynchronous (set/reset) flop is `DFFASRHQNx1`, which
+Scathe uses wherever an asynchronous flop is asked for. Combinational: INVx1, INVx2, BUFx2,
+NAND2x1, NOR2x1. R flavour by default; L and SL by `set_corner -flavour`.
+
+## How a number is made
+`command -> deck (templates/*.sp) -> ngspice -b -> .measure parsing -> table -> Liberty`.
+Read one template and its measurement procedure to see where a number comes from, e.g.
+`templates/comb_delay.sp` with `lib/scathe/comb.tcl`. See `docs/ARCHITECTURE.md` for the files.
+
+Kit preparation (in the generated copy, never in the kit): `M` instances renamed `N` (OSDI),
+`W=` dropped (BSIM-CMG has none), parasitic resistors below 1 milliohm clamped to 10 milliohm (the
+kit's 1e-5 ohm resistors can make the operating point fail with NaN; a test shows the clamp changes
+no delay by more than 0.1% against ideal shorts), port order read from the subcircuit line.
+
+Corners: TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C, read from the shipped Liberty headers.
+A temperature outside -40..125 C is accepted and flagged `extrapolated` everywhere it appears.
+
+## Ageing (NBTI)
+`set_age -dvt 41mV -stress dc` (or `-dnit 1e12`, mapped by the 14 nm p-FinFET table of
+shared reference 002: 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV). The shift goes on p-devices
+only through BSIM-CMG's instance parameter `DELVTRAND` (negative raises |Vth|). AC stress applies
+the reaction-diffusion law dVth_AC = dVth_DC x alpha^(1/6) with stress ratio alpha = 0.5
+(Bhardwaj et al., CICC 2006), i.e. 0.891 x the DC shift; every output states this.
+
+## Cache
+Key: SHA-256 of the filled deck, of every file it includes (model card, prepared netlist, OSDI
+library) and of the ngspice version. Entries carry their own checksum and are written atomically,
+so a killed run leaves no corrupt entry and a rerun resumes; a corrupt entry is detected and rerun.
+A failed run raises an error naming the deck and quoting ngspice; it is never cached.
+
+## Layout
+`bin/scathe` entry point, `lib/scathe/` package (one concern per file), `templates/` deck
+templates, `cells/` cell definitions, `examples/`, `tests/` (tcltest; `tests/cases/` inputs we
+write, `tests/fixtures/` inputs from elsewhere), `scripts/` tools run by make, `reports/` short
+accuracy reports written by make targets, `mk/` make fragments.
+
+`make bench` prints decks per second for 64 INVx1 decks, the pool overhead ratio and the time of a
+fully cached rerun.
