@@ -16,6 +16,7 @@ foreach f {
     comb.tcl device.tcl
     seqinfo.tcl seq_deck.tcl seq_delay.tcl
     liberty_writer.tcl
+    liberty_accuracy.tcl
     commands.tcl
     commands_liberty.tcl
 } {
