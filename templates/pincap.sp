@@ -1,7 +1,7 @@
 * {{TITLE}}
-* Input pin capacitance: the pin is driven by one normalized_driver_waveform edge ({{DIR}}); the
-* charge the source delivers over the edge (integral of its current from {{T0}} to {{T1}} s)
-* divided by VDD is the pin's {{DIR}}_capacitance. Other inputs held at constant levels.
+* Input pin capacitance: pin {{PIN}} rises then falls (normalized_driver_waveform edges); the charge
+* its source delivers over each edge (integral of the source current over the edge's span),
+* divided by VDD, is the pin's rise / fall capacitance. Other inputs held at constant levels.
 .include {{MODEL_CARD}}
 {{NETLISTS}}
 .temp {{TEMP}}
@@ -14,7 +14,8 @@ VSS vss 0 0
 XDUT {{DUT_PORTS}} {{SUBCKT}}
 CLOAD out 0 {{LOAD}}
 .tran {{TSTEP}} {{TSTOP}}
-.meas tran charge integ i(V_{{PIN}}) from={{T0}} to={{T1}}
+.meas tran charge_rise integ i(V_{{PIN}}) from={{T0_RISE}} to={{T1_RISE}}
+.meas tran charge_fall integ i(V_{{PIN}}) from={{T0_FALL}} to={{T1_FALL}}
 .control
 pre_osdi {{OSDI}}
 .endc

@@ -45,3 +45,18 @@ proc merge_liberty {args} {
     if {![llength $libs]} { scathe_error 2033 "merge_liberty: no per-cell Liberty sets under $in; run write_liberty first." }
     return $libs
 }
+
+define_cmd_args report_accuracy {[-tables dir] [-flavour R|L|SL] [-corner TT|FF|SS] [-out dir]} \
+    "Write reports/accuracy_<flavour>_<corner>.md and .png: per arc type the median and worst error of the fresh tables against the shipped NLDM over every table point (constraints under 5 ps in ps), text histograms, and the aged morning answer when aged tables exist. Returns the summary."
+proc report_accuracy {args} {
+    parse_key_args report_accuracy args keys {-tables -flavour -corner -out} flags {}
+    check_argc report_accuracy $args 0 0
+    set tables [expr {[info exists keys(-tables)] ? $keys(-tables) : [file join $scathe::home build tables]}]
+    set fl [expr {[info exists keys(-flavour)] ? $keys(-flavour) : [scathe::corner::get flavour]}]
+    set co [expr {[info exists keys(-corner)] ? $keys(-corner) : [scathe::corner::get corner]}]
+    set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $scathe::home reports]}]
+    scathe::corner::vt $fl
+    set r [scathe::accuracy::write_report $tables $fl $co $out]
+    scathe::log::msg "report_accuracy: [dict get $r md]"
+    return $r
+}

@@ -13,12 +13,14 @@ foreach f {
     errors.tcl cmdargs.tcl units.tcl log.tcl
     env.tcl libheader.tcl corners.tcl netlist.tcl ageing.tcl
     cells.tcl stimulus.tcl deck.tcl cache.tcl runner.tcl measure.tcl search.tcl
-    comb.tcl device.tcl
+    comb.tcl device.tcl fit.tcl
     seqinfo.tcl seq_deck.tcl seq_delay.tcl
     liberty_writer.tcl
     liberty_accuracy.tcl
+    accuracy_report.tcl
     commands.tcl
     commands_liberty.tcl
+    storage_nodes.tcl qcrit.tcl qcrit_report.tcl commands_qcrit.tcl
 } {
     source [file join [file dirname [info script]] $f]
 }

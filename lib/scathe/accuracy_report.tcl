@@ -1,0 +1,136 @@
+# reports/accuracy_<flavour>_<corner>.md (+ .png by gnuplot): per arc type, the median and worst
+# error over every table point of the fresh tables against the shipped NLDM, a text histogram,
+# and, when aged tables exist, the morning answer (how much slower clk-to-Q and setup are).
+
+namespace eval scathe::accuracy {}
+
+proc scathe::accuracy::sets {tables flavour corner} {
+    set out {}
+    foreach d [lsort [glob -nocomplain -types d -directory $tables ${flavour}_${corner}_*]] {
+        lassign [split [file tail $d] _] f c age stress
+        lappend out [dict create dir $d age $age stress $stress]
+    }
+    return $out
+}
+
+# Histogram PNG: one small panel per arc type (signed error, % or ps).
+proc scathe::accuracy::plot {summary png workdir} {
+    if {[auto_execok gnuplot] eq ""} { scathe_error 2040 "report_accuracy: gnuplot not found (Debian package gnuplot-nox)." }
+    file mkdir $workdir
+    set n [llength $summary]
+    set cols 3
+    set rows [expr {($n + $cols - 1) / $cols}]
+    set gp "set terminal pngcairo size 900,[expr {220 * $rows}] font ',8'\nset output '$png'\n"
+    append gp "set multiplot layout $rows,$cols\nset style fill solid 0.6\nset boxwidth 0.9 relative\nunset key\nset ylabel 'points'\n"
+    set k 0
+    foreach s $summary {
+        set mode [dict get $s mode]
+        set f [expr {$mode eq "abs" ? 1.0 : 100.0}]
+        set dat [file join $workdir hist_[incr k].dat]
+        set h [open $dat w]
+        foreach e [dict get $s errs] { puts $h [format %.6g [expr {$e * $f}]] }
+        close $h
+        set w [expr {$mode eq "abs" ? 0.25 : 0.5}]
+        set u [expr {$mode eq "abs" ? "ps" : "%"}]
+        append gp "set title '[dict get $s type] ([dict get $s n] pts)'\nset xlabel 'error ($u)'\n"
+        set m [expr {max($w * 4, [tcl::mathfunc::max {*}[dict get $s abs]] * $f + $w)}]
+        append gp "set xrange \[[format %.3g [expr {-$m}]]:[format %.3g $m]\]\n"
+        append gp "bw=$w\nplot '$dat' using (bw*floor(\$1/bw)+bw/2):(1.0) smooth frequency with boxes\n"
+    }
+    append gp "unset multiplot\n"
+    set script [file join $workdir accuracy.gp]
+    set h [open $script w]; puts -nonewline $h $gp; close $h
+    if {[catch {exec gnuplot $script 2>@1} msg opts] && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
+        scathe_error 2042 "report_accuracy: gnuplot failed on $script: $msg"
+    }
+    return $png
+}
+
+proc scathe::accuracy::write_report {tables flavour corner outdir} {
+    set all [sets $tables $flavour $corner]
+    set fresh ""
+    foreach s $all { if {[dict get $s age] eq "fresh" && $fresh eq ""} { set fresh $s } }
+    if {$fresh eq ""} { scathe_error 2041 "report_accuracy: no fresh ${flavour}_${corner}_fresh_* tables under $tables." }
+    set ft [load_set [dict get $fresh dir]]
+    set points {}
+    set cells {}
+    set ngs {}
+    foreach t $ft {
+        lappend cells [dict get $t cell]
+        lappend points {*}[compare_table $t]
+        if {[dict exists $t meta ngspice] && [dict get $t meta ngspice] ni $ngs} { lappend ngs [dict get $t meta ngspice] }
+    }
+    set summary [summarise $points]
+    set name accuracy_${flavour}_$corner
+    file mkdir $outdir
+    set png [plot $summary [file join $outdir $name.png] [file join $scathe::home build accuracy $name]]
+    set o "# Accuracy of Scathe $flavour $corner tables against the shipped NLDM\n\n"
+    append o "Written by `make accuracy` (report_accuracy) on [clock format [clock seconds] -format %Y-%m-%d]"
+    append o " from `[file tail [dict get $fresh dir]]` ([llength $cells] cells: [join $cells {, }]; [join $ngs {, }]).\n"
+    append o "Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is"
+    append o " under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and"
+    append o " transition arcs, 10% for constraint arcs.\n\n"
+    append o "| arc type | compared | points | median abs error | worst error (at) | bound | pass |\n|---|---|---|---|---|---|---|\n"
+    foreach s $summary {
+        set m [dict get $s mode]
+        set wp [dict get $s worst_point]
+        set at "[dict get $wp cell] [dict get $wp pin]"
+        if {[dict get $wp related] ne ""} { append at " <- [dict get $wp related] [dict get $wp table]" }
+        set med [expr {$m eq "abs" ? [format "%.2f ps" [dict get $s median]] : [format "%.2f%%" [expr {100 * [dict get $s median]}]]}]
+        set bnd [expr {$m eq "abs" ? [format "%g ps" [dict get $s bound]] : [format "%g%%" [expr {100 * [dict get $s bound]}]]}]
+        append o "| [dict get $s type] | [expr {$m eq {abs} ? {ps} : {relative}}] | [dict get $s n] | $med | [fmt_err [dict get $s worst] $m] ($at) | $bnd | [expr {[dict get $s pass] ? "yes" : "**no**"}] |\n"
+    }
+    append o "\n## Histograms of |error|\n\n!\[histograms\]($name.png)\n\n```\n"
+    foreach s $summary {
+        append o "[dict get $s type] ([expr {[dict get $s mode] eq {abs} ? {ps} : {relative}}], [dict get $s n] points)\n"
+        append o "[histogram [dict get $s abs] [dict get $s mode]]\n"
+    }
+    append o "```\n"
+    # Morning answer.
+    set rows {}
+    foreach s $all {
+        if {[dict get $s age] eq "fresh"} continue
+        lappend rows {*}[morning $ft [load_set [dict get $s dir]]]
+    }
+    append o "\n## Morning answer: how much slower after ageing\n\n"
+    if {![llength $rows]} {
+        append o "No aged ${flavour}_${corner} tables yet (char_timing with set_age -dvt 22mV/41mV/77mV).\n"
+    } else {
+        append o "Shift of every table point, aged minus fresh (median, and largest in ps).\n\n"
+        append o "| cell | arc | age | stress | median ps | max ps | median % | every point slower |\n|---|---|---|---|---|---|---|---|\n"
+        foreach r [lsort -command scathe::accuracy::row_order $rows] {
+            append o [format "| %s | %s | %s | %s | %+.2f | %+.2f | %+.2f%% | %s |\n" [dict get $r cell] \
+                [string map {clk_to_q clk-to-Q} [dict get $r what]] [dict get $r age] [string toupper [dict get $r stress]] \
+                [dict get $r median_ps] [dict get $r max_ps] [expr {100 * [dict get $r median_pct]}] \
+                [expr {[dict get $r every_point_grew] ? "yes" : "**no**"}]]
+        }
+        append o "\n[dc_over_ac $rows]\n"
+    }
+    set md [file join $outdir $name.md]
+    set h [open $md w]; puts -nonewline $h $o; close $h
+    return [dict create md $md png $png summary $summary morning $rows]
+}
+
+proc scathe::accuracy::row_order {a b} {
+    foreach k {cell what stress} {
+        set c [string compare [dict get $a $k] [dict get $b $k]]
+        if {$c} { return $c }
+    }
+    set x [scan [dict get $a age] dvt%g]; set y [scan [dict get $b age] dvt%g]
+    return [expr {$x < $y ? -1 : $x > $y}]
+}
+
+# "DC more than AC" line: for each cell, arc and age with both stresses.
+proc scathe::accuracy::dc_over_ac {rows} {
+    set by {}
+    foreach r $rows { dict set by [list [dict get $r cell] [dict get $r what] [dict get $r age]] [dict get $r stress] [dict get $r median_ps] }
+    set ok {}; set bad {}
+    dict for {k v} $by {
+        if {![dict exists $v dc] || ![dict exists $v ac]} continue
+        if {[dict get $v dc] > [dict get $v ac]} { lappend ok [join $k /] } else { lappend bad [join $k /] }
+    }
+    if {![llength $ok] && ![llength $bad]} { return "DC versus AC: only one stress present." }
+    set s "DC shifts more than AC in [llength $ok] of [expr {[llength $ok] + [llength $bad]}] (cell, arc, age) cases."
+    if {[llength $bad]} { append s " Not in: [join $bad {, }]." }
+    return $s
+}
