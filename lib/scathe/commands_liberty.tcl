@@ -24,6 +24,12 @@ proc write_liberty {args} {
                 }
                 lappend files [scathe::libwriter::write_cell $t $out]
             }
+            # A per-cell file whose table is gone would be merged stale: remove it.
+            if {![info exists keys(-cells)]} {
+                foreach old [glob -nocomplain -directory [file join $out [file tail $d]] *.lib] {
+                    if {[file normalize $old] ni [lmap x $files {file normalize $x}]} { file delete $old }
+                }
+            }
         }
     }
     if {![llength $files]} { scathe_error 2032 "write_liberty: no table files under $tables (set '$sets'); run char_timing first." }

@@ -39,19 +39,25 @@ namespace eval scathe::qcrit {
 }
 
 # define CELL clock data output tie: what a Qcrit run needs to hold a cell's state.
+# Pin names are compared without case: the kit's .cdl and .sp spell some differently
+# (DFFASRHQNx1: RESETn in the schematic, RESETN in the extracted netlist).
 proc scathe::qcrit::define {cell clock data output tie} {
     variable cfg
-    set ports [scathe::netlist::ports $cell]
-    foreach p [concat [list $clock $data $output] [dict keys $tie]] {
+    set ports [string toupper [scathe::netlist::ports $cell]]
+    set t [dict create]
+    dict for {p l} $tie { dict set t [string toupper $p] $l }
+    set named [string toupper [list $clock $data $output]]
+    foreach p [concat $named [dict keys $t]] {
         if {$p ni $ports} {
             scathe_error 1601 "define_qcrit $cell: '$p' is not a port of the kit cell (ports: $ports)."
         }
     }
     foreach p $ports {
-        if {$p in {VDD VSS} || $p in [list $clock $data $output] || [dict exists $tie $p]} continue
+        if {$p in {VDD VSS} || $p in $named || [dict exists $t $p]} continue
         scathe_error 1602 "define_qcrit $cell: port '$p' is neither clock, data, output nor tied (-tie {$p 0|1})."
     }
-    set cfg($cell) [dict create clock $clock data $data output $output tie $tie]
+    lassign $named clock data output
+    set cfg($cell) [dict create clock $clock data $data output $output tie $t]
 }
 
 proc scathe::qcrit::config {cell} {
@@ -125,6 +131,7 @@ proc scathe::qcrit::deck {cell phase data view age {strike {}}} {
     set inputs {}
     set ports {}
     foreach p [dict get $nl ports] {
+        set p [string toupper $p]
         if {$p eq "VDD"} { lappend ports vdd
         } elseif {$p eq "VSS"} { lappend ports vss
         } elseif {$p eq [dict get $c clock]} { lappend ports clk

@@ -1,0 +1,10 @@
+# make accuracy: reports/accuracy_<flavour>_<corner>.md and .png from build/tables.
+# Usage: bin/scathe scripts/accuracy.tcl [flavour] [corner]
+set fl [expr {[llength $argv] > 0 ? [lindex $argv 0] : "R"}]
+set co [expr {[llength $argv] > 1 ? [lindex $argv 1] : "TT"}]
+set r [report_accuracy -flavour $fl -corner $co]
+puts [dict get $r md]
+foreach s [dict get $r summary] {
+    puts [format "  %-16s %-8s n=%-5d median %s  %s" [dict get $s type] [dict get $s mode] [dict get $s n] \
+        [scathe::accuracy::fmt_err [dict get $s median] [dict get $s mode]] [expr {[dict get $s pass] ? "ok" : "ABOVE BOUND"}]]
+}
