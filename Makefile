@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 DEBS := tcllib tcllib-critcl gnuplot-nox
 export TMPDIR ?= /tmp
 
-.PHONY: setup example test bench clean
+.PHONY: setup example test test-full bench clean
 setup:
 	@missing=""; for p in $(DEBS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
@@ -20,7 +20,15 @@ setup:
 example: setup
 	bin/scathe examples/default.tcl
 
+# The landing suite (.ci/run): core, faults, fit proof, Liberty writer + OpenSTA/Yosys reading,
+# table contract, storage-node mapping, path calculator arithmetic. The long characterisation
+# files (timing_dffhqn, timing_aged, qcrit, path_spice) run in `make test-full`: their 2-core
+# runtime is not yet measured, and a landing check must fit in 60 minutes.
+CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.test qcrit_nodes.test path_calc.test
 test: setup
+	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)"
+
+test-full: setup
 	$(TCLSH) tests/all.tcl
 
 bench: setup

@@ -47,19 +47,18 @@ define_arc ICGx2 -from CLK -to ENA -timing_type setup_rising -side {SE 0}
 define_arc ICGx2 -from CLK -to ENA -timing_type hold_rising -side {SE 0}
 define_arc ICGx2 -from CLK -to SE -timing_type setup_rising -side {ENA 0}
 define_arc ICGx2 -from CLK -to SE -timing_type hold_rising -side {ENA 0}
-define_arc ICGx2 -from CLK -to CLK -timing_type min_pulse_width -side {ENA 1 SE 0}
 
 # --- SDFHx1: rising-edge scan flop, QN = !(SE ? SI : D) -----------------------------------------
 define_cell SDFHx1 -kind flop -inputs {CLK SE D SI} -outputs {QN} -clock CLK -function {QN "IQN"}
 define_state SDFHx1 -ff {var1 IQN var2 IQNN clocked_on "CLK" next_state "(!D * !SE) + (!D * !SI) + (SE * !SI)"}
-define_arc SDFHx1 -from CLK -to QN -timing_type rising_edge -timing_sense non_unate -side {SE 0}
+define_arc SDFHx1 -from CLK -to QN -timing_type rising_edge -timing_sense non_unate -side {SE 0 SI 0}
 define_arc SDFHx1 -from CLK -to D -timing_type setup_rising -side {SE 0}
 define_arc SDFHx1 -from CLK -to D -timing_type hold_rising -side {SE 0}
 define_arc SDFHx1 -from CLK -to SI -timing_type setup_rising -side {SE 1}
 define_arc SDFHx1 -from CLK -to SI -timing_type hold_rising -side {SE 1}
 define_arc SDFHx1 -from CLK -to SE -timing_type setup_rising -side {D 0 SI 1}
 define_arc SDFHx1 -from CLK -to SE -timing_type hold_rising -side {D 0 SI 1}
-define_arc SDFHx1 -from CLK -to CLK -timing_type min_pulse_width -side {SE 0}
+define_arc SDFHx1 -from CLK -to CLK -timing_type min_pulse_width -side {SE 0 SI 0}
 
 # --- DFFASRHQNx1: rising-edge flop with active-low async RESETN/SETN (kit's stand-in for ASYNC_DFFHx1)
 # Output is QN, so RESETN low drives QN high (Liberty 'preset' of IQN) and SETN low drives QN low ('clear').

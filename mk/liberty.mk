@@ -2,22 +2,23 @@
 # build/tables/<flavour>_<corner>_<age>_<stress>/; nothing here runs ngspice.
 #   make lib        per-cell build/liberty/<set>/<CELL>.lib, merged build/lib/scathe_asap7_<GROUP>_<set>.lib
 #   make lib-check  OpenSTA + Yosys read every build/lib/*.lib (any warning fails), map counter_en.v
-#   make accuracy   reports/accuracy_$(FLAVOUR)_$(CORNER).md and .png against the shipped NLDM
+#   make accuracy   reports/accuracy_$(FLAVOUR)_$(CORNER).md and .png against the shipped NLDM (TABLES=dir)
 #   make test-liberty  the writer's tests
 FLAVOUR ?= R
 CORNER ?= TT
 SCATHE_BIN ?= bin/scathe
+TABLES ?= build/tables
 
 .PHONY: lib lib-check accuracy test-liberty
 lib:
-	$(SCATHE_BIN) scripts/write_liberty.tcl
+	$(SCATHE_BIN) scripts/write_liberty.tcl $(TABLES)
 	$(SCATHE_BIN) scripts/merge_liberty.tcl
 
 lib-check: lib
 	tclsh scripts/check_liberty.tcl
 
 accuracy:
-	$(SCATHE_BIN) scripts/accuracy.tcl $(FLAVOUR) $(CORNER)
+	$(SCATHE_BIN) scripts/accuracy.tcl $(FLAVOUR) $(CORNER) $(TABLES) reports
 
 test-liberty:
 	tclsh tests/all.tcl -file 'liberty*.test'

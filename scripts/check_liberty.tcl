@@ -1,6 +1,6 @@
 # Reads every Liberty file given (default: build/lib/*.lib) with OpenSTA and Yosys; a warning or
-# an error is a failure and is printed. A library with flip-flops is also used to map
-# tests/cases/counter_en.v (dfflibmap + clockgate). Exit status 1 on any failure.
+# an error is a failure and is printed. A library with flip-flops also maps tests/cases/counter_en.v
+# (clockgate + dfflibmap; counter_arst too when it has an async flop). Exit status 1 on any failure.
 # Usage: tclsh scripts/check_liberty.tcl [LIB ...]     (make lib-check)
 source [file join [file dirname [file normalize [info script]]] liberty_tools.tcl]
 set root [file dirname $lt::here]
@@ -21,12 +21,21 @@ foreach lib $libs {
     puts [format "  Yosys read_liberty -lib: %d warnings/errors (exit %d)" [llength [dict get $y problems]] [dict get $y rc]]
     foreach p [dict get $y problems] { puts "    $p" }
     if {[llength [dict get $y problems]] || [dict get $y rc]} { incr bad }
-    set f [open $lib]; set hasff [regexp {\n\s*ff\s*\(} [read $f]]; close $f
+    set f [open $lib]; set text [read $f]; close $f
+    set hasff [regexp {\n\s*ff\s*\(} $text]
+    set hasicg [regexp {clock_gating_integrated_cell\s*:} $text]
+    set hasasync [regexp {\n\s*(clear|preset)\s*:} $text]
     if {$hasff} {
-        set m [lt::yosys_map $lib $design counter_en]
-        puts "  Yosys clockgate + dfflibmap of counter_en.v: ICG [expr {[dict get $m icg] eq "" ? "NOT FOUND" : [dict get $m icg]}]; cells [dict get $m cells]"
-        foreach p [dict get $m problems] { puts "    $p" }
-        if {[llength [dict get $m problems]] || [dict get $m rc] || ![dict size [dict get $m cells]]} { incr bad }
+        set tops counter_en
+        if {$hasasync} { lappend tops counter_arst }
+        foreach top $tops {
+            set m [lt::yosys_map $lib $design $top]
+            set icg [expr {[dict get $m icg] eq "" ? "none" : [dict get $m icg]}]
+            puts "  Yosys clockgate + dfflibmap of $top: ICG $icg; cells [dict get $m cells]"
+            foreach p [dict get $m problems] { puts "    $p" }
+            if {[llength [dict get $m problems]] || [dict get $m rc] || ![dict size [dict get $m cells]]} { incr bad }
+            if {$top eq "counter_en" && $hasicg && [dict get $m icg] eq ""} { puts "    clockgate did not find the ICG"; incr bad }
+        }
     }
 }
 puts [expr {$bad ? "check_liberty: $bad failure(s)" : "check_liberty: all [llength $libs] libraries read cleanly"}]

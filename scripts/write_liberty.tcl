@@ -1,2 +1,4 @@
-# make lib, step 1: one Liberty file per cell and set from build/tables (bin/scathe scripts/write_liberty.tcl).
-foreach f [write_liberty] { puts $f }
+# make lib, step 1: one Liberty file per cell and set from the table files.
+# Usage: bin/scathe scripts/write_liberty.tcl [tables_dir]     (default build/tables)
+set opts [expr {[llength $argv] ? [list -tables [lindex $argv 0]] : {}}]
+foreach f [write_liberty {*}$opts] { puts $f }

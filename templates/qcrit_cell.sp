@@ -3,20 +3,21 @@
 * driver waveform, data inputs held at DC), then a double-exponential strike current (the
 * STRIKE block, absent for the no-strike reference run) hits one node at {{TSTRIKE}} s.
 * The output is sampled just before the strike and over [strike + 10 tf, end].
+* Start-up without an operating point (uic): supply and high inputs ramp from 0, then the
+* clock edges write the state.
 .include {{MODEL_CARD}}
 {{NETLISTS}}
 .temp {{TEMP}}
 {{AGE_PARAMS}}
-.option {{OPTIONS}}
 .param vdd={{VDD}}
-VDD vdd 0 {vdd}
+VDD vdd 0 {{PWL_VDD}}
 VSS vss 0 0
 VCLK clk 0 {{PWL_CLK}}
 {{INPUT_SOURCES}}
 XDUT {{DUT_PORTS}} {{SUBCKT}}
 CLOAD out 0 {{LOAD}}
 {{STRIKE}}
-.tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+.tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}} uic
 .meas tran vout_pre find v(out) at={{TPRE}}
 .meas tran vout_min min v(out) from={{TCHECK}} to={{TSTOP}}
 .meas tran vout_max max v(out) from={{TCHECK}} to={{TSTOP}}

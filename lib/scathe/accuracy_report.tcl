@@ -21,7 +21,7 @@ proc scathe::accuracy::plot {summary png workdir} {
     set cols 3
     set rows [expr {($n + $cols - 1) / $cols}]
     set gp "set terminal pngcairo size 900,[expr {220 * $rows}] font ',8'\nset output '$png'\n"
-    append gp "set multiplot layout $rows,$cols\nset style fill solid 0.6\nset boxwidth 0.9 relative\nunset key\nset ylabel 'points'\n"
+    append gp "set multiplot layout $rows,$cols\nset style fill solid 0.6\nunset key\nset ylabel 'points'\n"
     set k 0
     foreach s $summary {
         set mode [dict get $s mode]
@@ -30,12 +30,16 @@ proc scathe::accuracy::plot {summary png workdir} {
         set h [open $dat w]
         foreach e [dict get $s errs] { puts $h [format %.6g [expr {$e * $f}]] }
         close $h
-        set w [expr {$mode eq "abs" ? 0.25 : 0.5}]
         set u [expr {$mode eq "abs" ? "ps" : "%"}]
-        append gp "set title '[dict get $s type] ([dict get $s n] pts)'\nset xlabel 'error ($u)'\n"
-        set m [expr {max($w * 4, [tcl::mathfunc::max {*}[dict get $s abs]] * $f + $w)}]
-        append gp "set xrange \[[format %.3g [expr {-$m}]]:[format %.3g $m]\]\n"
-        append gp "bw=$w\nplot '$dat' using (bw*floor(\$1/bw)+bw/2):(1.0) smooth frequency with boxes\n"
+        # Bin width: about a tenth of the largest |error|, rounded to 1, 2 or 5 x 10^k.
+        set m [expr {max(1e-3, [tcl::mathfunc::max {*}[dict get $s abs]] * $f)}]
+        set raw [expr {$m / 10.0}]
+        set p10 [expr {10 ** floor(log10($raw))}]
+        foreach c {1 2 5 10} { set w [expr {$c * $p10}]; if {$w >= $raw} break }
+        set lim [expr {(floor($m / $w) + 1) * $w}]
+        append gp "set title '[dict get $s type], $u ([dict get $s n] points)' noenhanced\nset xlabel 'error ($u)'\n"
+        append gp "set xrange \[[format %.4g [expr {-$lim}]]:[format %.4g $lim]\]\nset boxwidth [format %.4g [expr {0.9 * $w}]] absolute\n"
+        append gp "bw=[format %.4g $w]\nplot '$dat' using (bw*floor(\$1/bw)+bw/2):(1.0) smooth frequency with boxes\n"
     }
     append gp "unset multiplot\n"
     set script [file join $workdir accuracy.gp]

@@ -22,7 +22,7 @@ proc scathe::area::of {cell {flavour ""}} {
         set sizes($lef) $d
     }
     set full [scathe::netlist::cell_name $cell $flavour]
-    if {![dict exists $sizes($lef) $full]} { scathe_error 1621 "cell $full has no MACRO SIZE in $lef." }
+    if {![dict exists $sizes($lef) $full]} { scathe_error 2431 "cell $full has no MACRO SIZE in $lef." }
     lassign [dict get $sizes($lef) $full] w h
     return [expr {double(round($w * $h * 1e6)) / 1e6}]
 }

@@ -7,6 +7,8 @@ namespace eval scathe::chartiming {
     # Fixed output load of constraint decks (F): the smallest load index of the delay grid
     # (set from the header at run time); stated in the table meta.
     variable sample_idx {0 3 6}
+    # Root of the table folders; "" = <repo>/build/tables (the benchmark writes elsewhere).
+    variable out_root ""
 }
 
 # Grids in library units (ps, fF) and the scale to SI.
@@ -49,7 +51,9 @@ proc scathe::chartiming::table {template i1 i2 flat scale} {
 
 proc scathe::chartiming::output_dir {} {
     set tag "[scathe::corner::get flavour]_[scathe::corner::get corner]_[scathe::age::tag]_[scathe::age::get stress]"
-    return [file join $scathe::home build tables $tag]
+    variable out_root
+    set root [expr {$out_root eq "" ? [file join $scathe::home build tables] : $out_root}]
+    return [file join $root $tag]
 }
 
 # Delay-type arcs: four tables on the (slew, load) grid. kind: clock | comb | async pairs.
@@ -95,7 +99,7 @@ proc scathe::chartiming::measure_arcs {cell g slews loads cslews1 cslews2} {
                 if {![info exists async]} {
                     set pre [lsearch -inline -all -index 1 [lmap x $arcs {list $x [dict get $x timing_type]}] preset]
                     set clr [lsearch -inline -all -index 1 [lmap x $arcs {list $x [dict get $x timing_type]}] clear]
-                    if {[llength $pre] != 1 || [llength $clr] != 1} { scathe_error 1631 "$cell: need exactly one preset and one clear arc." }
+                    if {[llength $pre] != 1 || [llength $clr] != 1} { scathe_error 2441 "$cell: need exactly one preset and one clear arc." }
                     set ppin [dict get [lindex $pre 0 0] from]
                     set cpin [dict get [lindex $clr 0 0] from]
                     set aside [dict remove [dict merge [dict get [lindex $pre 0 0] side] [dict get [lindex $clr 0 0] side]] $ppin $cpin]
@@ -113,7 +117,7 @@ proc scathe::chartiming::measure_arcs {cell g slews loads cslews1 cslews2} {
                 scathe::log::msg "char_timing $cell: $to min_pulse_width ([llength $cslews2] slews)"
                 dict set entry tables [scathe::mpw::tables $cell $a $cslews2 $g]
             }
-            default { scathe_error 1632 "char_timing: timing_type $tt of $cell is not measured." }
+            default { scathe_error 2442 "char_timing: timing_type $tt of $cell is not measured." }
         }
         lappend timing $entry
     }
@@ -235,7 +239,7 @@ proc char_timing {args} {
     scathe::cells::get $cell
     set g [scathe::chartiming::grids]
     set pts [expr {[info exists keys(-points)] ? $keys(-points) : "full"}]
-    if {$pts ni {full sample}} { scathe_error 1633 "char_timing: -points wants full or sample, not '$pts'." }
+    if {$pts ni {full sample}} { scathe_error 2443 "char_timing: -points wants full or sample, not '$pts'." }
     set slews [dict get $g slews]
     set loads [dict get $g loads]
     set c1 [dict get $g cslews1]
@@ -250,7 +254,7 @@ proc char_timing {args} {
     foreach {k var} {-slews slews -loads loads} {
         if {[info exists keys($k)]} {
             foreach x $keys($k) {
-                if {![string is double -strict $x] || $x <= 0} { scathe_error 1634 "char_timing: $k wants positive numbers (ps / fF), not '$x'." }
+                if {![string is double -strict $x] || $x <= 0} { scathe_error 2444 "char_timing: $k wants positive numbers (ps / fF), not '$x'." }
             }
             set $var [lsort -real $keys($k)]
         }

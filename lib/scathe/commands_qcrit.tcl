@@ -1,3 +1,15 @@
+# User commands of the critical-charge characterisation (issue 3): define_qcrit, char_qcrit,
+# check_qcrit, write_qcrit, report_storage_nodes. The work is in qcrit.tcl, storage_nodes.tcl
+# and qcrit_report.tcl.
+
+namespace eval scathe::qcrit {
+    # SER ~ exp(-Qcrit/Qs). References 000 (Eq. 6) and 001 (Eq. 2) write SERR as
+    # antilog_e of the Qcrit difference in fC, i.e. Qs = 1 fC; no reference gives a measured Qs
+    # for a 7 nm FinFET process, so the value is a command option.
+    variable qs 1e-15
+    variable qs_source "Qs = 1 fC: references 000 (Eq. 6) and 001 (Eq. 2) write SERR = exp(Qcrit_fresh - Qcrit_aged) with Qcrit in fC, i.e. Qs = 1 fC implied; no 7 nm value is given"
+}
+
 define_cmd_args define_qcrit {cell -clock pin -data pin -output pin [-tie {pin 0|1 ...}]} \
     "Declare how a Qcrit run holds a cell's state: the clock, the data pin that writes the stored value, the observed output, and the level of every other input."
 proc define_qcrit {args} {
@@ -11,4 +23,82 @@ proc define_qcrit {args} {
     dict for {p l} $tie { if {$l ni {0 1}} { scathe_error 1612 "define_qcrit: -tie level of $p must be 0 or 1." } }
     scathe::qcrit::define [lindex $args 0] $keys(-clock) $keys(-data) $keys(-output) $tie
     return [lindex $args 0]
+}
+
+define_cmd_args report_storage_nodes {cell} \
+    "Storage nodes of a cell found from the schematic (both nets of every cross-coupled loop), with the extracted net each maps to and the n-/p-drain nodes a strike hits."
+proc report_storage_nodes {args} {
+    check_argc report_storage_nodes $args 1 1
+    return [scathe::snodes::find [lindex $args 0]]
+}
+
+define_cmd_args char_qcrit {[-cells list] [-nodes {node|cell/node ...}] [-states {0 1}] [-phases {high low}] [-ages {0 22mV 41mV 77mV}] [-stress {ac dc}] [-devices p|n] [-resolution 0.01fC] [-max 80fC] [-qs 1fC] [-verify]} \
+    "Critical charge of the storage nodes (fresh and at each NBTI age), by bisection on the extracted view; strike I(t) = Q/(tf-tr)(exp(-t/tf)-exp(-t/tr)) with set_pulse's tr/tf. Returns a dict {meta {...} rows {...}} with charges in fC and SERR = exp((Qcrit_fresh - Qcrit_aged)/Qs). -verify adds the direct runs at Qcrit +- 2 x resolution. -devices n is a planted-fault mode."
+proc char_qcrit {args} {
+    parse_key_args char_qcrit args keys {-cells -nodes -states -phases -ages -stress -devices -resolution -max -qs} flags {-verify}
+    check_argc char_qcrit $args 0 0
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [lsort [array names scathe::qcrit::cfg]]}]
+    if {![llength $cells]} { scathe_error 1613 "char_qcrit: no cells (load cells/seq_qcrit.tcl or give -cells)." }
+    foreach c $cells { scathe::qcrit::config $c }
+    set nodes [expr {[info exists keys(-nodes)] ? $keys(-nodes) : {}}]
+    set states [expr {[info exists keys(-states)] ? $keys(-states) : {0 1}}]
+    foreach s $states { if {$s ni {0 1}} { scathe_error 1614 "char_qcrit: -states takes 0 and/or 1." } }
+    set phases [expr {[info exists keys(-phases)] ? $keys(-phases) : {high low}}]
+    foreach p $phases { if {$p ni {high low}} { scathe_error 1615 "char_qcrit: -phases takes high and/or low." } }
+    set stresses [expr {[info exists keys(-stress)] ? [string tolower $keys(-stress)] : {ac dc}}]
+    foreach s $stresses { if {$s ni {ac dc}} { scathe_error 1616 "char_qcrit: -stress takes ac and/or dc." } }
+    set devices [expr {[info exists keys(-devices)] ? $keys(-devices) : "p"}]
+    if {$devices ni {p n}} { scathe_error 1617 "char_qcrit: -devices must be p or n." }
+    set res [expr {[info exists keys(-resolution)] ? [scathe::units::parse_quantity $keys(-resolution) C char_qcrit] : $scathe::qcrit::resolution}]
+    set ceil [expr {[info exists keys(-max)] ? [scathe::units::parse_quantity $keys(-max) C char_qcrit] : $scathe::qcrit::ceiling}]
+    set qs [expr {[info exists keys(-qs)] ? [scathe::units::parse_quantity $keys(-qs) C char_qcrit] : $scathe::qcrit::qs}]
+    set qs_source [expr {[info exists keys(-qs)] ? "Qs = [format %g [expr {$qs * 1e15}]] fC given with -qs" : $scathe::qcrit::qs_source}]
+    if {$res <= 0 || $ceil <= $res || $qs <= 0} { scathe_error 1618 "char_qcrit: need 0 < -resolution < -max and -qs > 0." }
+    # Ages: fresh once, then every shift under every stress.
+    set ages [list [list 0.0 dc $devices]]
+    foreach a [expr {[info exists keys(-ages)] ? $keys(-ages) : {0 22mV 41mV 77mV}}] {
+        set dvt [scathe::units::parse_quantity $a V char_qcrit]
+        if {$dvt < 0 || $dvt > 0.2} { scathe_error 1619 "char_qcrit: age $a outside 0..200 mV." }
+        if {$dvt == 0} continue
+        foreach s $stresses { lappend ages [list $dvt $s $devices] }
+    }
+    set t0 [clock milliseconds]
+    set ran0 $scathe::run::stats(ran)
+    set saved_ceiling $scathe::qcrit::ceiling
+    set scathe::qcrit::ceiling $ceil
+    set code [catch {
+        scathe::log::msg "char_qcrit: [scathe::corner::describe]; strike [scathe::qcrit::pulse_text]; resolution [format %g [expr {$res*1e15}]] fC, ceiling [format %g [expr {$ceil*1e15}]] fC; [llength $cells] cells, [llength $ages] ages"
+        set refs [scathe::qcrit::references $cells $ages]
+        set plan [scathe::qcrit::plan $cells $ages $refs $nodes $states $phases]
+        if {![llength $plan]} { scathe_error 1620 "char_qcrit: no storage node matches -nodes $nodes." }
+        set found [scathe::qcrit::run $plan $res "qcrit [scathe::qcrit::pulse_text]"]
+        set out [scathe::qcrit::table $found $ages $res $ceil $qs $qs_source $t0 $ran0 $flags(-verify)]
+    } msg opts]
+    set scathe::qcrit::ceiling $saved_ceiling
+    if {$code} { return -options $opts $msg }
+    return $out
+}
+
+define_cmd_args check_qcrit {result [-scale factor]} \
+    "Independent check of a char_qcrit result: for every reported Qcrit a direct run at Qcrit + 2 x resolution must flip the output and one at Qcrit - 2 x resolution must not. Returns {ok n failures {...}}. -scale multiplies the reported values first (planted-fault tests)."
+proc check_qcrit {args} {
+    parse_key_args check_qcrit args keys {-scale} flags {}
+    check_argc check_qcrit $args 1 1
+    set scale [expr {[info exists keys(-scale)] ? $keys(-scale) : 1.0}]
+    return [scathe::qcrit::check [lindex $args 0] $scale]
+}
+
+define_cmd_args write_qcrit {result [-dir folder] [-qs charge]} \
+    "Write reports/qcrit_<flavour>_<corner>.csv and .md from a char_qcrit result (fC in the headers, pulse tr/tf, resolution, ceiling and Qs stated). -qs recomputes SERR with another Qs."
+proc write_qcrit {args} {
+    parse_key_args write_qcrit args keys {-dir -qs} flags {}
+    check_argc write_qcrit $args 1 1
+    set dir [expr {[info exists keys(-dir)] ? $keys(-dir) : [file join $scathe::home reports]}]
+    set r [lindex $args 0]
+    if {[info exists keys(-qs)]} {
+        set qs [scathe::units::parse_quantity $keys(-qs) C write_qcrit]
+        if {$qs <= 0} { scathe_error 1621 "write_qcrit: -qs must be positive." }
+        set r [scathe::qcrit::with_qs $r $qs "Qs = [format %g [expr {$qs * 1e15}]] fC given with write_qcrit -qs"]
+    }
+    return [scathe::qcrit::write $r $dir]
 }

@@ -135,6 +135,10 @@ proc scathe::libwriter::num {x} {
 proc scathe::libwriter::attr {ind name value} {
     variable quoted
     if {$name in $quoted} { return "$ind$name : \"$value\";" }
+    # A list of numbers (rise_capacitance_range {lo hi}) is a complex attribute.
+    if {[llength $value] > 1 && [string is list $value]} {
+        return "$ind$name ([join [lmap x $value {num $x}] {, }]);"
+    }
     if {[string is double -strict $value]} { set value [num $value] }
     return "$ind$name : $value;"
 }
@@ -171,7 +175,9 @@ proc scathe::libwriter::table_text {ind kind tb tpls flavour corner where} {
         }
     } else {
         # A 1-D table may come as one row {{a b c}} or flat {a b c}.
+        # ... or as one value per row {{a} {b} {c}}.
         if {[llength $vals] == 1 && [llength [lindex $vals 0]] > 1} { set vals [lindex $vals 0] }
+        set vals [concat {*}$vals]
         if {[llength $vals] != $n1} { scathe_error 2009 "$where $kind: [llength $vals] values for $n1 index_1 values." }
         set vals [list $vals]
     }

@@ -42,7 +42,7 @@ proc scathe::pincap::deck {cell pin levels slew} {
     dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
     dict set v PIN $pin
     dict set v LOAD [format %.6g [scathe::constraint::load]]
-    dict set v TSTEP 1p
+    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
     dict set v TSTOP [format %.6e [expr {3 * $H}]]
     set r0 [expr {$tr - [scathe::stim::t50 $slew rise]}]
     set f0 [expr {$tf - [scathe::stim::t50 $slew fall]}]

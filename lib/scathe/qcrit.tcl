@@ -21,17 +21,31 @@ namespace eval scathe::qcrit {
     variable ceiling 80e-15
     variable resolution 0.01e-15
     variable clock_slew 10e-12
-    # Output load: about two FO1 inverter inputs of the kit (0.5 fF each, shipped INVx1 A pin).
+    # Output load 1 fF: under two INVx1 inputs (the shipped RVT TT INVx1 A pin is 0.62 fF).
     variable load 1e-15
     variable edge_gap 100e-12
-    variable settle 100e-12
+    # Time from the last clock edge to the strike. Internal stack nodes settle slowly after the
+    # edges: measured fresh Qcrit (fC) at settle 100 / 400 / 1000 ps: DFFHQNx1 SS stored 0
+    # 2.490 / 2.510 / 2.510, stored 1 2.090 / 2.100 / 2.100; DHLx2 MH stored 0 2.236 / 2.246 /
+    # 2.256, stored 1 1.855 / 1.865 / 1.865 (clock low). 400 ps is within one bisection step
+    # of 1000 ps.
+    variable settle 400e-12
     variable tstep 0.2e-12
-    # Largest time step: a quarter of tr resolves the strike's rise (measured: qinj within
-    # 0.1% of Q at tr = 1 ps, see tests/qcrit.test "strike charge").
-    variable tmax_per_tr 0.25
+    # Largest time step = tr. Measured on DFFHQNx1 at 3 fC, tr = 1 ps: the charge ngspice
+    # delivers (qinj) is 0.02% off Q at tmax = tr, 0.003% at tr/4, 1.8% short at 5 tr; every
+    # strike deck checks qinj against Q within qinj_tol. Qcrit at tr/4 vs tr: DFFHQNx1 MH
+    # stored 1 clock high 1.377 vs 1.377 fC, SS stored 1 clock low 2.119 vs 2.109 fC (one
+    # bisection step), at 4x the run time.
+    variable tmax_per_tr 1.0
     variable op_tol 0.05
     variable qinj_tol 0.01
-    variable options "noopiter"
+    # Start-up: no operating point. The supply and the high inputs ramp from 0 over
+    # supply_ramp with `uic`, then the clock edges write the state. With an operating point
+    # (.option noopiter) aged decks failed: "singular matrix" in gmin stepping (DFFHQNx1
+    # schematic, 41 mV AC), NaN with gminsteps=20 (DHLx2, 77 mV DC). Convergence aid only:
+    # the state is set by the clock edges either way.
+    variable supply_ramp 20e-12
+    variable first_edge 100e-12
     # Planted-fault switch for tests only: 1 reverses the strike polarity.
     variable reverse_polarity 0
     variable issued
@@ -78,7 +92,8 @@ proc scathe::qcrit::pulse_text {} {
 proc scathe::qcrit::times {phase} {
     variable edge_gap
     variable settle
-    set t1 60e-12
+    variable first_edge
+    set t1 $first_edge
     set edges [list $t1 rise [expr {$t1 + $edge_gap}] fall]
     if {$phase eq "high"} { lappend edges [expr {$t1 + 2 * $edge_gap}] rise }
     set ts [expr {[lindex $edges end-1] + $settle}]
@@ -123,12 +138,13 @@ proc scathe::qcrit::deck {cell phase data view age {strike {}}} {
     variable load
     variable tstep
     variable tmax_per_tr
-    variable options
+    variable supply_ramp
     set c [config $cell]
     set nl [scathe::netlist::prepare $cell -view $view]
     set vdd [scathe::corner::voltage]
     set tm [times $phase]
     set inputs {}
+    set ramp [format "PWL(0 0 %.6g %.6g)" $supply_ramp $vdd]
     set ports {}
     foreach p [dict get $nl ports] {
         set p [string toupper $p]
@@ -138,10 +154,10 @@ proc scathe::qcrit::deck {cell phase data view age {strike {}}} {
         } elseif {$p eq [dict get $c output]} { lappend ports out
         } elseif {$p eq [dict get $c data]} {
             lappend ports in_$p
-            lappend inputs "V_$p in_$p 0 [expr {$data ? $vdd : 0}]"
+            lappend inputs "V_$p in_$p 0 [expr {$data ? $ramp : 0}]"
         } else {
             lappend ports in_$p
-            lappend inputs "V_$p in_$p 0 [expr {[dict get $c tie $p] ? $vdd : 0}]"
+            lappend inputs "V_$p in_$p 0 [expr {[dict get $c tie $p] ? $ramp : 0}]"
         }
     }
     set meas {}
@@ -154,7 +170,7 @@ proc scathe::qcrit::deck {cell phase data view age {strike {}}} {
             "qcrit $cell phase $phase [dict get $c data]=$data view $view | strike [pulse_text] [expr {[llength $strike] ? "[dict get $strike node] [format %.6g [expr {[dict get $strike q] * 1e15}]] fC" : "none"}]" \
             [list [dict get $nl path]]]
     }
-    dict set v OPTIONS $options
+    dict set v PWL_VDD $ramp
     dict set v PWL_CLK [scathe::stim::pwl 0 [dict get $tm edges] $clock_slew $vdd]
     dict set v INPUT_SOURCES [join $inputs \n]
     dict set v DUT_PORTS [join $ports " "]
@@ -259,7 +275,8 @@ proc scathe::qcrit::plan {cells ages refs {only_nodes {}} {states {0 1}} {phases
     foreach cell $cells {
         foreach sn [scathe::snodes::find $cell] {
             set node [dict get $sn node]
-            if {[llength $only_nodes] && $node ni $only_nodes} continue
+            # -nodes takes node names (every cell) or CELL/NODE.
+            if {[llength $only_nodes] && $node ni $only_nodes && "$cell/$node" ni $only_nodes} continue
             foreach phase $phases {
                 foreach state $states {
                     foreach age $ages {
@@ -309,7 +326,6 @@ proc scathe::qcrit::issued_path {s q} {
 
 # judge S MEASURES -> 1 when the output is flipped throughout the check window.
 proc scathe::qcrit::judge {s m} {
-    variable qinj_tol
     set vdd [scathe::corner::voltage]
     set q [expr {[dict exists $m qinj] ? abs([dict get $m qinj]) : 0.0}]
     set pre [expr {[dict get $m vout_pre] > $vdd / 2}]

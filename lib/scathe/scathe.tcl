@@ -14,13 +14,14 @@ foreach f {
     env.tcl libheader.tcl corners.tcl netlist.tcl ageing.tcl
     cells.tcl stimulus.tcl deck.tcl cache.tcl runner.tcl measure.tcl search.tcl
     comb.tcl device.tcl fit.tcl
-    seqinfo.tcl seq_deck.tcl seq_delay.tcl
+    seqinfo.tcl seq_deck.tcl seq_delay.tcl constraint.tcl mpw.tcl pincap.tcl area.tcl char_timing.tcl
     liberty_writer.tcl
     liberty_accuracy.tcl
     accuracy_report.tcl
     commands.tcl
     commands_liberty.tcl
-    storage_nodes.tcl qcrit.tcl qcrit_report.tcl commands_qcrit.tcl
+    path_netlist.tcl path_tables.tcl path_calc.tcl path_sim.tcl set_prop.tcl sdf_writer.tcl path_sta.tcl commands_path.tcl
+    storage_nodes.tcl qcrit.tcl qcrit_table.tcl qcrit_report.tcl commands_qcrit.tcl
 } {
     source [file join [file dirname [info script]] $f]
 }

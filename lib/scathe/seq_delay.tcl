@@ -16,7 +16,7 @@ proc scathe::seqdelay::data_pin {cell clk side} {
     foreach p [dict get $c inputs] {
         if {$p ne $clk && ![dict exists $side $p]} { lappend d $p }
     }
-    if {[llength $d] != 1} { scathe_error 1611 "$cell: expected one data input besides $clk and the -side pins {$side}, found {$d}." }
+    if {[llength $d] != 1} { scathe_error 2421 "$cell: expected one data input besides $clk and the -side pins {$side}, found {$d}." }
     return [lindex $d 0]
 }
 
@@ -60,7 +60,7 @@ proc scathe::seqdelay::clock_deck {cell side slew load} {
     set o1 [scathe::seqdeck::captured_output $cell $lv]
     dict set lv $dpin 1
     set o2 [scathe::seqdeck::captured_output $cell $lv]
-    if {$o1 == $o2} { scathe_error 1612 "$cell: output does not depend on $dpin with {$side}; no clock arc to measure." }
+    if {$o1 == $o2} { scathe_error 2422 "$cell: output does not depend on $dpin with {$side}; no clock arc to measure." }
     set trise [expr {$o1 ? $tk(1) : $tk(2)}]
     set tfall [expr {$o1 ? $tk(2) : $tk(1)}]
     set node [scathe::seqdeck::node $cell $clk]
@@ -68,7 +68,7 @@ proc scathe::seqdelay::clock_deck {cell side slew load} {
     dict set v OPTIONS [scathe::seqdeck::options]
     dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
     dict set v LOAD [format %.6g $load]
-    dict set v TSTEP 1p
+    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
     dict set v TSTOP [format %.6e [expr {$tk(2) + $H}]]
     set v [fill_measures $v $node $act [expr {$trise - 0.5 * $H}] $node $act [expr {$tfall - 0.5 * $H}]]
     return [scathe::deck::fill seq_delay $v]
@@ -100,7 +100,7 @@ proc scathe::seqdelay::async_deck {cell rise_pin fall_pin side slew load} {
     dict set v OPTIONS [scathe::seqdeck::options]
     dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
     dict set v LOAD [format %.6g $load]
-    dict set v TSTEP 1p
+    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
     dict set v TSTOP [format %.6e [expr {$tf + $H}]]
     set v [fill_measures $v [scathe::seqdeck::node $cell $rise_pin] fall [expr {$tr - 0.5 * $H}] \
         [scathe::seqdeck::node $cell $fall_pin] fall [expr {$tf - 0.5 * $H}]]

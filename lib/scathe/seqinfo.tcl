@@ -11,8 +11,8 @@ proc scathe::seqinfo::set_state {cell group body} {
     variable state
     variable groups
     scathe::cells::get $cell
-    if {$group ni $groups} { scathe_error 1501 "define_state $cell: unknown group '$group'; use one of: $groups." }
-    if {[catch {dict size $body}]} { scathe_error 1502 "define_state $cell: $group wants a dict {key value ...}." }
+    if {$group ni $groups} { scathe_error 2401 "define_state $cell: unknown group '$group'; use one of: $groups." }
+    if {[catch {dict size $body}]} { scathe_error 2402 "define_state $cell: $group wants a dict {key value ...}." }
     dict set state($cell) $group $body
     return $state($cell)
 }

@@ -20,7 +20,6 @@ proc table_of {path} { return [scathe::libwriter::read_table $path] }
 
 # Parse a written Liberty file with Scathe's reader; returns the cell group.
 proc lib_cell {lib cell} {
-    scathe::liberty::forget $lib
     set l [lindex [dict get [scathe::liberty::parse [scathe::liberty::read_text $lib]] groups] 0]
     return [lindex [scathe::liberty::find_groups $l cell ${cell}_ASAP7_75t_R] 0]
 }

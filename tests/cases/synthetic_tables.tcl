@@ -18,7 +18,8 @@ proc synth_table {template base {twod 1}} {
     set tp [dict get [scathe::liberty::header [scathe::env::shipped_lib SEQ [scathe::corner::vt [scathe::corner::get flavour]] [scathe::corner::get corner]]] templates $template]
     # 3x3 subset of the template's grid: points 2, 4, 6 (1-based), as a table file carries it.
     set i1 [lmap k {1 3 5} {lindex [dict get $tp index_1] $k}]
-    if {!$twod} { return [dict create template $template index_1 $i1 values [lindex [synth_values 1 3 $base] 0]] }
+    # 1-D (min_pulse_width): one value per row, as char_timing writes it.
+    if {!$twod} { return [dict create template $template index_1 $i1 values [synth_values 3 1 $base]] }
     set i2 [lmap k {1 3 5} {lindex [dict get $tp index_2] $k}]
     return [dict create template $template index_1 $i1 index_2 $i2 values [synth_values 3 3 $base]]
 }
@@ -65,14 +66,15 @@ proc make_synthetic_tables {root {cells {DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFH
             set a [dict create direction input]
             if {$p eq [dict get $c clock]} { dict set a clock true }
             set cap [format %.3f [expr {0.5 + 0.01 * [incr k]}]]
-            set a [dict merge $a [dict create capacitance $cap rise_capacitance $cap fall_capacitance [format %.3f [expr {$cap - 0.005}]]]]
+            set a [dict merge $a [dict create capacitance $cap rise_capacitance $cap fall_capacitance [format %.3f [expr {$cap - 0.005}]] \
+                rise_capacitance_range [list [format %.3f [expr {$cap - 0.1}]] $cap]]]
             dict set pins $p $a
         }
         set t [dict create cell $cell flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
             age [scathe::age::tag] stress [scathe::age::get stress] \
             meta [dict create ngspice "none (SYNTHETIC)" describe [scathe::corner::describe] criterion "none (SYNTHETIC)" \
                  synthetic "numbers made up by tests/cases/synthetic_tables.tcl: writer structure test only, not a model"] \
-            kind [dict get $c kind] area [lef_area $cell] pins $pins]
+            kind [dict get $c kind] area [scathe::area::of $cell] pins $pins]
         foreach g {ff latch statetable} { if {[dict exists $st $g]} { dict set t $g [dict get $st $g] } }
         if {[dict exists $st clock_gating_integrated_cell]} {
             dict set t clock_gating_integrated_cell [dict get $st clock_gating_integrated_cell value]

@@ -1,0 +1,230 @@
+# Timing checks by bisection (scathe::search::bisect): setup, hold, recovery and removal of a
+# constrained pin against its related clock edge, one search per (direction, constrained slew,
+# related slew), every search of a cell advancing in lockstep. Decks: templates/seq_check.sp.
+#
+# Criterion (one, applied everywhere, stated in every table file):
+#   where the check's event makes the output switch (flop/ICG capture, latch data passing), the
+#   check passes when the output transition arrives no later than (1 + pushout) times its relaxed
+#   delay (the same deck with the constrained edge far away) and ends within pushout*VDD of its
+#   rail; where the output must not switch (latch hold, removal, a gated ICG clock), it passes
+#   when the output stays within pushout*VDD of its rail. pushout = 10%.
+# The constraint is the smallest passing separation, found to `resolution`, measured between the
+# 50% (input threshold) crossings: setup/recovery = clock edge - pin edge, hold/removal =
+# pin edge - clock edge.
+#
+# Timeline (H: phase long enough for the slowest edge, see phase):
+#   flop / ICG: reference clock edges at t0 = H and tc = t0 + 2H (the other edge at t0 + H);
+#   latch: opening at t0, closing at t0 + H, opening at t0 + 2H, closing (reference) at tc = t0 + 4H.
+#   setup-like: pin starts at v0 and switches to v1 at tc - x, x in [-H/2, H];
+#   hold-like: pin starts at v1, switches to v0 at tc - H and back to v1 at tc + y, y in [-H/2, H/2].
+# The output is checked at tc + 0.9H; the simulation stops at tc + H.
+
+namespace eval scathe::constraint {
+    variable pushout 0.10
+    variable resolution 0.25e-12
+}
+
+proc scathe::constraint::criterion_text {} {
+    variable pushout
+    variable resolution
+    return [format "output transition within %g%% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within %g%% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within %g%% of VDD of its rail; separation between 50%% crossings, bisection to %g ps" \
+        [expr {$pushout*100}] [expr {$pushout*100}] [expr {$pushout*100}] [expr {$resolution*1e12}]]
+}
+
+# Output load of every check deck (F): the delay grid's smallest load index.
+proc scathe::constraint::load {} {
+    set h [scathe::corner::header]
+    return [expr {[lindex [dict get $h templates delay_template_7x7 index_2] 0] * [scathe::liberty::cap_scale $h]}]
+}
+
+# Phase of a check deck: two opposite edges of the pin must fit between clock events.
+proc scathe::constraint::phase {slews} {
+    set m 0
+    foreach s $slews { set m [expr {max($m, [scathe::seqdeck::span $s])}] }
+    return [expr {2.2 * $m + 150e-12}]
+}
+
+# Pins of a cell driven by preset/clear arcs (asynchronous).
+proc scathe::constraint::is_async {cell pin} {
+    return [expr {$pin in [scathe::pincap::async_pins $cell]}]
+}
+
+# Direction(s) of the constrained pin that a check covers: both for data pins, only the release
+# (the edge to the inactive level) for asynchronous pins.
+proc scathe::constraint::directions {cell arc} {
+    set p [dict get $arc to]
+    if {![is_async $cell $p]} { return {rise fall} }
+    set st [scathe::seqinfo::get $cell]
+    set ff [dict get $st ff]
+    foreach lvl {0 1} {
+        set vals [dict create]
+        foreach x [dict get [scathe::cells::get $cell] inputs] { dict set vals $x 1 }
+        dict set vals $p $lvl
+        set asserted 0
+        foreach k {preset clear} {
+            if {[dict exists $ff $k] && [scathe::seqdeck::eval_bool [dict get $ff $k] $vals]} { set asserted 1 }
+        }
+        if {!$asserted} { return [expr {$lvl ? "rise" : "fall"}] }
+    }
+    scathe_error 2451 "$cell: $p is asserted at both levels?"
+}
+
+# The static part of one check: everything but the separation x.
+proc scathe::constraint::plan {cell arc dir cslew rslew} {
+    set ck [scathe::seqdeck::clocking $cell]
+    set kind [dict get $ck kind]
+    set clk [dict get $ck clock]
+    set tt [dict get $arc timing_type]
+    set P [dict get $arc to]
+    set side [dict get $arc side]
+    set ref [expr {[string match *_rising $tt] ? "rise" : "fall"}]
+    set like [expr {[regexp {^(setup|recovery)_} $tt] ? "setup" : "hold"}]
+    set want [expr {$kind eq "latch" ? [dict get $ck close] : [dict get $ck active]}]
+    if {$ref ne $want} { scathe_error 2452 "$cell: $tt refers to the $ref clock edge, but the cell's reference edge is $want." }
+    set v1 [scathe::seqdeck::level_after $dir]
+    set v0 [expr {!$v1}]
+    set c [scathe::cells::get $cell]
+    set free {}
+    foreach p [dict get $c inputs] {
+        if {$p ne $clk && $p ne $P && ![dict exists $side $p]} { lappend free $p }
+    }
+    # Levels of the free inputs: the first combination under which the pin matters.
+    set fixed ""
+    foreach lv [scathe::pincap::combos $free] {
+        set a [scathe::seqdeck::captured_output $cell [dict merge $side $lv [dict create $P $v0]]]
+        set b [scathe::seqdeck::captured_output $cell [dict merge $side $lv [dict create $P $v1]]]
+        if {$a != $b} { set fixed $lv; break }
+    }
+    if {$fixed eq "" && [llength $free]} { scathe_error 2453 "$cell: no level of {$free} lets $P change the output." }
+    set lv0 [dict merge $side $fixed [dict create $P $v0]]
+    set lv1 [dict merge $side $fixed [dict create $P $v1]]
+    set o0 [scathe::seqdeck::captured_output $cell $lv0]
+    set o1 [scathe::seqdeck::captured_output $cell $lv1]
+    if {$o0 == $o1} { scathe_error 2454 "$cell: $P does not change the output under {$side}; nothing to check." }
+    if {$like eq "setup"} {
+        set prior $o0
+        set expected $o1
+    } else {
+        set expected $o0
+        set prior [expr {[is_async $cell $P] ? $o0 : $o1}]
+    }
+    if {$kind eq "latch" && $like eq "hold"} { set prior $expected }
+    if {$kind eq "icg"} { set prior 0 }
+    set H [phase [list $cslew $rslew]]
+    set t0 $H
+    set oth [scathe::seqdeck::other $ref]
+    if {$kind eq "latch"} {
+        set tc [expr {$t0 + 4 * $H}]
+        set cedges [list $t0 $oth [expr {$t0 + $H}] $ref [expr {$t0 + 2 * $H}] $oth $tc $ref]
+    } else {
+        set tc [expr {$t0 + 2 * $H}]
+        set cedges [list $t0 $ref [expr {$t0 + $H}] $oth $tc $ref]
+    }
+    set cstart [scathe::seqdeck::level_after [lindex $cedges 3]]
+    set drives [dict create $clk [list pwl $cstart $cedges $rslew]]
+    dict for {p l} [dict merge $side $fixed] { dict set drives $p [list const $l] }
+    set trig [scathe::seqdeck::node $cell $clk]
+    set tdir $ref
+    set td [expr {$tc - 0.5 * $H}]
+    if {$kind eq "latch" && $like eq "setup"} {
+        set trig [scathe::seqdeck::node $cell $P]
+        set tdir $dir
+        set td [expr {$tc - 1.5 * $H}]
+    }
+    set name [format "%s %s %s %s (constrained %g ps, related %g ps)" $cell $P $tt $dir [expr {$cslew*1e12}] [expr {$rslew*1e12}]]
+    return [dict create name $name cell $cell pin $P like $like dir $dir v0 $v0 v1 $v1 cslew $cslew rslew $rslew \
+        H $H tc $tc drives $drives trig $trig tdir $tdir td $td prior $prior expected $expected \
+        transition [expr {$prior != $expected}] \
+        lo [expr {-0.5 * $H}] hi [expr {$like eq "setup" ? $H : 0.5 * $H}] far [expr {$like eq "setup" ? $H : 0.5 * $H}]]
+}
+
+proc scathe::constraint::deck {s x} {
+    set cell [dict get $s cell]
+    set P [dict get $s pin]
+    set tc [dict get $s tc]
+    set H [dict get $s H]
+    set dir [dict get $s dir]
+    set drives [dict get $s drives]
+    if {[dict get $s like] eq "setup"} {
+        dict set drives $P [list pwl [dict get $s v0] [list [expr {$tc - $x}] $dir] [dict get $s cslew]]
+    } else {
+        dict set drives $P [list pwl [dict get $s v1] [list [expr {$tc - $H}] [scathe::seqdeck::other $dir] [expr {$tc + $x}] $dir] [dict get $s cslew]]
+    }
+    set exp [dict get $s expected]
+    set odir [expr {$exp ? "rise" : "fall"}]
+    set v [scathe::seqdeck::common $cell [format "check %s x=%.4gps" [dict get $s name] [expr {$x*1e12}]]]
+    dict set v OPTIONS [scathe::seqdeck::options]
+    dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
+    dict set v LOAD [format %.6g [load]]
+    dict set v TSTEP [scathe::seqdeck::tstep [list [dict get $s cslew] [dict get $s rslew]]]
+    dict set v TSTOP [format %.6e [expr {$tc + $H}]]
+    dict set v TRIG [dict get $s trig]
+    dict set v TRIG_DIR [dict get $s tdir]
+    dict set v TD [format %.6e [dict get $s td]]
+    dict set v VIN_TH [scathe::seqdeck::th input_threshold_pct_[dict get $s tdir]]
+    dict set v VOUT_TH [scathe::seqdeck::th output_threshold_pct_$odir]
+    dict set v OUT_DIR $odir
+    dict set v TCHK [format %.6e [expr {$tc + 0.9 * $H}]]
+    return [scathe::deck::fill seq_check $v]
+}
+
+# 1 when the check passes (see the criterion at the top).
+proc scathe::constraint::judge {s m} {
+    variable pushout
+    set vdd [scathe::corner::voltage]
+    set band [expr {$pushout * $vdd}]
+    set exp [dict get $s expected]
+    set vchk [dict get $m vchk]
+    set settled [expr {$exp ? $vchk >= $vdd - $band : $vchk <= $band}]
+    if {[dict get $s transition]} {
+        set d [dict get $m delay]
+        if {$d eq "failed" || $d <= 0} { return 0 }
+        return [expr {$settled && $d <= (1.0 + $pushout) * [dict get $s relaxed]}]
+    }
+    set still [expr {$exp ? [dict get $m vmin] >= $vdd - $band : [dict get $m vmax] <= $band}]
+    return [expr {$settled && $still}]
+}
+
+# Relaxed delays (the deck with the pin edge farthest from the clock, key far), then the
+# lockstep bisection between each search's lo and hi (the whole window unless a caller narrowed
+# it; a bracket that does not hold is an error, never widened silently).
+# Returns the searches with key x (s).
+proc scathe::constraint::solve {searches label {resolution ""}} {
+    if {$resolution eq ""} { set resolution $scathe::constraint::resolution }
+    set decks {}
+    foreach s $searches { lappend decks [deck $s [dict get $s far]] }
+    set res [scathe::run::batch $decks "$label (relaxed)"]
+    set out {}
+    foreach s $searches m $res {
+        if {[dict get $s transition]} {
+            set d [dict get $m delay]
+            if {$d eq "failed"} {
+                scathe_error 2455 "[dict get $s name]: the output does not switch even with the pin edge far from the clock (relaxed deck [file join [scathe::env::cache_dir] decks [scathe::cache::key [deck $s [dict get $s far]]].sp])."
+            }
+            dict set s relaxed $d
+        }
+        lappend out $s
+    }
+    return [scathe::search::bisect $out scathe::constraint::deck scathe::constraint::judge $resolution $label]
+}
+
+# tables CELL ARC CSLEWS1 CSLEWS2 G -> dict rise_constraint/fall_constraint -> table (ps).
+proc scathe::constraint::tables {cell arc c1 c2 g} {
+    set ts [dict get $g ts]
+    set searches {}
+    set dirs [directions $cell $arc]
+    foreach dir $dirs {
+        foreach a $c1 { foreach b $c2 {
+            lappend searches [plan $cell $arc $dir [expr {$a * $ts}] [expr {$b * $ts}]]
+        } }
+    }
+    set res [solve $searches "[dict get $arc timing_type] $cell [dict get $arc to]"]
+    set out {}
+    set k 0
+    foreach dir $dirs {
+        set flat {}
+        foreach a $c1 { foreach b $c2 { lappend flat [dict get [lindex $res $k] x]; incr k } }
+        dict set out ${dir}_constraint [scathe::chartiming::table [dict get $g constraint_template] $c1 $c2 $flat $ts]
+    }
+    return $out
+}

@@ -1,0 +1,84 @@
+# Table files for calc_path when char_timing's own files (build/tables) do not hold a cell yet:
+# the same measurement (scathe::chartiming::measure_arcs and ::pins: comb.tcl, seq_delay.tcl,
+# constraint.tcl, pincap.tcl) and the same file format, written under another root
+# (default build/path/tables) so that the timing engineer's folder is never touched.
+
+namespace eval scathe::pathtables {}
+
+proc scathe::pathtables::default_root {} { return [file join $scathe::home build path tables] }
+
+# make CELL ROOT ?SLEWS? ?LOADS? ?TYPES? -> path of ROOT/<set>/<CELL>.tcl (slews ps, loads fF;
+# default the header's 7x7 grid). Constraint grids use the same slews for both indices. TYPES
+# (globs on "timing_type/pin", default all) limits the arcs measured, e.g.
+# {rising_edge setup_rising/D} for a setup-only path test; the file then holds only those arcs
+# (stated in its meta).
+proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"}} {
+    set g [scathe::chartiming::grids]
+    if {$slews eq ""} { set slews [dict get $g slews] }
+    if {$loads eq ""} { set loads [dict get $g loads] }
+    set c [scathe::cells::get $cell]
+    set t0 [clock milliseconds]
+    set all [scathe::cells::arcs $cell]
+    set keep {}
+    foreach a $all {
+        set key [dict get $a timing_type]/[dict get $a to]
+        foreach ty $types {
+            if {[string first / $ty] < 0} { append ty /* }
+            if {[string match $ty $key]} { lappend keep $a; break }
+        }
+    }
+    # measure_arcs reads the registry: hand it the kept arcs only, and restore the registry after.
+    set scathe::cells::arcs($cell) $keep
+    set rc [catch {scathe::chartiming::measure_arcs $cell $g $slews $loads $slews $slews} timing opts]
+    set scathe::cells::arcs($cell) $all
+    if {$rc} { return -options $opts $timing }
+    set pins [scathe::chartiming::pins $cell $g $slews]
+    set meta [dict create ngspice [scathe::env::ngspice_version] describe [scathe::corner::describe] \
+        age [scathe::age::describe] grid "slews {$slews} ps, loads {$loads} fF" \
+        criterion [scathe::constraint::criterion_text] \
+        pin_capacitance [scathe::pincap::method_text] \
+        source "lib/scathe/path_tables.tcl (chartiming measurement, calc_path root)" arcs $types \
+        wall_s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+    set st [scathe::seqinfo::get $cell]
+    set d [dict create cell $cell flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
+        age [scathe::age::tag] stress [scathe::age::get stress] meta $meta \
+        kind [dict get $c kind] area [scathe::area::of $cell]]
+    foreach grp {ff latch statetable} {
+        if {[dict exists $st $grp]} { dict set d $grp [dict get $st $grp] }
+    }
+    if {[dict exists $st clock_gating_integrated_cell]} {
+        dict set d clock_gating_integrated_cell [dict get $st clock_gating_integrated_cell value]
+    }
+    dict set d pins $pins
+    dict set d timing $timing
+    set path [file join $root [scathe::pathcalc::set_name] $cell.tcl]
+    set text "# Scathe table file: $cell, [scathe::corner::describe], [scathe::age::describe]\n"
+    append text "# Written by lib/scathe/path_tables.tcl for calc_path. Units: ps, fF. Every number from ngspice runs.\n"
+    dict for {k v} $d {
+        if {$k in {pins timing meta}} {
+            append text "$k \{\n"
+            if {$k eq "timing"} {
+                foreach e $v { append text "  [list $e]\n" }
+            } else {
+                dict for {k2 v2} $v { append text "  [list $k2 $v2]\n" }
+            }
+            append text "\}\n"
+        } else {
+            append text "[list $k $v]\n"
+        }
+    }
+    scathe::cache::write_atomic $path $text
+    return $path
+}
+
+# ensure CELLS ROOT ?SLEWS? ?LOADS?: make the table files missing from every root searched.
+proc scathe::pathtables::ensure {cells root {slews ""} {loads ""}} {
+    set roots [expr {[llength $scathe::pathcalc::roots] ? $scathe::pathcalc::roots : [scathe::pathcalc::default_roots]}]
+    set made {}
+    foreach cell $cells {
+        if {![catch {scathe::pathcalc::table $cell $roots}]} continue
+        scathe::log::msg "calc_path: no table file for $cell in [scathe::pathcalc::set_name]; measuring it into $root"
+        lappend made [make $cell $root $slews $loads]
+    }
+    return $made
+}

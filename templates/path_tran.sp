@@ -1,0 +1,27 @@
+* {{TITLE}}
+* Whole-path transient for calc_path: the path netlist's cells (prepared kit subcircuits, same
+* view as the tables) wired as in the netlist; clock and launch data driven by the header's
+* normalized_driver_waveform; tie-offs from DC sources; wire loads as grounded capacitors.
+* Nets are named p_<net>. Measures: 50% arrivals from the clock port edge, 10-90 slews, and for
+* a strike run the 50% pulse widths at each net after the struck one.
+* scathe-optional: {{OPTIONAL}}
+.include {{MODEL_CARD}}
+{{NETLISTS}}
+.temp {{TEMP}}
+{{AGE_PARAMS}}
+.param vdd={{VDD}}
+{{OPTIONS}}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VTIE0 tie0 0 0
+VTIE1 tie1 0 {vdd}
+{{SOURCES}}
+{{INSTANCES}}
+{{WIRES}}
+{{STRIKE}}
+.tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+{{MEASURES}}
+.control
+pre_osdi {{OSDI}}
+.endc
+.end

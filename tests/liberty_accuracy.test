@@ -1,0 +1,126 @@
+# Reference: the shipped NLDM tables (INVBUF for the REAL INVx1 3x3 table measured here; SEQ for char_timing's tables when they exist); bounds are issue 4's: median |error| <= 5% delay/transition, <= 10% constraint, 2 ps where |ref| < 5 ps.
+source [file join [file dirname [info script]] testlib.tcl]
+source [file join $::T(root) tests cases liberty_setup.tcl]
+fresh_cache liberty_accuracy
+reset_scathe
+set ::ROOT [file join [scathe::env::cache_dir] acc]
+file delete -force $::ROOT
+set ::INV [make_inv_table [file join $::ROOT tables]]
+set ::REAL [file join $::T(root) build tables]
+testConstraint freshTables [file exists [file join $::REAL R_TT_fresh_dc DFFHQNx1.tcl]]
+testConstraint agedTables [expr {[llength [glob -nocomplain [file join $::REAL R_TT_dvt*_dc DFFHQNx1.tcl]]] > 0 && [llength [glob -nocomplain [file join $::REAL R_TT_dvt*_ac DFFHQNx1.tcl]]] > 0}]
+testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
+
+test acc-interp-1 {reference lookup: exact on grid points, bilinear between them (hand-computed)} -body {
+    set ref {index_1 {10 20} index_2 {1 3} values {{10 30} {20 60}}}
+    list [scathe::accuracy::interp $ref 10 1] [scathe::accuracy::interp $ref 20 3] [scathe::accuracy::interp $ref 15 2] \
+         [scathe::accuracy::interp {index_1 {5 10} values {{4 8}}} 7.5]
+} -result {10.0 60.0 30.0 6.0}
+
+test acc-mode-1 {a constraint whose reference is under 5 ps in magnitude is compared in ps; larger ones and delays relatively} -body {
+    set out {}
+    foreach {type ours ref} {setup 6.0 3.0 hold -1.0 -4.9 setup 22.0 20.0 cell_rise 3.3 3.0} {
+        set p [scathe::accuracy::point X D CLK setup_rising t $type $ours $ref]
+        lappend out [dict get $p mode] [format %.3g [dict get $p err]]
+    }
+    set out
+} -result {abs 3 abs 3.9 rel 0.1 rel 0.1}
+
+test acc-summary-1 {median and worst over the points, pass against the bound} -body {
+    set ps {}
+    foreach e {0.01 -0.02 0.03 0.09 -0.04} {
+        lappend ps [dict create type cell_rise mode rel err $e cell X pin Y related A table cell_rise]
+    }
+    set s [lindex [scathe::accuracy::summarise $ps] 0]
+    list [dict get $s median] [dict get $s worst] [dict get $s bound] [dict get $s pass]
+} -result {0.03 0.09 0.05 1}
+
+# Bound: issue 7's landing bound, median <= 10% against the shipped tables (extracted netlists).
+# Issue 4's own goal is 5%; measured here INVx1 cell_fall sits 5.3-13.7% slow at every point
+# (cell_rise 2.9-5.3%), not numerically: maxstep 0.1 ps moves it < 0.05% and 27 C instead of 25 C
+# < 0.2%. It is a model-card/driver difference against Liberate, reported in the accuracy report,
+# not hidden: the report keeps the 5% goal and marks the arc as failing it.
+test acc-inv-1 {INVx1 (real ngspice, 3x3 points of the delay grid): median |error| vs shipped INVBUF <= 10% (issue 7 bound) for each delay and transition table} -setup {
+    set saved $scathe::accuracy::bound
+    set scathe::accuracy::bound {delay 0.10 constraint 0.10}
+} -cleanup {
+    set scathe::accuracy::bound $saved
+} -body {
+    set out {}
+    foreach s [scathe::accuracy::summarise [scathe::accuracy::compare_table [table_of $::INV]]] {
+        if {[dict get $s type] eq "capacitance"} continue
+        lappend out [dict get $s type] [expr {[dict get $s pass] ? "ok" : [format "median %.2f%%" [expr {100 * [dict get $s median]}]]}]
+    }
+    set out
+} -result {cell_fall ok cell_rise ok fall_transition ok rise_transition ok}
+
+test acc-seq-1 {char_timing's fresh R TT tables: median |error| within the issue's bound for every arc type} -constraints freshTables -body {
+    set pts {}
+    foreach t [scathe::accuracy::load_set [file join $::REAL R_TT_fresh_dc]] { lappend pts {*}[scathe::accuracy::compare_table $t] }
+    set bad {}
+    foreach s [scathe::accuracy::summarise $pts] {
+        if {[dict get $s type] eq "capacitance"} continue
+        if {![dict get $s pass]} { lappend bad "[dict get $s type]/[dict get $s mode] median [dict get $s median] > [dict get $s bound]" }
+    }
+    set bad
+} -result {}
+
+proc shifted {t d {only_first 0}} {
+    set tim {}
+    foreach tg [dict get $t timing] {
+        dict for {k tb} [dict get $tg tables] {
+            set rows {}
+            set first 1
+            foreach r [dict get $tb values] {
+                set nr {}
+                foreach v $r { lappend nr [expr {($only_first && !$first) ? $v : $v + $d}]; set first 0 }
+                lappend rows $nr
+            }
+            dict set tg tables $k values $rows
+        }
+        lappend tim $tg
+    }
+    dict set t timing $tim
+    dict set t age dvt41mV
+    return $t
+}
+
+test acc-morning-1 {morning answer arithmetic: every point +2 ps is reported as +2 ps and 'every point slower'; one point not slower is caught} -body {
+    set f [table_of [lindex [make_synthetic_tables [file join $::ROOT syn] {DFFHQNx1}] 0]]
+    set out {}
+    foreach r [scathe::accuracy::morning [list $f] [list [shifted $f 2.0]]] {
+        lappend out [dict get $r what] [format %.2f [dict get $r median_ps]] [dict get $r every_point_grew]
+    }
+    foreach r [scathe::accuracy::morning [list $f] [list [shifted $f 2.0 1]]] {
+        lappend out [dict get $r what] [dict get $r every_point_grew]
+    }
+    set out
+} -result {clk_to_q 2.00 1 setup 2.00 1 clk_to_q 0 setup 0}
+
+test acc-morning-real-1 {char_timing's aged DFFHQNx1: clk-to-Q and setup larger than fresh at every table point, DC more than AC} -constraints {freshTables agedTables} -body {
+    set fresh [list [table_of [file join $::REAL R_TT_fresh_dc DFFHQNx1.tcl]]]
+    set bad {}
+    set med {}
+    foreach f [glob [file join $::REAL R_TT_dvt*_*c DFFHQNx1.tcl]] {
+        foreach r [scathe::accuracy::morning $fresh [list [table_of $f]]] {
+            if {![dict get $r every_point_grew]} { lappend bad "[dict get $r age] [dict get $r stress] [dict get $r what]" }
+            dict set med [dict get $r age] [dict get $r what] [dict get $r stress] [dict get $r median_ps]
+        }
+    }
+    dict for {age w} $med {
+        dict for {what s} $w {
+            if {[dict exists $s dc] && [dict exists $s ac] && [dict get $s dc] <= [dict get $s ac]} { lappend bad "$age $what DC <= AC" }
+        }
+    }
+    set bad
+} -result {}
+
+test acc-report-1 {report_accuracy writes the markdown (table, histograms, morning section) and a PNG made by gnuplot} -constraints gnuplot -body {
+    set r [report_accuracy -tables [file join $::ROOT tables] -flavour R -corner TT -out [file join $::ROOT reports]]
+    set md [scathe::liberty::read_text [dict get $r md]]
+    set f [open [dict get $r png] rb]; set magic [read $f 4]; close $f
+    list [file tail [dict get $r md]] [regexp {\| cell_rise \| relative \| 9 \|} $md] [regexp {cell_fall \(relative, 9 points\)\n  0-1%} $md] \
+        [regexp {## Morning answer} $md] [string equal $magic "\x89PNG"]
+} -result {accuracy_R_TT.md 1 1 1 1}
+
+cleanupTests

@@ -23,6 +23,19 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | comb.tcl | combinational arc measurement (templates/comb_delay.sp) |
 | device.tcl | single-device threshold (templates/vth_device.sp) |
 | commands.tcl | user commands of the core |
+| storage_nodes.tcl | storage nodes from the .cdl (two-net drive loops), mapped to extracted PM nets by colour refinement of the device graph; n-/p-drain strike nodes |
+| qcrit.tcl | Qcrit decks (templates/qcrit_cell.sp + qcrit_strike.sp), reference states with the 5%-of-VDD mapping check, searches, judge, direct checks |
+| qcrit_table.tcl | Qcrit rows in fC, change vs fresh, SERR = exp((Qf - Qa)/Qs), independent check of a table |
+| qcrit_report.tcl | `write_qcrit`: reports/qcrit_<flavour>_<corner>.{csv,md} |
+| commands_qcrit.tcl | define_qcrit, report_storage_nodes, char_qcrit, check_qcrit, write_qcrit (cells/seq_qcrit.tcl holds the set-up of the seven cells) |
+| path_netlist.tcl | `scathe::pathnl::load_spec` (structural Verilog of our cells, or a Tcl list), `trace` -> launch flop, combinational stages, capture flop, clock stages (ICG) |
+| path_tables.tcl | table files for calc_path missing from build/tables, measured with char_timing's code into build/path/tables (arc subset allowed) |
+| path_calc.tcl | `scathe::pathcalc::calc`: OpenSTA-style bilinear lookup, slew propagation, pin-cap + wire loads, arrival/required/slack (setup or hold) |
+| set_prop.tcl | struck-gate SET table (templates/set_gate.sp + qcrit_strike.sp), stage-by-stage width propagation, masking, latching window |
+| sdf_writer.tcl | SDF 3.0 of a calc_path result (IOPATH, SETUP/HOLD) |
+| path_sim.tcl | whole-path transistor-level reference (templates/path_tran.sp): arrivals/slews, strike pulse widths |
+| path_sta.tcl | OpenSTA comparison: Liberty from the same table files, SDC, scripts/path_sta.tcl |
+| commands_path.tcl | calc_path, sim_path |
 
 Templates live in `templates/*.sp` with `{{NAME}}` placeholders; every deck ends with a
 `.control pre_osdi <osdi> .endc` block so it reruns by hand with `ngspice -b`.
