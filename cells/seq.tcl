@@ -56,8 +56,8 @@ define_arc SDFHx1 -from CLK -to D -timing_type setup_rising -side {SE 0}
 define_arc SDFHx1 -from CLK -to D -timing_type hold_rising -side {SE 0}
 define_arc SDFHx1 -from CLK -to SI -timing_type setup_rising -side {SE 1}
 define_arc SDFHx1 -from CLK -to SI -timing_type hold_rising -side {SE 1}
-define_arc SDFHx1 -from CLK -to SE -timing_type setup_rising -side {D 0 SI 1}
-define_arc SDFHx1 -from CLK -to SE -timing_type hold_rising -side {D 0 SI 1}
+define_arc SDFHx1 -from CLK -to SE -timing_type setup_rising
+define_arc SDFHx1 -from CLK -to SE -timing_type hold_rising
 define_arc SDFHx1 -from CLK -to CLK -timing_type min_pulse_width -side {SE 0 SI 0}
 
 # --- DFFASRHQNx1: rising-edge flop with active-low async RESETN/SETN (kit's stand-in for ASYNC_DFFHx1)

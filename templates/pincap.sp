@@ -17,6 +17,9 @@ CLOAD out 0 {{LOAD}}
 .meas tran charge_rise integ i(V_{{PIN}}) from={{T0_RISE}} to={{T1_RISE}}
 .meas tran charge_fall integ i(V_{{PIN}}) from={{T0_FALL}} to={{T1_FALL}}
 .control
+* One OpenMP thread: with the default two, four ngspice threads on two cores spin-wait on
+* each other (4 INVx1 decks on 2 cores: 101 s with two threads, 0.27 s with one).
+set num_threads=1
 pre_osdi {{OSDI}}
 .endc
 .end

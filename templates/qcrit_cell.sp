@@ -23,6 +23,9 @@ CLOAD out 0 {{LOAD}}
 .meas tran vout_max max v(out) from={{TCHECK}} to={{TSTOP}}
 {{NODE_MEASURES}}
 .control
+* One OpenMP thread: with the default two, four ngspice threads on two cores spin-wait on
+* each other (4 INVx1 decks on 2 cores: 101 s with two threads, 0.27 s with one).
+set num_threads=1
 pre_osdi {{OSDI}}
 .endc
 .end

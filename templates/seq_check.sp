@@ -22,6 +22,9 @@ CLOAD out 0 {{LOAD}}
 .meas tran vmax max v(out) from={{TD}} to={{TCHK}}
 .meas tran vmin min v(out) from={{TD}} to={{TCHK}}
 .control
+* One OpenMP thread: with the default two, four ngspice threads on two cores spin-wait on
+* each other (4 INVx1 decks on 2 cores: 101 s with two threads, 0.27 s with one).
+set num_threads=1
 pre_osdi {{OSDI}}
 .endc
 .end

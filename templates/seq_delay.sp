@@ -21,6 +21,9 @@ CLOAD out 0 {{LOAD}}
 .meas tran rise_transition trig v(out) val={{SLEW_LO_RISE}} rise=1 td={{TD_RISE}} targ v(out) val={{SLEW_HI_RISE}} rise=1 td={{TD_RISE}}
 .meas tran fall_transition trig v(out) val={{SLEW_HI_FALL}} fall=1 td={{TD_FALL}} targ v(out) val={{SLEW_LO_FALL}} fall=1 td={{TD_FALL}}
 .control
+* One OpenMP thread: with the default two, four ngspice threads on two cores spin-wait on
+* each other (4 INVx1 decks on 2 cores: 101 s with two threads, 0.27 s with one).
+set num_threads=1
 pre_osdi {{OSDI}}
 .endc
 .end

@@ -15,6 +15,9 @@ NN dn gn 0 0 {{NMOS}} l={{LENGTH}} nfin={{NFIN}} delvtrand={scathe_dvtn}
 .meas dc vth_p find v(g) when i(VDP)={{ICRIT}}
 .meas dc vth_n find v(gn) when i(VDN)=-{{ICRIT}}
 .control
+* One OpenMP thread: with the default two, four ngspice threads on two cores spin-wait on
+* each other (4 INVx1 decks on 2 cores: 101 s with two threads, 0.27 s with one).
+set num_threads=1
 pre_osdi {{OSDI}}
 .endc
 .end

@@ -4,14 +4,15 @@ fresh_cache path_spice
 load_cells comb
 load_cells seq
 
-# 3x3 subgrid of the header's 7x7 grid around the path's slews and loads (indices 0 2 3, 0 1 2).
+# 3x3 subgrid of the header's 7x7 grid around the path's slews and loads (indices 0 2 3, 0 1 2); the
+# constraint tables of DFFHQNx1 on data slews 5, 20, 40 ps at the one clock slew of the tests (20 ps).
 set ::ROOT [file join [scathe::env::cache_dir] tables]
 set ::V [file join $::T(root) tests cases path_inv3.v]
 set ::W {n0 1fF n1 1fF n2 1fF n3 1fF}
 set ::OPTS [list -period 500ps -clock_slew 20ps -wire $::W -tables $::ROOT]
 reset_scathe
 scathe::pathtables::make INVx1 $::ROOT {5 20 40} {0.72 1.44 2.88}
-scathe::pathtables::make DFFHQNx1 $::ROOT {5 20 40} {0.72 1.44 2.88} {rising_edge setup_rising/D hold_rising/D}
+scathe::pathtables::make DFFHQNx1 $::ROOT {5 20 40} {0.72 1.44 2.88} {rising_edge setup_rising/D hold_rising/D} {20}
 
 # Failures of calc vs OpenSTA (relative 1% on arrival and slack, per data-pin transition).
 proc sta_failures {r x} {

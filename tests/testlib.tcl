@@ -9,7 +9,11 @@ set scathe::log::quiet [expr {![info exists ::env(SCATHE_VERBOSE)]}]
 
 # A fresh cache folder below the suite's cache (or a temporary one).
 proc fresh_cache {name} {
-    set base [expr {[info exists ::env(SCATHE_CACHE)] ? $::env(SCATHE_CACHE) : "/tmp/scathe-test-[pid]"}]
+    # The base is the cache dir the file started with (not the previous test's), so caches do not nest.
+    if {![info exists ::T(cache_base)]} {
+        set ::T(cache_base) [expr {[info exists ::env(SCATHE_CACHE)] ? $::env(SCATHE_CACHE) : "/tmp/scathe-test-[pid]"}]
+    }
+    set base $::T(cache_base)
     set d [file join $base $name]
     file delete -force $d
     file mkdir $d

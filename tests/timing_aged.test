@@ -50,6 +50,7 @@ test timing-aged-setup-1 {D setup_rising rise/fall (constrained x related slews 
         foreach p $plans c $coarse {
             dict set p lo [expr {[dict get $c x] - 2e-12}]
             dict set p hi [expr {[dict get $c x] + 6e-12}]
+            dict set p narrowed 1
             lappend ss $p
         }
         set r($a) [lmap s [scathe::constraint::solve $ss "setup $a" 0.02e-12] {dict get $s x}]

@@ -8,6 +8,9 @@
 #   delay (the same deck with the constrained edge far away) and ends within pushout*VDD of its
 #   rail; where the output must not switch (latch hold, removal, a gated ICG clock), it passes
 #   when the output stays within pushout*VDD of its rail. pushout = 10%.
+#   Why 10%: on the DFFHQNx1 3x3 sample against the shipped tables, 5% moved setup fall at
+#   5/320 ps from -47 ps to +6 ps (shipped -38 ps) and raised every hold value (mostly above the
+#   shipped ones); 10% was closer to the shipped value on 26 of the 36 points.
 # The constraint is the smallest passing separation, found to `resolution`, measured between the
 # 50% (input threshold) crossings: setup/recovery = clock edge - pin edge, hold/removal =
 # pin edge - clock edge.
@@ -18,6 +21,9 @@
 #   setup-like: pin starts at v0 and switches to v1 at tc - x, x in [-H/2, H];
 #   hold-like: pin starts at v1, switches to v0 at tc - H and back to v1 at tc + y, y in [-H/2, H/2].
 # The output is checked at tc + 0.9H; the simulation stops at tc + H.
+# Inputs that are neither clock, constrained pin nor -side pin are enumerated (conditions) and
+# the table keeps the worst (largest) value: measured on SDFHx1 SE setup, one condition gives
+# 16/11 ps and the other 29/39 ps, the shipped unconditional table 29/38 ps.
 
 namespace eval scathe::constraint {
     variable pushout 0.10
@@ -27,7 +33,7 @@ namespace eval scathe::constraint {
 proc scathe::constraint::criterion_text {} {
     variable pushout
     variable resolution
-    return [format "output transition within %g%% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within %g%% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within %g%% of VDD of its rail; separation between 50%% crossings, bisection to %g ps" \
+    return [format "output transition within %g%% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within %g%% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within %g%% of VDD of its rail; separation between 50%% crossings, bisection to %g ps; worst value over the other inputs' levels" \
         [expr {$pushout*100}] [expr {$pushout*100}] [expr {$pushout*100}] [expr {$resolution*1e12}]]
 }
 
@@ -69,8 +75,31 @@ proc scathe::constraint::directions {cell arc} {
     scathe_error 2451 "$cell: $p is asserted at both levels?"
 }
 
+# Conditions of a check: every level combination of the inputs that are neither the clock, the
+# constrained pin nor an arc -side pin, under which the constrained pin changes the output
+# ({} when there are no such inputs). A table is the worst (largest) constraint over them, as a
+# Liberty arc without `when` must hold whatever the other inputs do.
+proc scathe::constraint::conditions {cell arc} {
+    set clk [dict get [scathe::seqdeck::clocking $cell] clock]
+    set P [dict get $arc to]
+    set side [dict get $arc side]
+    set free {}
+    foreach p [dict get [scathe::cells::get $cell] inputs] {
+        if {$p ne $clk && $p ne $P && ![dict exists $side $p]} { lappend free $p }
+    }
+    if {![llength $free]} { return [list {}] }
+    set out {}
+    foreach lv [scathe::pincap::combos $free] {
+        set a [scathe::seqdeck::captured_output $cell [dict merge $side $lv [dict create $P 0]]]
+        set b [scathe::seqdeck::captured_output $cell [dict merge $side $lv [dict create $P 1]]]
+        if {$a != $b} { lappend out $lv }
+    }
+    if {![llength $out]} { scathe_error 2453 "$cell: no level of {$free} lets $P change the output." }
+    return $out
+}
+
 # The static part of one check: everything but the separation x.
-proc scathe::constraint::plan {cell arc dir cslew rslew} {
+proc scathe::constraint::plan {cell arc dir cslew rslew {fixed_in ""}} {
     set ck [scathe::seqdeck::clocking $cell]
     set kind [dict get $ck kind]
     set clk [dict get $ck clock]
@@ -88,14 +117,12 @@ proc scathe::constraint::plan {cell arc dir cslew rslew} {
     foreach p [dict get $c inputs] {
         if {$p ne $clk && $p ne $P && ![dict exists $side $p]} { lappend free $p }
     }
-    # Levels of the free inputs: the first combination under which the pin matters.
-    set fixed ""
-    foreach lv [scathe::pincap::combos $free] {
-        set a [scathe::seqdeck::captured_output $cell [dict merge $side $lv [dict create $P $v0]]]
-        set b [scathe::seqdeck::captured_output $cell [dict merge $side $lv [dict create $P $v1]]]
-        if {$a != $b} { set fixed $lv; break }
+    # Levels of the free inputs: as given (one of conditions), else the first under which P matters.
+    if {$fixed_in ne ""} {
+        set fixed $fixed_in
+    } else {
+        set fixed [lindex [conditions $cell $arc] 0]
     }
-    if {$fixed eq "" && [llength $free]} { scathe_error 2453 "$cell: no level of {$free} lets $P change the output." }
     set lv0 [dict merge $side $fixed [dict create $P $v0]]
     set lv1 [dict merge $side $fixed [dict create $P $v1]]
     set o0 [scathe::seqdeck::captured_output $cell $lv0]
@@ -205,7 +232,50 @@ proc scathe::constraint::solve {searches label {resolution ""}} {
         }
         lappend out $s
     }
+    set out [narrow $out $label]
     return [scathe::search::bisect $out scathe::constraint::deck scathe::constraint::judge $resolution $label]
+}
+
+# Cheaper brackets: try the window +-(20 ps + (constrained + related slew) / 4) inside [lo, hi]
+# (it holds every shipped DFFHQNx1 value with room to spare), judged in one batch. Where it holds
+# it replaces the bracket; where one end is on the wrong side, the bracket becomes the part of
+# [lo, hi] beyond it. Either way bisect checks its bracket again (those decks are cached), so a
+# bracket is never assumed. Searches a caller already narrowed (key narrowed) are left alone.
+proc scathe::constraint::narrow {searches label} {
+    set decks {}
+    set idx {}
+    set k 0
+    foreach s $searches {
+        if {![dict exists $s narrowed] && [dict exists $s cslew]} {
+            set w [expr {20e-12 + 0.25 * ([dict get $s cslew] + [dict get $s rslew])}]
+            set a [expr {max([dict get $s lo], -$w)}]
+            set b [expr {min([dict get $s hi], $w)}]
+            if {$b > $a} {
+                lappend idx $k $a $b
+                lappend decks [deck $s $a] [deck $s $b]
+            }
+        }
+        incr k
+    }
+    if {![llength $decks]} { return $searches }
+    set res [scathe::run::batch $decks "$label (window)"]
+    set r 0
+    foreach {k a b} $idx {
+        set s [lindex $searches $k]
+        set ja [judge $s [lindex $res $r]]
+        set jb [judge $s [lindex $res [expr {$r + 1}]]]
+        incr r 2
+        if {!$ja && $jb} {
+            dict set s lo $a; dict set s hi $b
+        } elseif {$ja} {
+            dict set s hi $a
+        } else {
+            dict set s lo $b
+        }
+        dict set s narrowed 1
+        lset searches $k $s
+    }
+    return $searches
 }
 
 # tables CELL ARC CSLEWS1 CSLEWS2 G -> dict rise_constraint/fall_constraint -> table (ps).
@@ -213,17 +283,22 @@ proc scathe::constraint::tables {cell arc c1 c2 g} {
     set ts [dict get $g ts]
     set searches {}
     set dirs [directions $cell $arc]
+    set conds [conditions $cell $arc]
     foreach dir $dirs {
-        foreach a $c1 { foreach b $c2 {
-            lappend searches [plan $cell $arc $dir [expr {$a * $ts}] [expr {$b * $ts}]]
-        } }
+        foreach a $c1 { foreach b $c2 { foreach cond $conds {
+            lappend searches [plan $cell $arc $dir [expr {$a * $ts}] [expr {$b * $ts}] $cond]
+        } } }
     }
     set res [solve $searches "[dict get $arc timing_type] $cell [dict get $arc to]"]
     set out {}
     set k 0
     foreach dir $dirs {
         set flat {}
-        foreach a $c1 { foreach b $c2 { lappend flat [dict get [lindex $res $k] x]; incr k } }
+        foreach a $c1 { foreach b $c2 {
+            set x {}
+            foreach cond $conds { lappend x [dict get [lindex $res $k] x]; incr k }
+            lappend flat [tcl::mathfunc::max {*}$x]
+        } }
         dict set out ${dir}_constraint [scathe::chartiming::table [dict get $g constraint_template] $c1 $c2 $flat $ts]
     }
     return $out

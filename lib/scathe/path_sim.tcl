@@ -209,7 +209,8 @@ proc scathe::pathsim::strike_deck {nl tr net q level wires cs {tstrike ""} {peri
     dict set v TSTOP [format %.6e $tstop]
     dict set v TMAX [format %.6g [expr {min(1e-12, 0.5 * $scathe::pulse::tr)}]]
     set vh [format %.6g [expr {0.5 * $vdd}]]
-    set tds [format %.6e $ts]
+    # Measures start 2 ps before the strike: a strong strike passes 90% within the first step.
+    set tds [format %.6e [expr {$ts - 2e-12}]]
     set lead [scathe::setprop::polarity $level]
     set meas {}
     set opt {}
@@ -239,13 +240,20 @@ proc scathe::pathsim::strike_deck {nl tr net q level wires cs {tstrike ""} {peri
     lappend meas ".meas tran q_end find v($qn) at=[format %.6e [expr {$tstop - 1e-12}]]"
     dict set v MEASURES [join $meas \n]
     dict set v OPTIONAL [join $opt " "]
-    return [list [scathe::deck::fill path_tran $v] $outnets $leads $ts]
+    # Capture flop output after taking the steady (unstruck) data level at the capture edge.
+    set cinst [dict get $C inst]
+    set cpin [dict get $C data_pin]
+    set side [scathe::pathnl::side_levels $nl $cinst [list [dict get $C clock_pin] $cpin]]
+    set dsteady [dict get [levels $nl $tr $qlevel] [lindex $nets end]]
+    set qexp [scathe::seqdeck::captured_output [dict get $C cell] [dict merge $side [dict create $cpin $dsteady]]]
+    return [list [scathe::deck::fill path_tran $v] $outnets $leads $ts $qexp]
 }
 
 # run_strike -> dict nets {net width_ps t_lead_ps lead extreme_V} list, crossed 0|1 (data pin passed 50%),
-# vd_ext, vd_pre, qinj_fC, latched (with tstrike: the capture flop's output flipped; else "").
+# vd_ext, vd_pre, qinj_fC, latched (with tstrike: the capture flop's output after the capture edge
+# differs from the one the steady data gives; else "").
 proc scathe::pathsim::run_strike {nl tr net q level wires {cs 20e-12} {tstrike ""} {period ""}} {
-    lassign [strike_deck $nl $tr $net $q $level $wires $cs $tstrike $period] deck nets leads ts
+    lassign [strike_deck $nl $tr $net $q $level $wires $cs $tstrike $period] deck nets leads ts qexp
     set m [scathe::run::one $deck "path strike [dict get $nl module]"]
     set out {}
     set i 0
@@ -258,7 +266,8 @@ proc scathe::pathsim::run_strike {nl tr net q level wires {cs 20e-12} {tstrike "
     set vh [expr {0.5 * [scathe::corner::voltage]}]
     set ve [dict get $m vd_ext]
     set crossed [expr {[lindex $leads end] eq "fall" ? $ve < $vh : $ve > $vh}]
-    set flipped [expr {([dict get $m q_pre] > $vh) != ([dict get $m q_end] > $vh)}]
+    # Latched: after the capture edge the flop holds the pulse's value, not the steady one.
+    set flipped [expr {([dict get $m q_end] > $vh) != $qexp}]
     return [dict create nets $out crossed $crossed vd_ext $ve vd_pre [dict get $m vd_pre] qinj_fC [expr {abs([dict get $m qinj]) * 1e15}] \
         latched [expr {$tstrike eq "" ? "" : $flipped}] q_pre [dict get $m q_pre] q_end [dict get $m q_end]]
 }

@@ -11,11 +11,13 @@ proc scathe::pathtables::default_root {} { return [file join $scathe::home build
 # default the header's 7x7 grid). Constraint grids use the same slews for both indices. TYPES
 # (globs on "timing_type/pin", default all) limits the arcs measured, e.g.
 # {rising_edge setup_rising/D} for a setup-only path test; the file then holds only those arcs
-# (stated in its meta).
-proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"}} {
+# (stated in its meta). RSLEWS (default SLEWS) gives the constraint tables' related-pin (clock)
+# slews separately: a test path with one clock slew needs one column only.
+proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"} {rslews ""}} {
     set g [scathe::chartiming::grids]
     if {$slews eq ""} { set slews [dict get $g slews] }
     if {$loads eq ""} { set loads [dict get $g loads] }
+    if {$rslews eq ""} { set rslews $slews }
     set c [scathe::cells::get $cell]
     set t0 [clock milliseconds]
     set all [scathe::cells::arcs $cell]
@@ -29,12 +31,12 @@ proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"}} {
     }
     # measure_arcs reads the registry: hand it the kept arcs only, and restore the registry after.
     set scathe::cells::arcs($cell) $keep
-    set rc [catch {scathe::chartiming::measure_arcs $cell $g $slews $loads $slews $slews} timing opts]
+    set rc [catch {scathe::chartiming::measure_arcs $cell $g $slews $loads $slews $rslews} timing opts]
     set scathe::cells::arcs($cell) $all
     if {$rc} { return -options $opts $timing }
     set pins [scathe::chartiming::pins $cell $g $slews]
     set meta [dict create ngspice [scathe::env::ngspice_version] describe [scathe::corner::describe] \
-        age [scathe::age::describe] grid "slews {$slews} ps, loads {$loads} fF" \
+        age [scathe::age::describe] grid "slews {$slews} ps, loads {$loads} fF, constraint related-pin slews {$rslews} ps" \
         criterion [scathe::constraint::criterion_text] \
         pin_capacitance [scathe::pincap::method_text] \
         source "lib/scathe/path_tables.tcl (chartiming measurement, calc_path root)" arcs $types \

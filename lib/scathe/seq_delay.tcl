@@ -6,6 +6,9 @@
 # pin takes 1, 0, 1 before them, changing mid-way through the inactive phase, far from any edge.
 # Edge 0 sets the state; edges 1 and 2 launch the output's two transitions (which one rises
 # follows from the cell's function). The data pin uses the same slew as the clock.
+# Step: 1 ps whatever the input slew. The output edge at the smallest load is ~18 ps (10-90%);
+# with the 5 ps step that constraint decks use at 40 ps slews it measured 20.2 ps instead of
+# 18.5 ps (DFFHQNx1 rise_transition), so the delay and transition tables keep 1 ps.
 
 namespace eval scathe::seqdelay {}
 
@@ -68,7 +71,7 @@ proc scathe::seqdelay::clock_deck {cell side slew load} {
     dict set v OPTIONS [scathe::seqdeck::options]
     dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
     dict set v LOAD [format %.6g $load]
-    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
+    dict set v TSTEP 1p
     dict set v TSTOP [format %.6e [expr {$tk(2) + $H}]]
     set v [fill_measures $v $node $act [expr {$trise - 0.5 * $H}] $node $act [expr {$tfall - 0.5 * $H}]]
     return [scathe::deck::fill seq_delay $v]
@@ -100,7 +103,7 @@ proc scathe::seqdelay::async_deck {cell rise_pin fall_pin side slew load} {
     dict set v OPTIONS [scathe::seqdeck::options]
     dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
     dict set v LOAD [format %.6g $load]
-    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
+    dict set v TSTEP 1p
     dict set v TSTOP [format %.6e [expr {$tf + $H}]]
     set v [fill_measures $v [scathe::seqdeck::node $cell $rise_pin] fall [expr {$tr - 0.5 * $H}] \
         [scathe::seqdeck::node $cell $fall_pin] fall [expr {$tf - 0.5 * $H}]]

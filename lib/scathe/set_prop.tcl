@@ -73,7 +73,9 @@ proc scathe::setprop::gate_deck {cell out levels q load} {
     dict for {p l} $levels { lappend src "V_$p in_$p 0 [expr {$l ? $vdd : 0}]" }
     set ts 50e-12
     set tf $scathe::pulse::tf
-    set tstop [expr {$ts + 12.0 * $tf + 200e-12 + 20e-12 * $load / 1e-15}]
+    # Long enough for the node to come back from the largest charge of the grid (64 fC pushes an
+    # INVx1 output well past the rail; its recovery is set by the gate, not by tf).
+    set tstop [expr {$ts + 12.0 * $tf + 600e-12 + 40e-12 * $load / 1e-15}]
     set v [scathe::deck::common [format "set_gate %s %s level %d Q %gfC load %gfF" $cell $out $level [expr {$q*1e15}] [expr {$load*1e15}]] [list [dict get $nl path]]]
     dict set v OPTIONS [scathe::seqdeck::options]
     dict set v SOURCES [join $src \n]
@@ -85,6 +87,7 @@ proc scathe::setprop::gate_deck {cell out levels q load} {
     dict set v TSTOP [format %.6e $tstop]
     dict set v TMAX [format %.6g [expr {min(1e-12, 0.5 * $scathe::pulse::tr)}]]
     dict set v TSTRIKE [format %.6e $ts]
+    dict set v TMEAS [format %.6e [expr {$ts - 2e-12}]]
     dict set v VHALF [format %.6g [expr {0.5 * $vdd}]]
     dict set v LEAD $lead
     dict set v TRAIL $trail
@@ -112,8 +115,11 @@ proc scathe::setprop::point_values {m ts level} {
     dict set d tlead [expr {([dict get $m tlead] - $ts) * 1e12}]
     foreach e {lead trail} {
         set x [dict get $m ${e}_slew]
-        if {$x eq "failed"} { set x [expr {2.0 * [dict get $m ${e}_half]}] }
-        if {$x eq "failed"} { scathe_error 2404 "struck-gate run: the pulse crossed 50% but its $e edge has no 10-50% time." }
+        if {$x eq "failed"} {
+            set x [dict get $m ${e}_half]
+            if {$x eq "failed"} { scathe_error 2404 "struck-gate run: the pulse crossed 50% but its $e edge has no 10-50% time within the run (width [dict get $m width] s)." }
+            set x [expr {2.0 * $x}]
+        }
         dict set d ${e}_slew [expr {$x * 1e12}]
     }
     return $d

@@ -1,5 +1,5 @@
-// Example path 3: the launch flop is clocked through ICGx2 (enable tied high), so the path's
-// clock edge passes the ICG's CLK->GCLK arc; DFFHQNx1 -> INV, BUF -> DFFHQNx1 clocked directly.
+// Example path 3: through the ICG: DFFHQNx1 clocked by ICGx2 GCLK -> INVx1, BUFx2 -> DFFHQNx1
+// (ICG enable tied high, test enable low; the capture flop is clocked from the clock port directly).
 module path_icg (clk, din, q);
   input clk, din;
   output q;
