@@ -35,7 +35,7 @@ test timing-aged-clkq-1 {CLK->QN cell_rise and cell_fall (3x3 sample): fresh < A
 } -cleanup reset_scathe -result {cell_rise 1 1 cell_fall 1 1}
 
 test timing-aged-setup-1 {D setup_rising rise/fall (constrained x related slews 5, 40 ps): fresh < AC 41 mV < DC 41 mV at every point} -setup reset_scathe -body {
-    foreach x [scathe::cells::arcs DFFHQNx1] { if {[dict get $x timing_type] eq "setup_rising"} { set arc $x } }
+    foreach xa [scathe::cells::arcs DFFHQNx1] { if {[dict get $xa timing_type] eq "setup_rising"} { set arc $xa } }
     # Coarse fresh search over the whole window, then every age searched to 0.02 ps in the window
     # [fresh - 2 ps, fresh + 6 ps] (bisect checks that bracket in each run; it is never widened).
     set plans {}

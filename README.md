@@ -4,7 +4,8 @@ Ageing-aware characterisation of ASAP7 sequential cells with ngspice: how much s
 and setup are on an NBTI-aged die, and how much charge flips a storage node.
 
 ```sh
-make setup example      # installs what is missing (Debian: tcllib tcllib-critcl gnuplot-nox) and runs examples/default.tcl
+make setup example      # installs what is missing (Debian: tcllib tcllib-critcl gnuplot-nox) and runs examples/default.tcl:
+                        # DFFHQNx1 clk-to-Q, setup and slave-node Qcrit fresh and at 22/41/77 mV DC and AC
 make test               # installs what is missing and runs the whole test suite (what .ci/run calls)
 ```
 
