@@ -82,7 +82,11 @@ proc report_ageing {args} {
         append out "Qcrit (fC), node storing 1, strike [scathe::qcrit::pulse_text]; SERR = exp((Qcrit_fresh - Qcrit_aged)/Qs), [dict get $q meta qs_source]\n"
         append out [format "%-6s %-6s %-8s %18s %10s %8s\n" node phase age Qcrit_fC change_% SERR]
         foreach r [dict get $q rows] {
-            set qc [expr {[dict get $r status] eq "upset" ? [format %.2f [dict get $r qcrit_fC]] : "no upset <= [dict get $r ceiling_fC]"}]
+            if {[dict get $r status] eq "upset"} {
+                set qc [format %.2f [dict get $r qcrit_fC]]
+            } else {
+                set qc "no upset <= [dict get $r ceiling_fC]"
+            }
             append out [format "%-6s %-6s %-8s %18s %10s %8s\n" [dict get $r node] [dict get $r phase] \
                 [dict get $r age] $qc [dict get $r change_pct] [dict get $r serr]]
         }
