@@ -49,6 +49,27 @@ proc scathe::chartiming::table {template i1 i2 flat scale} {
     return $d
 }
 
+# Write a table file (docs/ARCHITECTURE.md): a comment header, then one key per line, the pins,
+# timing and meta groups one entry per line. Written atomically.
+proc scathe::chartiming::write_table_file {path d title writer} {
+    set text "# Scathe table file: $title\n"
+    append text "# $writer Units: ps, fF. Every number from ngspice runs.\n"
+    dict for {k v} $d {
+        if {$k in {pins timing meta}} {
+            append text "$k \{\n"
+            if {$k eq "timing"} {
+                foreach e $v { append text "  [list $e]\n" }
+            } else {
+                dict for {k2 v2} $v { append text "  [list $k2 $v2]\n" }
+            }
+            append text "\}\n"
+        } else {
+            append text "[list $k $v]\n"
+        }
+    }
+    scathe::cache::write_atomic $path $text
+}
+
 proc scathe::chartiming::output_dir {} {
     set tag "[scathe::corner::get flavour]_[scathe::corner::get corner]_[scathe::age::tag]_[scathe::age::get stress]"
     variable out_root
@@ -210,22 +231,8 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
     set dir [output_dir]
     file mkdir $dir
     set path [file join $dir $cell.tcl]
-    set text "# Scathe table file: $cell, [scathe::corner::describe], [scathe::age::describe]\n"
-    append text "# Written by char_timing; read by the Liberty writer. Units: ps, fF. Every number from ngspice runs.\n"
-    dict for {k v} $d {
-        if {$k in {pins timing meta}} {
-            append text "$k \{\n"
-            if {$k eq "timing"} {
-                foreach e $v { append text "  [list $e]\n" }
-            } else {
-                dict for {k2 v2} $v { append text "  [list $k2 $v2]\n" }
-            }
-            append text "\}\n"
-        } else {
-            append text "[list $k $v]\n"
-        }
-    }
-    scathe::cache::write_atomic $path $text
+    write_table_file $path $d "$cell, [scathe::corner::describe], [scathe::age::describe]" \
+        "Written by char_timing; read by the Liberty writer."
     scathe::log::msg "char_timing $cell: wrote $path ([dict get $meta decks_run] decks run, [dict get $meta decks_cached] cached, [dict get $meta wall_s] s)"
     return $path
 }

@@ -54,22 +54,8 @@ proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"} {rsle
     dict set d pins $pins
     dict set d timing $timing
     set path [file join $root [scathe::pathcalc::set_name] $cell.tcl]
-    set text "# Scathe table file: $cell, [scathe::corner::describe], [scathe::age::describe]\n"
-    append text "# Written by lib/scathe/path_tables.tcl for calc_path. Units: ps, fF. Every number from ngspice runs.\n"
-    dict for {k v} $d {
-        if {$k in {pins timing meta}} {
-            append text "$k \{\n"
-            if {$k eq "timing"} {
-                foreach e $v { append text "  [list $e]\n" }
-            } else {
-                dict for {k2 v2} $v { append text "  [list $k2 $v2]\n" }
-            }
-            append text "\}\n"
-        } else {
-            append text "[list $k $v]\n"
-        }
-    }
-    scathe::cache::write_atomic $path $text
+    scathe::chartiming::write_table_file $path $d "$cell, [scathe::corner::describe], [scathe::age::describe]" \
+        "Written by lib/scathe/path_tables.tcl for calc_path."
     return $path
 }
 
