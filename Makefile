@@ -21,10 +21,14 @@ example: setup
 	bin/scathe examples/default.tcl
 
 # The landing suite (.ci/run): core, faults, fit proof, Liberty writer + OpenSTA/Yosys reading,
-# table contract, storage-node mapping, path calculator arithmetic. The long characterisation
-# files (timing_dffhqn, timing_aged, qcrit, path_spice) run in `make test-full`: their 2-core
-# runtime is not yet measured, and a landing check must fit in 60 minutes.
-CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.test qcrit_nodes.test path_calc.test
+# table contract, storage nodes, Qcrit (CI sample, playback, faults), path calculator against
+# OpenSTA and whole-path ngspice, aged DFFHQNx1 ordering. Measured on 2 cores (taskset -c 6,7,
+# SCATHE_JOBS=2, cold cache, 2026-12-16): qcrit 125 s, path_spice 70 s, timing_aged 334 s (with
+# another job on the same cores), the rest 56 s. timing_dffhqn (issue 4's 5% goal against the
+# shipped tables, 339 s) is in `make test-full` only: it fails that goal by a measured model gap
+# (reports/accuracy_R_TT.md, tests/liberty_accuracy.test), and the landing check's 10% bound is asserted by ci_sample.test.
+CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.test timing_aged.test \
+	qcrit_nodes.test qcrit.test path_calc.test path_spice.test ci_*.test
 test: setup
 	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)"
 
