@@ -22,6 +22,18 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | search.tcl | `scathe::search::bisect searches make_deck judge resolution label` (lockstep batch bisection) |
 | comb.tcl | combinational arc measurement (templates/comb_delay.sp) |
 | device.tcl | single-device threshold (templates/vth_device.sp) |
+| fit.tcl | quadratic response surface of a quantity over threshold shift and VDD (form and source in its header), sweep/fit/verify, training grid and held-out points |
+| seqinfo.tcl, seq_deck.tcl | clocking of a sequential cell (active/closing edge, captured output), deck parts shared by the sequential templates (sources, options, time step) |
+| seq_delay.tcl | clock-to-output and async-to-output decks (templates/seq_delay.sp) |
+| constraint.tcl | setup/hold/recovery/removal: one plan per table point, bisection on the stated pushout criterion (templates/seq_check.sp) |
+| mpw.tcl | min_pulse_width by bisection on the pulse width |
+| pincap.tcl | input pin capacitance (templates/pincap.sp): capacitance, rise_capacitance, fall_capacitance |
+| area.tcl | cell area from the kit's LEF SIZE |
+| char_timing.tcl | `char_timing`: every arc of a cell on the header's grids -> table file (below) |
+| liberty_writer.tcl, commands_liberty.tcl | `write_liberty`, `merge_liberty` (per-cell files, merged libraries named with the age) |
+| liberty_accuracy.tcl, accuracy_report.tcl | errors of our tables against the shipped NLDM (bilinear lookup), `report_accuracy` -> reports/accuracy_<flavour>_<corner>.md |
+| commands_fit.tcl | `verify_fit` and fitted answers between training points -> reports/fit_<flavour>_<corner>.md |
+| commands_ageing.tcl | `report_ageing`: the morning answer (clk-to-Q, setup and Qcrit at each age against fresh) |
 | commands.tcl | user commands of the core |
 | storage_nodes.tcl | storage nodes from the .cdl (two-net drive loops), mapped to extracted PM nets by colour refinement of the device graph; n-/p-drain strike nodes |
 | qcrit.tcl | Qcrit decks (templates/qcrit_cell.sp + qcrit_strike.sp), reference states with the 5%-of-VDD mapping check, searches, judge, direct checks |
@@ -38,7 +50,8 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | commands_path.tcl | calc_path, sim_path |
 
 Templates live in `templates/*.sp` with `{{NAME}}` placeholders; every deck ends with a
-`.control pre_osdi <osdi> .endc` block so it reruns by hand with `ngspice -b`.
+`.control set num_threads=1; pre_osdi <osdi> .endc` block (one OpenMP thread: two threads per
+ngspice spin-wait against each other on a 2-core machine, 40-400x slower) so it reruns by hand with `ngspice -b`.
 
 ## Table files (measurement -> Liberty writer)
 `char_timing` stores one Tcl dict per cell and (flavour, corner, age, stress) in
