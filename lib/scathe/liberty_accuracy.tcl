@@ -252,7 +252,14 @@ proc scathe::accuracy::age_values {t} {
         } else continue
         foreach tn $tabs {
             if {![dict exists $tg tables $tn]} continue
-            dict set out "$what,[dict get $tg pin],[dict get $tg related_pin],$tn" [concat {*}[dict get $tg tables $tn values]]
+            # Keyed by grid point, so an aged set on a sub-grid (char_timing -points sample)
+            # pairs with the fresh full grid at the points both hold.
+            set tb [dict get $tg tables $tn]
+            set pts {}
+            foreach a [dict get $tb index_1] row [dict get $tb values] {
+                foreach b [dict get $tb index_2] v $row { dict set pts [list [expr {double($a)}] [expr {double($b)}]] $v }
+            }
+            dict set out "$what,[dict get $tg pin],[dict get $tg related_pin],$tn" $pts
         }
     }
     return $out
@@ -272,7 +279,10 @@ proc scathe::accuracy::morning {fresh aged} {
         dict for {k vals} [age_values $t] {
             if {![dict exists $f $k]} continue
             set what [lindex [split $k ,] 0]
-            foreach a $vals b [dict get $f $k] {
+            set fk [dict get $f $k]
+            dict for {pt a} $vals {
+                if {![dict exists $fk $pt]} continue
+                set b [dict get $fk $pt]
                 if {$a eq "" || $b eq ""} continue
                 dict lappend acc $what [list $b $a]
             }
