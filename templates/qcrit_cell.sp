@@ -17,6 +17,11 @@ VCLK clk 0 {{PWL_CLK}}
 XDUT {{DUT_PORTS}} {{SUBCKT}}
 CLOAD out 0 {{LOAD}}
 {{STRIKE}}
+* Gear integration, as the timing decks use: with the default trapezoidal rule the 80 fC ceiling
+* strike on SDFHx1 N_M6_d (phase high, D=0) stopped with 'Timestep too small' at the strike;
+* gear runs it (qinj 80.02 fC). DFFHQNx1 MH and SS Qcrit are the same with both rules to the
+* 0.01 fC step (1.73, 1.38, 2.51, 2.10 fC).
+.option method=gear
 .tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}} uic
 .meas tran vout_pre find v(out) at={{TPRE}}
 .meas tran vout_min min v(out) from={{TCHECK}} to={{TSTOP}}
