@@ -1,0 +1,14 @@
+# Ageing and voltage fit targets (included by the Makefile).
+#   make fit-report  verify_fit for FIT_CELLS at FLAVOUR/CORNER (default R TT): trains on
+#                    fit::training_grid, checks direct runs at fit::heldout_points, writes
+#                    reports/fit_$(FLAVOUR)_$(CORNER).md and build/liberty/$(FLAVOUR)_$(CORNER)_fit/<CELL>.fit
+#   make test-fit    the fit tests (fit_comb: INVx1 method proof; fit_seq: the sequential cells)
+FLAVOUR ?= R
+CORNER ?= TT
+FIT_CELLS ?= DFFHQNx1 DHLx2 ICGx2
+.PHONY: fit-report test-fit
+fit-report: setup
+	bin/scathe scripts/fit_report.tcl $(FLAVOUR) $(CORNER) "$(FIT_CELLS)"
+
+test-fit:
+	$(TCLSH) tests/all.tcl -file 'fit_*.test'
