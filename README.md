@@ -10,7 +10,8 @@ make test               # installs what is missing and runs the whole test suite
 ```
 
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
-`char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, ...) run by `bin/scathe SCRIPT.tcl`;
+`char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
+`fitted_value`, ...) run by `bin/scathe SCRIPT.tcl`;
 `bin/scathe` alone opens a shell where `help` lists the commands and `help CMD` explains one.
 It writes SPICE decks from templates, runs `ngspice -b` in a bounded pool of processes (one per core,
 `set_jobs N` or `$SCATHE_JOBS` to change), caches results by deck hash, and writes Liberty that
@@ -72,3 +73,24 @@ accuracy reports written by make targets, `mk/` make fragments.
 
 `make bench` prints decks per second for 64 INVx1 decks, the pool overhead ratio and the time of a
 fully cached rerun.
+
+## Targets that write reports (regenerated, never edited by hand)
+| target | writes | what it proves |
+|---|---|---|
+| `make accuracy` | `reports/accuracy_R_TT.md` (+ PNG) | our fresh tables against the shipped NLDM, per arc type, every table point; the aged morning answer |
+| `make bench-qcrit` | `reports/qcrit_R_TT.{md,csv}` | Qcrit of every storage node, state and phase of the seven sequential cells, fresh and 22/41/77 mV AC/DC, each confirmed by direct runs |
+| `make fit-report` | `reports/fit_R_TT.md` | fits over shift and VDD against direct runs at held-out points |
+| `make path-report` | `reports/paths.md` | calc_path against whole-path ngspice runs and OpenSTA, fresh and aged |
+| `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks per constraint point |
+
+## Known gaps (measured)
+- Our fresh tables are slower than the shipped Liberate tables by a systematic offset: INVx1
+  cell_fall +5.3..+6.6% at 5 ps input slew growing to +22% at 320 ps slew and the smallest load,
+  cell_rise +3..+5% everywhere; DFFHQNx1 clk-to-Q median +5.2% (rise) / +7.0% (fall) on the 3x3
+  sample; setup/hold differ most at 320 ps clock or data slews (up to 8 ps). The pattern (fall
+  slow and slew-dependent, rise flat) says our gates switch at a higher input voltage than the
+  reference's, i.e. a device-level difference (same model card as the kit's HSPICE one,
+  parameter for parameter; BSIM-CMG through OSDI in ngspice instead of HSPICE's built-in), not a
+  measurement setting: time step, temperature and the resistor clamp each move it < 0.2%.
+  Issue 4's 5% median goal is therefore missed on cell_fall and on setup/hold; see
+  `reports/accuracy_R_TT.md`.
