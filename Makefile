@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 DEBS := tcllib tcllib-critcl gnuplot-nox
 export TMPDIR ?= /tmp
 
-.PHONY: setup example test test-full bench clean
+.PHONY: setup example test test-gaps test-full bench clean
 setup:
 	@missing=""; for p in $(DEBS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
@@ -31,6 +31,10 @@ CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.tes
 	qcrit_nodes.test qcrit.test path_calc.test path_spice.test ci_*.test
 test: setup
 	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)"
+
+# Known, measured gaps against the shipped tables (issue 4): run, and expected to fail, here only.
+test-gaps: setup
+	SCATHE_KNOWN_GAPS=1 $(TCLSH) tests/all.tcl -file "ci_sample.test timing_dffhqn.test"
 
 test-full: setup
 	$(TCLSH) tests/all.tcl
