@@ -16,6 +16,9 @@ VSS vss 0 0
 {{SOURCES}}
 XDUT {{DUT_PORTS}} {{SUBCKT}}
 CLOAD out 0 {{LOAD}}
+* Convergence aid (runner.tcl retry_deck): a run stopping with 'Timestep too small' reruns once at
+* a 1 ps step (DFFLQx4 setup_falling 160/160 ps stopped at 5 ps, ran at 2 and 1 ps).
+* scathe-retry-tstep: 1e-12
 .tran {{TSTEP}} {{TSTOP}}
 .meas tran delay trig v({{TRIG}}) val={{VIN_TH}} {{TRIG_DIR}}=1 td={{TD}} targ v(out) val={{VOUT_TH}} {{OUT_DIR}}=1 td={{TD}}
 .meas tran vchk find v(out) at={{TCHK}}

@@ -71,7 +71,7 @@ proc scathe::run::batch {decks {label "ngspice"}} {
             set i [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set k [lindex $keys $i]
-            set dpath [file join $dir $k.sp]
+            set dpath [file join $dir $k[expr {[info exists retried($i)] ? ".retry" : ""}].sp]
             scathe::cache::write_atomic $dpath [lindex $decks $i]
             start $i $dpath
         }
@@ -85,6 +85,15 @@ proc scathe::run::batch {decks {label "ngspice"}} {
             set log [dict get $r out]
             scathe::cache::write_atomic [file rootname $dpath].log $log
             if {[catch {scathe::measure::parse $dpath [lindex $decks $i] $log [dict get $r rc]} m opts]} {
+                set again [retry_deck [lindex $decks $i] $log]
+                if {$again ne "" && ![info exists retried($i)]} {
+                    set retried($i) 1
+                    lset decks $i $again
+                    lappend queue $i
+                    incr done -1
+                    scathe::log::msg "ngspice: 'Timestep too small' in $dpath; rerun once with the deck's stated smaller step (convergence aid)"
+                    continue
+                }
                 lappend errors $m
             } else {
                 scathe::cache::store [lindex $keys $i] $m
@@ -103,6 +112,23 @@ proc scathe::run::batch {decks {label "ngspice"}} {
         return -code error -errorcode [list SCATHE 1001] "[lindex $errors 0]$more"
     }
     return $results
+}
+
+# Convergence aid, declared by the deck itself: a deck holding `* scathe-retry-tstep: STEP` that
+# stops with "Timestep too small" is run once more with its .tran step (ngspice's largest step)
+# set to STEP; the value then comes from that converged run (both logs are kept, the rerun's deck
+# as <key>.retry.sp). Returns the rerun deck, or "" when the deck declares none or the failure
+# is another one. Measured: DFFLQx4 setup_falling at 160/160 ps stopped at a 5 ps step and ran at
+# 2 ps and at 1 ps (templates/seq_check.sp).
+proc scathe::run::retry_deck {deck log} {
+    if {![string match "*Timestep too small*" $log]} { return "" }
+    if {![regexp -line {^\* scathe-retry-tstep: (\S+)} $deck -> step]} { return "" }
+    set out {}
+    foreach line [split $deck \n] {
+        if {[regexp {^\.tran\s+\S+\s+(.*)$} $line -> rest]} { set line ".tran $step $rest" }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 proc scathe::run::start {i dpath} {
