@@ -35,6 +35,17 @@ proc scathe::mpw::plan {cell arc pulse slew} {
         lo $floor hi $H]
 }
 
+# The deck values both pulse-width decks share (title, sources, load, step, stop time).
+proc scathe::mpw::deck_values {cell s w drives slew tend} {
+    set v [scathe::seqdeck::common $cell [format "mpw %s w=%.4gps" [dict get $s name] [expr {$w*1e12}]]]
+    dict set v OPTIONS [scathe::seqdeck::options]
+    dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
+    dict set v LOAD [format %.6g [scathe::constraint::load]]
+    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
+    dict set v TSTOP [format %.6e $tend]
+    return $v
+}
+
 proc scathe::mpw::deck {s w} {
     if {[dict exists $s async]} { return [async_deck $s $w] }
     set cell [dict get $s cell]
@@ -58,12 +69,7 @@ proc scathe::mpw::deck {s w} {
     dict set drives [dict get $s dpin] [list pwl $v0 [list $tdata [expr {$v0 ? "fall" : "rise"}]] $slew]
     dict for {p l} [dict get $s side] { dict set drives $p [list const $l] }
     set odir [expr {[dict get $s expected] ? "rise" : "fall"}]
-    set v [scathe::seqdeck::common $cell [format "mpw %s w=%.4gps" [dict get $s name] [expr {$w*1e12}]]]
-    dict set v OPTIONS [scathe::seqdeck::options]
-    dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
-    dict set v LOAD [format %.6g [scathe::constraint::load]]
-    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
-    dict set v TSTOP [format %.6e $tend]
+    set v [deck_values $cell $s $w $drives $slew $tend]
     dict set v TRIG [scathe::seqdeck::node $cell [dict get $s clk]]
     dict set v TRIG_DIR $act
     dict set v TD [format %.6e [expr {$tc - 0.5 * $H + ([dict get $s active] ? 0 : -$w)}]]
@@ -113,12 +119,7 @@ proc scathe::mpw::async_deck {s w} {
     dict for {p l} [dict get $s side] { dict set drives $p [list const $l] }
     set odir [expr {[dict get $s expected] ? "rise" : "fall"}]
     set tend [expr {$tc + $w + $H}]
-    set v [scathe::seqdeck::common $cell [format "mpw %s w=%.4gps" [dict get $s name] [expr {$w*1e12}]]]
-    dict set v OPTIONS [scathe::seqdeck::options]
-    dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
-    dict set v LOAD [format %.6g [scathe::constraint::load]]
-    dict set v TSTEP [scathe::seqdeck::tstep [list $slew]]
-    dict set v TSTOP [format %.6e $tend]
+    set v [deck_values $cell $s $w $drives $slew $tend]
     dict set v TRIG [scathe::seqdeck::node $cell [dict get $s pin]]
     dict set v TRIG_DIR [dict get $s assert]
     dict set v TD [format %.6e [expr {$tc - 0.5 * $H}]]
