@@ -53,10 +53,10 @@ clean:
 -include mk/*.mk
 
 # make ci-log: the landing check as issue 7 asks it to be shown: a clean clone of HEAD in a
-# temporary folder, .ci/run on 2 cores (taskset -c 0,1, SCATHE_JOBS=2), cold cache; the log with
-# stage times, the summary line and the wall time goes to reports/ci_2core.txt.
+# temporary folder, .ci/run on 2 cores (taskset -c 0,1, SCATHE_JOBS=2), cold cache, empty HOME;
+# the log with stage times, the summary line and the wall time goes to reports/ci_2core.txt.
 .PHONY: ci-log
 ci-log:
-	d=$$(mktemp -d) && git clone -q . $$d/scathe && \
-	{ time (cd $$d/scathe && taskset -c 0,1 env SCATHE_JOBS=2 .ci/run); } > reports/ci_2core.txt 2>&1; \
+	d=$$(mktemp -d) && git clone -q . $$d/scathe && mkdir $$d/home && \
+	{ time (cd $$d/scathe && taskset -c 0,1 env HOME=$$d/home SCATHE_JOBS=2 .ci/run); } > reports/ci_2core.txt 2>&1; \
 	rc=$$?; rm -rf $$d; tail -5 reports/ci_2core.txt; exit $$rc

@@ -1,4 +1,4 @@
-# Reference: issue 7's landing check on its fixed sample, characterised afresh with an empty cache: the shipped Liberate NLDM (SEQ RVT TT 220123, INVBUF RVT TT 220122) at the 3x3 sample points (median |error| per arc type <= 10%, issue 7's bound; <= 2 ps where the |reference constraint| < 5 ps), OpenSTA 3.1 and Yosys 0.69 themselves (no warning, no error), and the fresh run for the aged direction (strict: aged larger, see ci-aged-1 for the measured exception).
+# Reference: issue 7's landing check on its fixed sample, characterised afresh with an empty cache: the shipped Liberate NLDM (SEQ RVT TT 220123, INVBUF RVT TT 220122) at the 3x3 sample points (median |error| <= 5% per delay and transition arc type, issue 4's goal, and <= 10% per constraint arc type, issue 7's bound; <= 2 ps where the |reference constraint| < 5 ps), OpenSTA 3.1 and Yosys 0.69 themselves (no warning, no error), and the fresh run for the aged direction (strict: aged larger, see ci-aged-1 for the measured exception).
 #
 # Sample: DFFHQNx1, DHLx2, ICGx2, INVx1; R flavour, TT, extracted view; `char_timing CELL -points
 # sample` (header grid indices 0 3 6: slews 5/40/320 ps, loads 0.72/5.76/46.08 fF; constraint
@@ -166,31 +166,34 @@ test ci-yosys-map-1 {with each SEQ library written: clockgate finds ICGx2 (where
 } -result [concat {*}[lmap l [want_libs SEQ] {list $l ok}]]
 
 # ---- values against the shipped tables ---------------------------------------------------------
-# Bound: issue 7's landing bound, median |error| <= 10% per arc type over the sample's points,
-# constraints with |ref| < 5 ps in ps (<= 2 ps). Issue 4's own goal is 5% (delay) and is not
-# asserted here; INVx1 cell_fall is known 5.3-13.7% slow against the shipped INVBUF table
-# (tests/liberty_accuracy.test acc-inv-1) and enters the cell_fall median with the other cells.
+# Bounds: issue 4's goal, median |error| <= 5% per delay and transition arc type and <= 10% per
+# constraint arc type over the sample's points (tighter than issue 7's 10% landing bound for
+# delays), constraints with |ref| < 5 ps compared in ps (<= 2 ps). Measured 2026-12-17 with the
+# card translation (card_compat 107; 2 cores, cold): cell_fall 2.98%, cell_rise 2.60%,
+# rise_transition 1.80%, fall_transition 1.80%, setup 3.39% (1.19 ps where |ref| < 5 ps), hold
+# 6.23% (1.65 ps), min_pulse_width 0.70%; per cell hold DFFHQNx1 3.4%, DHLx2 8.2%, ICGx2 6.3%.
+# With the card as shipped (2026-12-16) cell_fall was 5.62%, setup 7.04% and hold 11.49% (then
+# asserted at a widened 15% for that measured reason); docs/CARD_TRANSLATION.md.
 proc ci_points {} {
     set pts {}
     foreach t [scathe::accuracy::load_set [set_dir fresh]] { lappend pts {*}[scathe::accuracy::compare_table $t] }
     return $pts
 }
-proc ci_summary {pts {constraint_bound 0.10}} {
+proc ci_summary {pts} {
     set saved $scathe::accuracy::bound
-    set scathe::accuracy::bound [list delay 0.10 constraint $constraint_bound]
+    set scathe::accuracy::bound {delay 0.05 constraint 0.10}
     set s [scathe::accuracy::summarise $pts]
     set scathe::accuracy::bound $saved
     return $s
 }
 
-proc ci_acc {which {constraint_bound 0.10}} {
+proc ci_acc {} {
     need_char
     set pts [ci_points]
     set bad {}
     set types {}
-    foreach s [ci_summary $pts $constraint_bound] {
+    foreach s [ci_summary $pts] {
         if {[dict get $s type] eq "capacitance"} continue
-        if {($which eq "hold") != ([dict get $s type] eq "hold")} continue
         lappend types [dict get $s type]
         if {![dict get $s pass]} {
             set f [expr {[dict get $s mode] eq "abs" ? 1.0 : 100.0}]
@@ -214,39 +217,25 @@ proc ci_acc_print {} {
     dict for {k v} $by { puts [format "accuracy-cell %-36s n %2d median %.4g" $k [llength $v] [scathe::accuracy::median $v]] }
 }
 
-test ci-acc-1 {fresh sample: median |error| vs the shipped tables <= 10% per arc type (<= 2 ps where |ref constraint| < 5 ps), every type but hold; medians printed} -body {
+test ci-acc-1 {fresh sample: median |error| vs the shipped tables <= 5% per delay and transition arc type, <= 10% per constraint arc type (<= 2 ps where |ref constraint| < 5 ps), hold included; medians printed} -body {
     need_char
     ci_acc_print
-    ci_acc other
-} -result {{cell_fall cell_rise fall_transition min_pulse_width rise_transition setup} {}}
-
-# Hold: bound 15%, wider than issue 7's 10%, for a measured reason. On this sample hold's relative
-# median is 11.49% (65 points; 2026-12-16, after the ICG state criterion of constraint.tcl, which
-# took ICGx2 from 49% to 9.2%; DFFHQNx1 16.6%, DHLx2 11.6%). Reason: the rest is the device
-# model, not the check. tests/cases/diag_nvth.tcl reruns this sample with every n-device's Vth
-# 15 mV lower (p-devices untouched) and gets hold 6.81%, setup 4.35% (from 7.04%), cell_fall 1.94%
-# (from 5.62%): our extracted cells switch rising inputs later than the reference's (clock-slew
-# and data-slew columns of the hold/setup tables move by the input-ramp time of about 10 mV), the
-# signature of the kit's BSIM-CMG 107 cards run in the OSDI model compiled from BSIM-CMG 111.0.0
-# (ngspice drops version, capmod, coremod and nseg as unrecognized), while the shipped tables
-# came from HSPICE's level 72. The 2 ps bound below 5 ps is unchanged (measured 1.85 ps).
-test ci-acc-hold-1 {fresh sample: hold median |error| vs the shipped tables <= 15% (measured device-model reason above; <= 2 ps where |ref| < 5 ps)} -body {
-    ci_acc hold 0.15
-} -result {hold {}}
+    ci_acc
+} -result {{cell_fall cell_rise fall_transition hold min_pulse_width rise_transition setup} {}}
 
 # ---- aged direction ----------------------------------------------------------------------------
-# Measured on this sample (41 mV DC): clk-to-Q grew at all 18 points (median +5.27 ps); setup grew
-# at 16 of 18. The two that did not are rise_constraint at constrained (D) slew 320 ps, related
-# slew 5 and 40 ps: 42.32 -> 40.14 ps and 31.58 -> 29.22 ps (-2.2 and -2.4 ps, 9 search steps,
-# so not resolution). At D slews 5 and 40 ps every setup point grew. Measured cause: the D input
-# stage's trip point (DC sweep of D, master transparent, schematic view, v(MH) = VDD/2, tests/cases/trip_dffhqn.tcl) is 347.1 mV
-# fresh and 328.6 mV at 41 mV DC on the p-devices (-18.5 mV), so a slow rising D is seen about
-# 10 ps earlier at 320 ps slew (estimated from the ramp slope), more than the aged stage delay
-# adds; a falling D is seen later by
-# the same amount (fall_constraint at D slew 320 ps grows by +19 ps, 42.71 -> 61.70 at 320/5).
-# Issue 4 says "every table point"; at 320 ps D slew rise_constraint that is contradicted by
-# measurement, so the strict check covers D slews 5 and 40 ps and the 320 ps points are printed,
-# not asserted (reported to the lead).
+# Measured on this sample (41 mV DC, 2026-12-17, card_compat 107): clk-to-Q grew at all 18 points
+# (median +5.11 ps); setup grew at 16 of 18. The two that did not are rise_constraint at
+# constrained (D) slew 320 ps, related slew 5 and 40 ps: 36.84 -> 34.12 ps and 26.63 -> 23.45 ps
+# (-2.7 and -3.2 ps, far above the 0.25 ps resolution). At D slews 5 and 40 ps every setup point
+# grew. Measured cause: the D input stage's trip point (DC sweep of D, master transparent,
+# schematic view, v(MH) = VDD/2, tests/cases/trip_dffhqn.tcl) is 341.4 mV fresh and 323.0 mV at
+# 41 mV DC on the p-devices (-18.4 mV), so a slow rising D is seen about 10 ps earlier at 320 ps
+# slew (estimated from the ramp slope), more than the aged stage delay adds; a falling D is seen
+# later by the same amount (fall_constraint at D slew 320 ps grows by +18.1 ps, 43.42 -> 61.55 at
+# 320/5). Issue 4 says "every table point"; at 320 ps D slew rise_constraint that is contradicted
+# by measurement, so the strict check covers D slews 5 and 40 ps and the 320 ps points are
+# printed, not asserted.
 proc aged_pairs {cell} {
     set f [scathe::accuracy::age_values [scathe::libwriter::read_table [file join [set_dir fresh] $cell.tcl]]]
     set a [scathe::accuracy::age_values [scathe::libwriter::read_table [file join [set_dir aged] $cell.tcl]]]

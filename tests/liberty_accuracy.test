@@ -35,14 +35,13 @@ test acc-summary-1 {median and worst over the points, pass against the bound} -b
     list [dict get $s median] [dict get $s worst] [dict get $s bound] [dict get $s pass]
 } -result {0.03 0.09 0.05 1}
 
-# Bound: issue 7's landing bound, median <= 10% against the shipped tables (extracted netlists).
-# Issue 4's own goal is 5%; measured here INVx1 cell_fall sits 5.3-13.7% slow at every point
-# (cell_rise 2.9-5.3%), not numerically: maxstep 0.1 ps moves it < 0.05% and 27 C instead of 25 C
-# < 0.2%. It is a model-card/driver difference against Liberate, reported in the accuracy report,
-# not hidden: the report keeps the 5% goal and marks the arc as failing it.
-test acc-inv-1 {INVx1 (real ngspice, 3x3 points of the delay grid): median |error| vs shipped INVBUF <= 10% (issue 7 bound) for each delay and transition table} -setup {
+# Bound: issue 4's goal, median <= 5% against the shipped tables. Measured 2026-12-17 with the
+# card translation (card_compat 107, docs/CARD_TRANSLATION.md): cell_fall 2.82% (worst +3.80%),
+# cell_rise 2.79%, fall_transition 1.32%, rise_transition 1.38%; with the card as shipped
+# cell_fall was 6.01% (worst +14.04%), which this bound catches.
+test acc-inv-1 {INVx1 (real ngspice, 3x3 points of the delay grid): median |error| vs shipped INVBUF <= 5% (issue 4 goal) for each delay and transition table} -setup {
     set saved $scathe::accuracy::bound
-    set scathe::accuracy::bound {delay 0.10 constraint 0.10}
+    set scathe::accuracy::bound {delay 0.05 constraint 0.10}
 } -cleanup {
     set scathe::accuracy::bound $saved
 } -body {
@@ -99,7 +98,7 @@ test acc-morning-1 {morning answer arithmetic: every point +2 ps is reported as 
 
 # Setup is allowed to shrink with age at one place only: rise_constraint with a slow rising data
 # edge (constrained slew >= 160 ps), where direct searches to 0.02 ps confirm the aged setup is
-# smaller (tests/cases/aged_setup_slowslew.tcl: 320 ps / 5 ps, fresh 42.15, 77 mV DC 39.95 ps).
+# smaller (tests/cases/aged_setup_slowslew.tcl: 320 ps / 5 ps, fresh 36.82, 77 mV DC 33.36 ps).
 # Elsewhere a setup may tie the fresh value within the tables' 0.25 ps search resolution; clk-to-Q
 # must grow at every point.
 test acc-morning-real-1 {char_timing's aged DFFHQNx1: clk-to-Q larger than fresh at every table point; setup larger except the measured slow-rising-data corner; DC more than AC} -constraints {freshTables agedTables} -body {
@@ -150,5 +149,19 @@ test acc-report-1 {report_accuracy writes the markdown (table, histograms, morni
     list [file tail [dict get $r md]] [regexp {\| cell_rise \| relative \| 9 \|} $md] [regexp {cell_fall \(relative, 9 points\)\n  0-1%} $md] \
         [regexp {## Morning answer} $md] [string equal $magic "\x89PNG"]
 } -result {accuracy_R_TT.md 1 1 1 1}
+
+test acc-report-2 {report_accuracy -before shows an earlier report's median beside each new one (by arc type and comparison), names it and the model card of the new tables; an unreadable one is an error} -constraints gnuplot -body {
+    set old [file join $::ROOT before.md]
+    set h [open $old w]
+    puts $h "Written by `make accuracy` (report_accuracy) on 2026-01-01 from `R_TT_fresh_dc`."
+    puts $h "| cell_rise | relative | 9 | 7.77% | +9.00% (INVx1 Y <- A cell_rise) | 5% | **no** |"
+    puts $h "| hold | ps | 3 | 1.23 ps | +2.00 ps (x) | 2 ps | yes |"
+    close $h
+    set r [report_accuracy -tables [file join $::ROOT tables] -flavour R -corner TT -out [file join $::ROOT reports2] -before $old]
+    set md [scathe::liberty::read_text [dict get $r md]]
+    list [regexp {\| cell_rise \| relative \| 9 \| [0-9.]+% \| 7.77% \|} $md] [regexp {\| cell_fall \| relative \| 9 \| [0-9.]+% \| - \|} $md] \
+        [regexp {Before: before.md as it stood before this run} $md] [regexp {on 2026-01-01} $md] [regexp {\nModel card: 7nm_TT.pm with card_compat 107} $md] \
+        [lindex [scathe_catch {report_accuracy -tables [file join $::ROOT tables] -before /nonexistent.md}] 0]
+} -result {1 1 1 1 1 2043}
 
 cleanupTests

@@ -38,7 +38,7 @@ proc ngspice_runs {f} {
 
 # Reset Scathe's settings between tests.
 proc reset_scathe {} {
-    set_corner -corner TT -flavour R -view extracted
+    set_corner -corner TT -flavour R -view extracted -card_compat 107
     set scathe::corner::state(voltage) ""
     set scathe::corner::state(temp) ""
     scathe::age::set_age 0.0 dc p fresh

@@ -55,9 +55,9 @@ test timing-error-1 {a check whose relaxed deck never switches the output is an 
 
 # Reference: the shipped SEQ RVT TT table (ICGx2 ENA hold_rising rise_constraint at 5/5 ps:
 # -9.92 ps) and direct ngspice runs at the solved value +- the resolution. Planted fault: the
-# state probes removed (GCLK judged alone, as before 2026-12-16), caught by value: measured
-# -28.6 ps, 18.7 ps from the shipped value, where the state criterion gives -13.36 ps (3.4 ps
-# off: the rest is the n-device gap of README "Known gaps"). Bounds: state < 5 ps off, GCLK-only
+# state probes removed (GCLK judged alone), caught by value: measured -28.58 ps, 18.7 ps from the
+# shipped value, where the state criterion gives -13.18 ps (3.3 ps off; -13.36 ps with the card as
+# shipped, so the card translation is not what is left). Bounds: state < 5 ps off, GCLK-only
 # > 10 ps off.
 test timing-icg-state-1 {ICGx2 ENA hold rise 5/5 ps: state probes on both latch nodes; the value is confirmed by direct runs and near the shipped one; without the probes it is far off (planted fault)} -setup reset_scathe -body {
     foreach x [scathe::cells::arcs ICGx2] {

@@ -54,7 +54,23 @@ proc scathe::accuracy::plot {summary png workdir} {
     return $png
 }
 
-proc scathe::accuracy::write_report {tables flavour corner outdir} {
+# Medians of an earlier report's summary table: dict "type|compared" -> median text, and the
+# source line ("Written by ...") and model-card line of that report.
+proc scathe::accuracy::earlier {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set med {}
+    set src ""
+    set card "the kit's card as shipped (no model card line)"
+    foreach l [split $text \n] {
+        if {[string match "Written by*" $l] && $src eq ""} { set src $l }
+        if {[regexp {^Model card: (.*)$} $l -> c]} { set card $c }
+        if {[regexp {^\| ([a-z_]+) \| (relative|ps) \| [0-9]+ \| ([^|]+) \|} $l -> t m v]} { dict set med "$t|$m" [string trim $v] }
+    }
+    if {![dict size $med]} { scathe_error 2044 "report_accuracy: $path has no summary table to compare with." }
+    return [dict create medians $med source $src card $card]
+}
+
+proc scathe::accuracy::write_report {tables flavour corner outdir {before ""}} {
     set all [sets $tables $flavour $corner]
     set fresh ""
     foreach s $all { if {[dict get $s age] eq "fresh" && $fresh eq ""} { set fresh $s } }
@@ -77,8 +93,17 @@ proc scathe::accuracy::write_report {tables flavour corner outdir} {
     append o " from `[file tail [dict get $fresh dir]]` ([llength $cells] cells: [join $cells {, }]; [join $ngs {, }]).\n"
     append o "Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is"
     append o " under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and"
-    append o " transition arcs, 10% for constraint arcs.\n\n"
-    append o "| arc type | compared | points | median abs error | worst error (at) | bound | pass |\n|---|---|---|---|---|---|---|\n"
+    append o " transition arcs, 10% for constraint arcs.\n"
+    set cards {}
+    foreach t $ft { if {[dict exists $t meta card] && [dict get $t meta card] ni $cards} { lappend cards [dict get $t meta card] } }
+    append o "Model card: [expr {[llength $cards] ? [join $cards {; }] : {the kit's card as shipped (tables without a card entry)}}].\n"
+    set prev {}
+    if {$before ne ""} {
+        set prev [earlier $before]
+        append o "Before: [file tail $before] as it stood before this run ([dict get $prev card]); its line: \"[dict get $prev source]\"\n"
+    }
+    append o "\n| arc type | compared | points | median abs error |[expr {$before ne "" ? " median before |" : ""}] worst error (at) | bound | pass |\n"
+    append o "|---|---|---|---|[expr {$before ne "" ? "---|" : ""}]---|---|---|\n"
     foreach s $summary {
         set m [dict get $s mode]
         set wp [dict get $s worst_point]
@@ -86,15 +111,18 @@ proc scathe::accuracy::write_report {tables flavour corner outdir} {
         if {[dict get $wp related] ne ""} { append at " <- [dict get $wp related] [dict get $wp table]" }
         set med [expr {$m eq "abs" ? [format "%.2f ps" [dict get $s median]] : [format "%.2f%%" [expr {100 * [dict get $s median]}]]}]
         set bnd [expr {$m eq "abs" ? [format "%g ps" [dict get $s bound]] : [format "%g%%" [expr {100 * [dict get $s bound]}]]}]
-        append o "| [dict get $s type] | [expr {$m eq {abs} ? {ps} : {relative}}] | [dict get $s n] | $med | [fmt_err [dict get $s worst] $m] ($at) | $bnd | [expr {[dict get $s pass] ? "yes" : "**no**"}] |\n"
+        set comp [expr {$m eq {abs} ? {ps} : {relative}}]
+        set was ""
+        if {$before ne ""} {
+            set k "[dict get $s type]|$comp"
+            set was " [expr {[dict exists $prev medians $k] ? [dict get $prev medians $k] : {-}}] |"
+        }
+        append o "| [dict get $s type] | $comp | [dict get $s n] | $med |$was [fmt_err [dict get $s worst] $m] ($at) | $bnd | [expr {[dict get $s pass] ? "yes" : "**no**"}] |\n"
     }
     append o "\n[per_cell_table $points]"
-    append o "\nWhy delay and constraint errors share one sign pattern (slow cell_fall, constraints off most in"
-    append o " the 320 ps clock-slew column and data-slew row): our cells see a rising input later than the"
-    append o " reference's. The kit's cards are BSIM-CMG version 107 (HSPICE made the shipped tables); ngspice"
-    append o " runs them in the OSDI model compiled from BSIM-CMG 111.0.0, which ignores version, capmod, coremod"
-    append o " and nseg. The diagnosis `tests/cases/diag_nvth.tcl` (n-device Vth 15 mV lower, never a model) brings"
-    append o " the TT sample's cell_fall median from 5.62% to 1.94% and hold from 11.49% to 6.81% (README, Known gaps).\n"
+    append o "\nThe model card line above says how the kit's BSIM-CMG 107 cards were read by the 111.0.0 model;"
+    append o " docs/CARD_TRANSLATION.md gives the translation and what it leaves (per-fin Idsat 2.2% below the"
+    append o " ASAP7 paper from two 111 core changes, reports/devices_R_TT.md); README, Known gaps, the rest.\n"
     append o "\n## Histograms of |error|\n\n!\[histograms\]($name.png)\n\n```\n"
     foreach s $summary {
         append o "[dict get $s type] ([expr {[dict get $s mode] eq {abs} ? {ps} : {relative}}], [dict get $s n] points)\n"
@@ -122,11 +150,11 @@ proc scathe::accuracy::write_report {tables flavour corner outdir} {
         }
         append o "\nWhere setup does not grow: only rise_constraint with a slow rising data edge (constrained slew"
         append o " 160-320 ps), where the aged setup is smaller. Cause: the weaker p-devices lower the D-input trip"
-        append o " point (347.1 mV fresh, 328.6 mV at 41 mV DC; DC sweep, `tests/cases/trip_dffhqn.tcl`), so a slow"
+        append o " point (341.4 mV fresh, 323.0 mV at 41 mV DC; DC sweep, `tests/cases/trip_dffhqn.tcl`), so a slow"
         append o " rising data edge is seen earlier and the 50%-to-50% setup shrinks although every delay grows. The decrease itself is confirmed by direct"
         append o " searches to 0.02 ps (`tests/cases/aged_setup_slowslew.tcl`, DFFHQNx1 rise_constraint at"
-        append o " data slew 320 ps, clock slew 5/40/160 ps: fresh 42.15/31.41/18.73, 22 mV DC 40.79/29.86/17.72,"
-        append o " 77 mV DC 39.95/28.80/16.99 ps). Equal values at fast slews are ties within the tables' 0.25 ps"
+        append o " data slew 320 ps, clock slew 5/40/160 ps: fresh 36.82/26.56/15.56, 22 mV DC 35.08/24.66/14.15,"
+        append o " 77 mV DC 33.36/22.67/12.86 ps). Equal values at fast slews are ties within the tables' 0.25 ps"
         append o " search resolution. Clk-to-Q grows at every point.\n"
         append o "\n[dc_over_ac $rows]\n"
     }

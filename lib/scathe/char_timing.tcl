@@ -72,12 +72,14 @@ proc scathe::chartiming::write_table_file {path d title writer {origin "Every nu
 
 # Set name of the current corner, age and supply: <flavour>_<corner>_<age>_<stress>, with
 # _ndevices when the shift is on the n-devices (planted-fault mode) and _<VDD> (0p63V) when the
-# supply is not the corner's nominal, so that runs at other supplies or on the other devices
-# never overwrite the nominal set (libwriter::set_name derives the same name from a table).
+# supply is not the corner's nominal, and _rawcard for the card as shipped (set_corner
+# -card_compat none), so that such runs never overwrite the nominal set (libwriter::set_name
+# derives the same name from a table).
 proc scathe::chartiming::set_tag {} {
     set tag "[scathe::corner::get flavour]_[scathe::corner::get corner]_[scathe::age::tag]_[scathe::age::get stress]"
     if {[scathe::age::get devices] ne "p"} { append tag _ndevices }
     if {[scathe::corner::supply_tag] ne ""} { append tag _[scathe::corner::supply_tag] }
+    append tag [scathe::corner::card_tag]
     return $tag
 }
 
@@ -255,6 +257,7 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
     set meta [dict create \
         ngspice [scathe::env::ngspice_version] \
         describe [scathe::corner::describe] \
+        card [scathe::corner::card_text] \
         age [scathe::age::describe] \
         grid $grid_name \
         criterion [scathe::constraint::criterion_text] \
@@ -274,6 +277,7 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
         kind $kind area [scathe::area::of $cell]]
     if {[scathe::age::get devices] ne "p"} { dict set d devices [scathe::age::get devices] }
     if {![scathe::corner::nominal_supply]} { dict set d vdd [format %.6g [scathe::corner::voltage]] }
+    if {[scathe::corner::get card] ne "107"} { dict set d card_compat [scathe::corner::get card] }
     foreach grp {ff latch statetable clock_gating_integrated_cell} {
         if {[dict exists $st $grp]} {
             if {$grp eq "clock_gating_integrated_cell"} {

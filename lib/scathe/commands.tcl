@@ -33,10 +33,10 @@ proc define_arc {args} {
     return [scathe::cells::add_arc [lindex $args 0] $keys(-from) $keys(-to) $keys(-timing_type) $sense $when $side]
 }
 
-define_cmd_args set_corner {[-corner TT|FF|SS] [-flavour R|L|SL] [-view extracted|schematic] [-voltage V] [-temp C]} \
-    "Choose process corner, flavour and netlist view; supply and temperature default to the shipped Liberty's nominal values. A temperature outside -40..125 C is accepted and flagged extrapolated."
+define_cmd_args set_corner {[-corner TT|FF|SS] [-flavour R|L|SL] [-view extracted|schematic] [-voltage V] [-temp C] [-card_compat 107|none]} \
+    "Choose process corner, flavour and netlist view; supply and temperature default to the shipped Liberty's nominal values. A temperature outside -40..125 C is accepted and flagged extrapolated. -card_compat 107 (default) reads the kit's BSIM-CMG 107 cards with their 107 fin widths restored in the 111 model (a derived copy, docs/CARD_TRANSLATION.md); none reads them as shipped (tables then go to sets ending _rawcard). The mode is kept until set again."
 proc set_corner {args} {
-    parse_key_args set_corner args keys {-corner -flavour -view -voltage -temp} flags {}
+    parse_key_args set_corner args keys {-corner -flavour -view -voltage -temp -card_compat} flags {}
     check_argc set_corner $args 0 0
     set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [scathe::corner::get corner]}]
     set flavour [expr {[info exists keys(-flavour)] ? $keys(-flavour) : [scathe::corner::get flavour]}]
@@ -48,7 +48,8 @@ proc set_corner {args} {
         if {$v <= 0 || $v > 1.2} { scathe_error 1403 "set_corner: -voltage $keys(-voltage) outside 0..1.2 V." }
     }
     if {[info exists keys(-temp)]} { set t [scathe::units::parse_quantity $keys(-temp) C set_corner] }
-    scathe::corner::set_corner $corner $flavour $view $v $t
+    set card [expr {[info exists keys(-card_compat)] ? $keys(-card_compat) : [scathe::corner::get card]}]
+    scathe::corner::set_corner $corner $flavour $view $v $t $card
     if {[scathe::corner::temp_flag] ne ""} {
         scathe_warn 1404 "set_corner: temperature [scathe::corner::temp] C is outside the kit's -40..125 C; every result is flagged extrapolated."
     }

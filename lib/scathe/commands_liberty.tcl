@@ -65,17 +65,19 @@ proc merge_liberty {args} {
     return $libs
 }
 
-define_cmd_args report_accuracy {[-tables dir] [-flavour R|L|SL] [-corner TT|FF|SS] [-out dir]} \
-    "Write reports/accuracy_<flavour>_<corner>.md and .png: per arc type the median and worst error of the fresh tables against the shipped NLDM over every table point (constraints under 5 ps in ps), text histograms, and the aged morning answer when aged tables exist. Returns the summary."
+define_cmd_args report_accuracy {[-tables dir] [-flavour R|L|SL] [-corner TT|FF|SS] [-out dir] [-before report.md]} \
+    "Write reports/accuracy_<flavour>_<corner>.md and .png: per arc type the median and worst error of the fresh tables against the shipped NLDM over every table point (constraints under 5 ps in ps), text histograms, and the aged morning answer when aged tables exist. -before names an earlier report of the same kind whose medians are shown beside the new ones (and its first lines quoted). Returns the summary."
 proc report_accuracy {args} {
-    parse_key_args report_accuracy args keys {-tables -flavour -corner -out} flags {}
+    parse_key_args report_accuracy args keys {-tables -flavour -corner -out -before} flags {}
     check_argc report_accuracy $args 0 0
     set tables [expr {[info exists keys(-tables)] ? $keys(-tables) : [file join $scathe::home build tables]}]
     set fl [expr {[info exists keys(-flavour)] ? $keys(-flavour) : [scathe::corner::get flavour]}]
     set co [expr {[info exists keys(-corner)] ? $keys(-corner) : [scathe::corner::get corner]}]
     set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $scathe::home reports]}]
     scathe::corner::vt $fl
-    set r [scathe::accuracy::write_report $tables $fl $co $out]
+    set before [expr {[info exists keys(-before)] ? $keys(-before) : ""}]
+    if {$before ne "" && ![file readable $before]} { scathe_error 2043 "report_accuracy: -before $before cannot be read." }
+    set r [scathe::accuracy::write_report $tables $fl $co $out $before]
     scathe::log::msg "report_accuracy: [dict get $r md]"
     return $r
 }

@@ -1,10 +1,11 @@
 # Corners and the operating point of a run: process corner (TT/FF/SS, model card 7nm_<c>.pm),
-# threshold flavour (R/L/SL), netlist view (extracted/schematic), supply and temperature.
+# threshold flavour (R/L/SL), netlist view (extracted/schematic), supply, temperature and how the
+# card is read (card_compat 107 or none, card.tcl).
 # A corner's default supply and temperature are read from the matching shipped Liberty header.
 
 namespace eval scathe::corner {
     variable state
-    array set state {corner TT flavour R view extracted voltage "" temp "" }
+    array set state {corner TT flavour R view extracted voltage "" temp "" card 107}
     variable vt_name {R RVT L LVT SL SLVT}
     variable temp_range {-40 125}
 }
@@ -25,8 +26,10 @@ proc scathe::corner::header {{group SEQ}} {
 }
 
 # Set corner; voltage/temp default to the shipped header's nominal values.
-proc scathe::corner::set_corner {corner flavour view voltage temp} {
+proc scathe::corner::set_corner {corner flavour view voltage temp {card ""}} {
     variable state
+    if {$card eq ""} { set card $state(card) }
+    scathe::card::check_mode $card
     if {$corner ni {TT FF SS}} { scathe_error 402 "unknown corner '$corner'; the kit has TT, FF and SS." }
     vt $flavour
     if {$view ni {extracted schematic}} { scathe_error 403 "unknown view '$view'; use extracted or schematic." }
@@ -35,6 +38,7 @@ proc scathe::corner::set_corner {corner flavour view voltage temp} {
     set state(view) $view
     set state(voltage) $voltage
     set state(temp) $temp
+    set state(card) $card
     scathe::env::model_card $corner
 }
 
@@ -77,10 +81,27 @@ proc scathe::corner::temp_flag {} {
 # One-line description for every output header and log line.
 proc scathe::corner::describe {} {
     variable state
-    set s [format "corner %s flavour %s view %s VDD %.4g V temp %.4g C" \
-        $state(corner) $state(flavour) $state(view) [voltage] [temp]]
+    set s [format "corner %s flavour %s view %s VDD %.4g V temp %.4g C card_compat %s" \
+        $state(corner) $state(flavour) $state(view) [voltage] [temp] $state(card)]
     if {[temp_flag] ne ""} { append s " ([temp_flag]: outside -40..125 C)" }
     return $s
+}
+
+# The card every deck includes (card.tcl), and its one-line description.
+proc scathe::corner::model_card {} {
+    variable state
+    return [scathe::card::path $state(corner) $state(card)]
+}
+proc scathe::corner::card_text {} {
+    variable state
+    return [scathe::card::describe $state(corner) $state(card)]
+}
+
+# Set-name tag of the card: "" for the default (107), "_rawcard" for the card as shipped, so
+# tables of the two never overwrite each other.
+proc scathe::corner::card_tag {} {
+    variable state
+    return [expr {$state(card) eq "107" ? "" : "_rawcard"}]
 }
 
 proc scathe::corner::get {key} {

@@ -35,7 +35,7 @@ proc scathe::deck::common {title netlists} {
     set t [scathe::corner::temp]
     return [dict create \
         TITLE "$title | [scathe::corner::describe] | [scathe::age::describe]" \
-        MODEL_CARD [scathe::env::model_card [scathe::corner::get corner]] \
+        MODEL_CARD [scathe::corner::model_card] \
         OSDI [scathe::env::osdi] \
         NETLISTS [join $inc \n] \
         TEMP $t \

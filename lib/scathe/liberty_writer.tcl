@@ -41,11 +41,13 @@ proc scathe::libwriter::read_table {path} {
 
 # Set name of a table: <flavour>_<corner>_<age>_<stress>.
 # Optional parts, as chartiming::set_tag writes them: _ndevices (devices n), _<VDD> (key vdd, a
-# supply other than the nominal), _fitted (key fitted: tables from fit_tables' fit, no ngspice).
+# supply other than the nominal), _rawcard (key card_compat: the card as shipped), _fitted (key
+# fitted: tables from fit_tables' fit, no ngspice).
 proc scathe::libwriter::set_name {t} {
     set n [join [list [dict get $t flavour] [dict get $t corner] [dict get $t age] [dict get $t stress]] _]
     if {[dict exists $t devices] && [dict get $t devices] ne "p"} { append n _ndevices }
     if {[dict exists $t vdd]} { append n _[scathe::corner::vdd_tag [dict get $t vdd]] }
+    if {[dict exists $t card_compat] && [dict get $t card_compat] ne "107"} { append n _rawcard }
     if {[dict exists $t fitted]} { append n _fitted }
     return $n
 }
@@ -361,6 +363,7 @@ proc scathe::libwriter::provenance {t} {
         ngspice [expr {[dict exists $m ngspice] ? [dict get $m ngspice] : "unknown"}] \
         corner "[dict get $t flavour] [dict get $t corner]" \
         describe [expr {[dict exists $m describe] ? [dict get $m describe] : ""}] \
+        card [expr {[dict exists $m card] ? [dict get $m card] : ""}] \
         age [dict get $t age] stress [dict get $t stress] \
         age_describe [expr {[dict exists $m age] ? [dict get $m age] : ""}] \
         stress_law [expr {[dict exists $m stress_law] ? [dict get $m stress_law] : $stress_law}] \
@@ -373,7 +376,7 @@ proc scathe::libwriter::provenance {t} {
 proc scathe::libwriter::comment_block {provs date libname} {
     set uniq {}
     foreach p $provs {
-        foreach k {ngspice corner describe age stress age_describe stress_law criterion synthetic fitted} {
+        foreach k {ngspice corner describe card age stress age_describe stress_law criterion synthetic fitted} {
             if {[dict exists $p $k] && [dict get $p $k] ne ""} {
                 set v [dict get $p $k]
                 if {![dict exists $uniq $k] || $v ni [dict get $uniq $k]} { dict lappend uniq $k $v }
@@ -391,7 +394,7 @@ proc scathe::libwriter::comment_block {provs date libname} {
         append o "  Every table value is from Scathe's own ngspice runs; the header (units, thresholds,\n"
     }
     append o "  derate, PVT, templates, driver waveforms) is the shipped library's, unchanged.\n"
-    foreach {k label} {ngspice "ngspice version" corner "corner" describe "operating point" age "age"
+    foreach {k label} {ngspice "ngspice version" corner "corner" describe "operating point" card "model card" age "age"
                        stress "stress" age_describe "ageing" stress_law "stress law"
                        criterion "constraint criterion" synthetic "SYNTHETIC" fitted "fitted"} {
         if {[dict exists $uniq $k]} {

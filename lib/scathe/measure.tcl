@@ -6,11 +6,12 @@
 
 namespace eval scathe::measure {}
 
-# Names of the .measure statements of a deck, lower case as ngspice prints them.
+# Names of the .measure statements of a deck (and of meas commands in its .control section),
+# lower case as ngspice prints them.
 proc scathe::measure::names {deck} {
     set out {}
     foreach line [split $deck \n] {
-        if {[regexp -nocase {^\s*\.meas(?:ure)?\s+\w+\s+(\w+)} $line -> n]} { lappend out [string tolower $n] }
+        if {[regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)} $line -> n]} { lappend out [string tolower $n] }
     }
     return $out
 }
@@ -37,7 +38,7 @@ proc scathe::measure::parse {deckpath deck log rc} {
             set n [string tolower $n]
             if {$n in $expected} { dict set values $n $v }
         }
-        if {[regexp -nocase {^\s*\.meas(?:ure)?\s+\w+\s+(\w+).*failed!} $line -> n]} {
+        if {[regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!} $line -> n]} {
             lappend failed [string tolower $n]
         }
         if {[regexp -nocase {timestep too small|singular matrix|simulation\(s\) aborted|^\s*error[: ]|no convergence|cannot recover} $line]

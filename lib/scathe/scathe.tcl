@@ -12,7 +12,7 @@ namespace eval scathe {
 
 foreach f {
     errors.tcl cmdargs.tcl units.tcl log.tcl
-    env.tcl libheader.tcl corners.tcl netlist.tcl ageing.tcl
+    env.tcl libheader.tcl card.tcl corners.tcl netlist.tcl ageing.tcl
     cells.tcl stimulus.tcl deck.tcl cache.tcl runner.tcl lockstep.tcl measure.tcl search.tcl
     comb.tcl device.tcl fit.tcl
     seqinfo.tcl seq_deck.tcl seq_delay.tcl constraint.tcl mpw.tcl pincap.tcl area.tcl char_timing.tcl

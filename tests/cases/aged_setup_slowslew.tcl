@@ -2,6 +2,8 @@
 # setup_rising rise_constraint at the slowest data slew (320 ps), searched to 0.02 ps, fresh
 # against aged (p-devices). Not a test; run by hand:
 #   bin/scathe tests/cases/aged_setup_slowslew.tcl
+# Measured 2026-12-17 (card_compat 107), clock slew 5/40/160 ps: fresh 36.82/26.56/15.56,
+# 22 mV DC 35.08/24.66/14.15, 77 mV DC 33.36/22.67/12.86 ps.
 set_corner -corner TT -flavour R
 load_cells
 set_jobs 4

@@ -35,7 +35,7 @@ proc make_inv_table {root} {
     set stress [scathe::age::get stress]
     set t [dict create cell INVx1 flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
         age $age stress $stress \
-        meta [dict create ngspice [scathe::env::ngspice_version] describe [scathe::corner::describe] \
+        meta [dict create ngspice [scathe::env::ngspice_version] describe [scathe::corner::describe] card [scathe::corner::card_text] \
               age [scathe::age::describe] criterion "none (combinational)" \
               source "tests/cases/inv_table.tcl: 3x3 grid test table, real ngspice runs"] \
         kind combinational area [scathe::area::of INVx1] \

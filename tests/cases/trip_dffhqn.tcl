@@ -2,7 +2,7 @@
 # (master transparent, feedback off), schematic view, .meas of D where v(MH) crosses VDD/2.
 # Supports the measured reason in tests/ci_sample.test (ci-aged-1). Run by hand:
 #   OMP_WAIT_POLICY=PASSIVE tclsh tests/cases/trip_dffhqn.tcl
-# Measured 2026-12-16: fresh 347.1 mV, aged 328.6 mV.
+# Measured 2026-12-17 (card_compat 107): fresh 341.4 mV, aged 323.0 mV (card as shipped: 347.1, 328.6).
 source [file join [file dirname [file dirname [file normalize [info script]]]] testlib.tcl]
 fresh_cache trip_dffhqn
 load_cells seq

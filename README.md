@@ -19,14 +19,14 @@ OpenSTA and Yosys read.
 
 ## What it reads from the machine
 Everything is read through environment variables; nothing of the kit is copied into this repository.
-Generated copies (prepared netlists, decks, logs, cached results) go to `$SCATHE_CACHE`
-(default `build/cache/`, ignored by git).
+Generated copies (prepared netlists, translated model cards, decks, logs, cached results) go to
+`$SCATHE_CACHE` (default `build/cache/`, ignored by git).
 
 | what | file | from |
 |---|---|---|
 | extracted cell netlists (default view) | `asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` | `$PDK_ROOT` |
 | schematic cell netlists (`set_corner -view schematic`) | `asap7/netlist/asap7sc7p5t_28_{R,L,SL}.cdl` | `$PDK_ROOT` |
-| BSIM-CMG model cards for TT, FF, SS | `asap7/models/ngspice/7nm_{TT,FF,SS}.pm` | `$PDK_ROOT` |
+| BSIM-CMG model cards for TT, FF, SS (read through the card translation below) | `asap7/models/ngspice/7nm_{TT,FF,SS}.pm` | `$PDK_ROOT` |
 | BSIM-CMG OSDI library (loaded by `pre_osdi` in every deck) | `asap7/models/osdi/bsimcmg.osdi` | `$PDK_ROOT` |
 | Liberty header (units, thresholds, derate, PVT, index grids, `normalized_driver_waveform`) and reference tables | `platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_{RVT,LVT,SLVT}_{TT,FF,SS}_nldm_220123.lib`, `..._INVBUF_..._220122.lib.gz`, `..._SIMPLE_..._211120.lib.gz` | `$FLOW_HOME` |
 | cell areas | `platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_*.lef` | `$FLOW_HOME` |
@@ -48,6 +48,21 @@ Kit preparation (in the generated copy, never in the kit): `M` instances renamed
 `W=` dropped (BSIM-CMG has none), parasitic resistors below 1 milliohm clamped to 10 milliohm (the
 kit's 1e-5 ohm resistors can make the operating point fail with NaN; a test shows the clamp changes
 no delay by more than 0.1% against ideal shorts), port order read from the subcircuit line.
+
+**Model cards (card translation, the default).** The kit's cards are BSIM-CMG `version = 107`; the
+only model here is BSIM-CMG 111.0.0, whose QM threshold term and core charge take the fin width as
+`2*Ach/Weff_UFCM` (5.90 nm at TT) where 107 took `TFIN` (6.5 nm). Every deck therefore includes a
+generated copy of the card in which each model has `GEOMOD = 4` with `W_UFCM`, `ACH_UFCM` and
+`CINS_UFCM` derived from its own `TFIN`, `HFIN`, `EOT` and `EPSROX` so that `2*Ach/Weff = TFIN`
+(nothing fitted; derivation with line references in docs/CARD_TRANSLATION.md). It is the corner
+option `set_corner -card_compat 107` (default) or `none` (the card as shipped; tables then go to
+sets ending `_rawcard`), stated in every deck title, cache key, table meta and Liberty header.
+Proven at device level against the ASAP7 paper (Clark et al. 2016, Tables 3-4; `make
+device-report`, reports/devices_R_TT.md, tests/core_card.test): nmos_rvt Vtsat 168.6 / Vtlin
+187.3 mV (paper 0.17 / 0.19 V; as shipped 184.0 / 200.6 mV), pmos_rvt 160.1 / 186.8 mV (0.16 /
+0.19 V), Idsat 36.98 and 32.17 uA per fin, 2.3% and 2.2% below the paper (as shipped 5.2% and
+3.1%): the rest of Idsat is two 111 core changes (the `q0` coefficient of 110 and the unified
+core charge), no width term, so no derived card value can restore it.
 
 Corners: TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C, read from the shipped Liberty headers.
 A temperature outside -40..125 C is accepted and flagged `extrapolated` everywhere it appears.
@@ -114,7 +129,9 @@ fully cached rerun.
 ## Targets that write reports (regenerated, never edited by hand)
 | target | writes | what it proves |
 |---|---|---|
-| `make accuracy` | `reports/accuracy_R_TT.md` (+ PNG) | our fresh tables against the shipped NLDM, per arc type, every table point; the aged morning answer |
+| `make tables` | `build/tables/<set>/` (not committed) | char_timing of `TABLE_CELLS` (default all twelve) at `TABLE_AGES` (`0`, `22mV` ...) and `TABLE_STRESS` on `TABLE_POINTS` (full or sample) at `FLAVOUR`/`CORNER`: what `make accuracy` reads |
+| `make accuracy` | `reports/accuracy_R_TT.md` (+ PNG) | our fresh tables against the shipped NLDM, per arc type, every table point (`ACC_BEFORE=old.md` adds that report's medians beside the new ones); the aged morning answer |
+| `make device-report` | `reports/devices_R_TT.md` | per-fin Idsat, Vtsat, Vtlin of the RVT cards, translated and as shipped, against the ASAP7 paper's Tables 3-4 |
 | `make bench-qcrit` | `reports/qcrit_R_TT.{md,csv}` | Qcrit of every storage node, state and phase of the seven sequential cells, fresh and 22/41/77 mV AC/DC, each confirmed by direct runs |
 | `make fit-report` | `reports/fit_R_TT.md` | fits over shift and VDD against direct runs at held-out points: clk-to-Q, setup, Qcrit at one point, whole fitted tables (`FIT_POINTS=sample`, default) point by point, and Qcrit of every storage-node entry (`FIT_QCRIT=yes`, default) |
 | `make path-report` | `reports/paths.md` | calc_path against whole-path ngspice runs and OpenSTA, fresh and aged |

@@ -10,7 +10,8 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | log.tcl | `scathe::log::msg`, `scathe::log::progress` |
 | env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache), ngspice version, cores |
 | libheader.tcl | shipped Liberty: `scathe::liberty::header path` (units, thresholds, derate, PVT, templates, driver waveforms); `ref_table` / `ref_pin_attr` read reference values (reports and tests only) |
-| corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), `describe`, `temp_flag` |
+| card.tcl | the model card a deck includes: `card_compat 107` (default) a generated copy below `<cache>/cards/` with each model's BSIM-CMG 107 fin widths restored in the 111 model (GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived from its own TFIN/HFIN/EOT/EPSROX; docs/CARD_TRANSLATION.md), `none` the kit's card |
+| corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), card mode (`model_card`, `card_tag`: sets of `none` end `_rawcard`), `describe`, `temp_flag` |
 | netlist.tcl | `scathe::netlist::prepare CELL` -> dict path ports subckt ...: generated copy of the kit netlist (M->N, W dropped, 1e-5 ohm clamp, delvtrand={scathe_dvtp}/{scathe_dvtn}) |
 | ageing.tcl | `set_age` state, stress law, `scathe::age::params` (the two .param values), `tag`, `describe` |
 | cells.tcl | registry of `define_cell` / `define_arc` |
@@ -19,10 +20,10 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | cache.tcl | deck-hash key, atomic entries with checksums |
 | runner.tcl | `scathe::run::batch decks label` -> list of measure dicts (bounded pool, cache first, longest decks started first) |
 | lockstep.tcl | `scathe::lockstep::run scripts`: several measurements advance together; each script's `run::batch` calls join one merged batch per step (coroutines), so the pool is filled by all of them; each script sees the values it would see alone |
-| measure.tcl | parse .measure output; failures raise error 1001 naming the deck; `* scathe-optional: name` lets a measure fail as the word `failed` |
+| measure.tcl | parse .measure output (and `meas` commands of a .control section); failures raise error 1001 naming the deck; `* scathe-optional: name` lets a measure fail as the word `failed` |
 | search.tcl | `scathe::search::bisect searches make_deck judge resolution label` (lockstep batch bisection: min_pulse_width, Qcrit) and `interpolate ... score ...` (same contract; probes placed by regula falsi/Illinois on a continuous score of the same decks, the judge alone decides, the result is still the upper end of a judged bracket no wider than the resolution: constraints) |
 | comb.tcl | combinational arc measurement (templates/comb_delay.sp) |
-| device.tcl | single-device threshold (templates/vth_device.sp) |
+| device.tcl | single-device threshold (templates/vth_device.sp); per-fin Idsat, Vtsat, Vtlin (templates/device_iv.sp) and their gate against the ASAP7 paper's table (`published`, `bounds`, `compare`) |
 | fit.tcl | quadratic response surface of a quantity over threshold shift and VDD (form and source in its header), sweep/fit/verify (`sweep_on`: the shift on the p- or, as planted fault, n-devices), training grid and held-out points, `file_lines` of a stored fit file |
 | seqinfo.tcl, seq_deck.tcl | clocking of a sequential cell (active/closing edge, captured output), deck parts shared by the sequential templates (sources, options, time step) |
 | seq_delay.tcl | clock-to-output and async-to-output decks (templates/seq_delay.sp) |
