@@ -27,17 +27,19 @@ example: setup
 # cold cache, 2026-12-16, the other 6 cores busy with a report run): 41.9 min in all;
 # ci_sample 1164 s, fit_seq 714 s, fit_qcrit 233 s, qcrit 106 s, timing_aged 89 s, fit_tables 85 s,
 # path_spice 58 s, the rest 63 s; 141 passed, 0 failed, 2 skipped (the two that need
-# full tables in build/tables). timing_dffhqn (issue 4's 5% goal against the shipped tables) is in
-# `make test-full` only: it fails that goal by a measured model gap (README "Known gaps",
-# reports/accuracy_R_TT.md); the landing check's bounds are asserted by ci_sample.test (hold 15%,
-# measured reason there).
+# full tables in build/tables). timing_dffhqn (issue 4's bounds per table of DFFHQNx1 against the
+# shipped tables) is in `make test-gaps` only: with the card translation its clk-to-Q medians meet
+# 5%, but two constraint tables miss (2026-12-17: setup fall_constraint median normalised error
+# 1.10, hold rise_constraint 1.41, where 1 is 10% or 2 ps); the landing check's bounds (5% delay,
+# 10% constraint per arc type over the sample) are asserted by ci_sample.test.
 CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.test timing_aged.test \
 	qcrit_nodes.test qcrit.test path_calc.test path_spice.test ci_*.test
 test: setup
 	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)"
 
-# Known, measured gap against the shipped tables (issue 4's 5% goal on cell_fall; README "Known
-# gaps"): run, and expected to fail, here only.
+# Known, measured gap against the shipped tables (issue 4's bounds per DFFHQNx1 constraint table:
+# setup fall_constraint and hold rise_constraint; README "Known gaps"): run, and expected to fail,
+# here only.
 test-gaps: setup
 	$(TCLSH) tests/all.tcl -file "timing_dffhqn.test"
 
