@@ -1,10 +1,11 @@
 /*
-  scathe_asap7_SEQ_R_TT_dvt41mV_dc: written by Scathe 0.1 on 2026-12-16 20:19:19 UTC
+  scathe_asap7_SEQ_R_TT_dvt41mV_dc: written by Scathe 0.1 on 2026-12-17 02:11:41 UTC
   Every table value is from Scathe's own ngspice runs; the header (units, thresholds,
   derate, PVT, templates, driver waveforms) is the shipped library's, unchanged.
   ngspice version:     ngspice-45
   corner:              R TT
-  operating point:     corner TT flavour R view extracted VDD 0.7 V temp 25 C
+  operating point:     corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107
+  model card:          7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md)
   age:                 dvt41mV
   stress:              dc
   ageing:              NBTI dVth: DC-equivalent shift 41.0 mV, DC stress (ratio 1), law dVth_AC = dVth_DC * alpha^(1/6) (reaction-diffusion, Bhardwaj et al. CICC 2006), applied 41.00 mV on p-devices via DELVTRAND
@@ -12,10 +13,10 @@
   constraint criterion: output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels
   cells: DFFHQNx1
 */
-/* scathe-provenance cell DFFHQNx1 ngspice ngspice-45 corner {R TT} describe {corner TT flavour R view extracted VDD 0.7 V temp 25 C} age dvt41mV stress dc age_describe {NBTI dVth: DC-equivalent shift 41.0 mV, DC stress (ratio 1), law dVth_AC = dVth_DC * alpha^(1/6) (reaction-diffusion, Bhardwaj et al. CICC 2006), applied 41.00 mV on p-devices via DELVTRAND} stress_law {dVth_AC = dVth_DC * alpha^(1/6), alpha = 1 (DC), 0.5 (AC); reaction-diffusion, Bhardwaj et al. CICC 2006} criterion {output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels} group SEQ */
+/* scathe-provenance cell DFFHQNx1 ngspice ngspice-45 corner {R TT} describe {corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107} card {7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md)} age dvt41mV stress dc age_describe {NBTI dVth: DC-equivalent shift 41.0 mV, DC stress (ratio 1), law dVth_AC = dVth_DC * alpha^(1/6) (reaction-diffusion, Bhardwaj et al. CICC 2006), applied 41.00 mV on p-devices via DELVTRAND} stress_law {dVth_AC = dVth_DC * alpha^(1/6), alpha = 1 (DC), 0.5 (AC); reaction-diffusion, Bhardwaj et al. CICC 2006} criterion {output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels} group SEQ */
 library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
   comment : "Scathe 0.1 NLDM model from its own ngspice runs; header of SEQ copied from the shipped library";
-  date : "2026-12-16 20:19:19 UTC";
+  date : "2026-12-17 02:11:41 UTC";
   revision : "scathe-0.1";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
@@ -161,52 +162,52 @@ library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.5812, 60.1975, 69.4046, 84.7523, 112.296, 165.867, 272.451", \
-            "56.3808, 61.9968, 71.2036, 86.5512, 114.095, 167.665, 274.255", \
-            "59.967, 65.5836, 74.7899, 90.1366, 117.68, 171.251, 277.848", \
-            "65.9944, 71.612, 80.818, 96.1655, 123.707, 177.278, 283.884", \
-            "74.5412, 80.161, 89.3674, 104.716, 132.257, 185.827, 292.441", \
-            "86.1437, 91.7677, 100.974, 116.325, 143.864, 197.433, 304.049", \
-            "100.979, 106.61, 115.816, 131.175, 158.719, 212.29, 318.906" \
+            "53.3752, 58.9071, 68.0095, 83.2148, 110.521, 163.641, 269.339", \
+            "55.1115, 60.6436, 69.7455, 84.9513, 112.256, 165.376, 271.079", \
+            "58.5405, 64.0729, 73.1739, 88.3796, 115.685, 168.804, 274.513", \
+            "64.1465, 69.68, 78.7812, 93.9867, 121.291, 174.41, 280.127", \
+            "71.824, 77.3602, 86.4621, 101.669, 128.972, 182.091, 287.815", \
+            "81.8328, 87.3743, 96.4771, 111.686, 138.989, 192.106, 297.832", \
+            "93.8153, 99.3606, 108.462, 123.679, 150.984, 204.105, 309.831" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.9315, 27.8573, 41.9395, 69.0063, 123.827, 235.628, 462.968", \
-            "19.936, 27.8651, 41.9488, 69.0113, 123.825, 235.628, 463.387", \
-            "19.9189, 27.8586, 41.9533, 69.0116, 123.825, 235.628, 462.494", \
-            "19.9399, 27.8645, 41.9457, 69.0111, 123.828, 235.629, 462.563", \
-            "19.9219, 27.849, 41.9479, 69.0093, 123.833, 235.631, 462.564", \
-            "19.9451, 27.8613, 41.9608, 69.0138, 123.835, 235.631, 462.561", \
-            "19.9755, 27.8983, 41.9822, 69.0444, 123.85, 235.64, 462.562" \
+            "19.7842, 27.6585, 41.6654, 68.6081, 123.218, 234.553, 461.085", \
+            "19.7658, 27.6486, 41.6654, 68.6042, 123.216, 234.553, 461.17", \
+            "19.7763, 27.6493, 41.6609, 68.6063, 123.219, 234.553, 460.468", \
+            "19.7833, 27.6543, 41.6631, 68.6091, 123.221, 234.554, 460.51", \
+            "19.7633, 27.6456, 41.6616, 68.6104, 123.222, 234.556, 460.51", \
+            "19.7902, 27.6804, 41.6746, 68.6209, 123.227, 234.556, 460.507", \
+            "19.8036, 27.6841, 41.7031, 68.6349, 123.242, 234.565, 460.51" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "52.6511, 58.5523, 67.668, 80.969, 102.821, 142.99, 221.181", \
-            "54.4823, 60.3832, 69.4986, 82.7989, 104.651, 144.831, 223.098", \
-            "58.1326, 64.0329, 73.1512, 86.4519, 108.305, 148.5, 226.895", \
-            "64.3223, 70.2232, 79.3411, 92.6483, 114.504, 154.714, 233.285", \
-            "73.1878, 79.0879, 88.205, 101.514, 123.374, 163.593, 242.33", \
-            "85.184, 91.0756, 100.196, 113.513, 135.383, 175.613, 254.427", \
-            "100.841, 106.715, 115.824, 129.146, 151.022, 191.253, 270.082" \
+            "51.0549, 56.8523, 65.7926, 78.8188, 100.142, 139.228, 215.236", \
+            "52.819, 58.6168, 67.5573, 80.5831, 101.907, 141.004, 217.083", \
+            "56.3094, 62.108, 71.0497, 84.0767, 105.402, 144.512, 220.712", \
+            "62.0773, 67.8756, 76.8193, 89.8497, 111.178, 150.303, 226.669", \
+            "70.074, 75.8747, 84.8193, 97.8551, 119.186, 158.319, 234.842", \
+            "80.4846, 86.2716, 95.2147, 108.26, 129.601, 168.744, 245.341", \
+            "93.2547, 99.0241, 107.958, 121.004, 142.353, 181.498, 258.109" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.1763, 27.7213, 38.0811, 56.7771, 93.6083, 169.769, 326.96", \
-            "21.1672, 27.7269, 38.0817, 56.7794, 93.6082, 169.764, 326.952", \
-            "21.1721, 27.7356, 38.0853, 56.7833, 93.6094, 169.761, 326.939", \
-            "21.2286, 27.765, 38.1163, 56.7977, 93.6179, 169.762, 326.922", \
-            "21.2675, 27.819, 38.1532, 56.8193, 93.6237, 169.76, 326.906", \
-            "21.3077, 27.8413, 38.1906, 56.8501, 93.6519, 169.779, 326.913", \
-            "21.3381, 27.8764, 38.2088, 56.8611, 93.6527, 169.775, 326.911" \
+            "20.9339, 27.3741, 37.5231, 55.8082, 91.8209, 166.277, 320.017", \
+            "20.9486, 27.3738, 37.5248, 55.8148, 91.8259, 166.274, 320.008", \
+            "20.9449, 27.3815, 37.5367, 55.8258, 91.8285, 166.27, 319.995", \
+            "20.9843, 27.4156, 37.5565, 55.8406, 91.8363, 166.268, 319.979", \
+            "21.0372, 27.4729, 37.606, 55.8639, 91.8412, 166.27, 319.964", \
+            "21.0705, 27.4987, 37.6378, 55.8846, 91.8671, 166.285, 319.968", \
+            "21.1264, 27.5505, 37.6643, 55.9118, 91.8748, 166.284, 319.969" \
           );
         }
       }
@@ -214,35 +215,35 @@ library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.465573;
-      rise_capacitance : 0.464516;
-      fall_capacitance : 0.465573;
-      rise_capacitance_range (0.341977, 0.464516);
-      fall_capacitance_range (0.333937, 0.465573);
+      capacitance : 0.466941;
+      rise_capacitance : 0.466941;
+      fall_capacitance : 0.466729;
+      rise_capacitance_range (0.344624, 0.466941);
+      fall_capacitance_range (0.335923, 0.466729);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "39.6103, 39.5922, 40.4412, 43.9929, 80, 160, 320" \
+            "38.519, 38.435, 39.1521, 42.2183, 80, 160, 320" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "21.6815, 23.0603, 28.1028, 40, 80, 160, 320" \
+            "21.2138, 22.5643, 27.7345, 40, 80, 160, 320" \
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.548689;
-      rise_capacitance : 0.548689;
-      fall_capacitance : 0.534713;
-      rise_capacitance_range (0.427979, 0.548689);
-      fall_capacitance_range (0.417274, 0.534713);
+      capacitance : 0.550066;
+      rise_capacitance : 0.550066;
+      fall_capacitance : 0.538006;
+      rise_capacitance_range (0.429927, 0.550066);
+      fall_capacitance_range (0.419886, 0.538006);
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -250,26 +251,26 @@ library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.3625, 9.56819, 7.11518, 3.9871, 0.311716, -3.56209, -7.53431", \
-            "12.7922, 10.9029, 8.46308, 5.37812, 1.72882, -2.25569, -6.2712", \
-            "15.2386, 13.3344, 10.7082, 7.67078, 4.01931, -0.102528, -4.16098", \
-            "19.1922, 17.3094, 14.377, 11.0507, 7.38233, 3.15438, -1.01852", \
-            "24.7037, 22.7128, 19.4744, 15.6948, 11.7271, 7.50421, 3.08605", \
-            "31.9856, 29.9166, 26.4164, 21.9815, 17.0801, 12.1922, 7.88586", \
-            "40.1351, 38.0913, 34.2567, 29.1564, 23.1909, 17.4271, 11.9821" \
+            "10.9499, 9.2461, 6.94143, 4.15959, 1.10136, -1.57693, -3.375", \
+            "12.3129, 10.5055, 8.20962, 5.43263, 2.52748, -0.450571, -2.17765", \
+            "14.588, 12.7629, 10.28, 7.50036, 4.36945, 1.50489, -0.303979", \
+            "18.1061, 16.295, 13.5337, 10.4143, 7.28116, 4.22056, 2.56634", \
+            "22.8218, 20.8293, 17.7844, 14.2463, 10.7771, 7.77596, 5.6541", \
+            "28.5142, 26.6703, 23.2872, 18.9541, 14.6498, 11.0541, 8.9109", \
+            "34.1241, 32.0612, 28.4812, 23.4528, 18.2845, 13.3876, 10.5835" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.65671, 1.00268, -2.59486, -9.06428, -18.0866, -29.9481, -44.3904", \
-            "4.38628, 2.56276, -0.863359, -7.28534, -16.2946, -28.0776, -42.436", \
-            "7.36032, 5.4877, 1.87081, -4.17001, -13.134, -25.0548, -39.4901", \
-            "13.6149, 11.6401, 7.79542, 1.65324, -7.45966, -19.7903, -34.6634", \
-            "23.7376, 21.7806, 17.7246, 11.3465, 2.19095, -10.8765, -26.943", \
-            "39.0668, 37.0755, 32.9583, 26.0329, 16.602, 3.3618, -13.9686", \
-            "61.6307, 59.6322, 55.5288, 48.3051, 38.6805, 25.1693, 7.745" \
+            "2.86706, 1.26441, -2.08147, -8.27868, -16.436, -26.6058, -38.122", \
+            "4.56728, 2.7453, -0.609679, -6.51749, -14.5957, -24.9078, -36.302", \
+            "7.51703, 5.70755, 2.27145, -3.38866, -11.6165, -21.8497, -33.4453", \
+            "13.7084, 11.8149, 8.12712, 2.31225, -5.95271, -16.6327, -28.7524", \
+            "23.7791, 21.7579, 17.8645, 11.9571, 3.50946, -7.8545, -21.2166", \
+            "38.7881, 36.8652, 32.9279, 26.5499, 17.8237, 6.51109, -8.35795", \
+            "61.5549, 59.655, 55.7232, 49.0144, 40.5327, 28.8049, 13.3316" \
           );
         }
       }
@@ -280,26 +281,26 @@ library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4, -2.93075, -0.95851, 1.3125, 4.28985, 7.96538, 11.1266", \
-            "-5.30424, -4.24544, -2.30124, 0.0458285, 3.21024, 6.72975, 9.98764", \
-            "-7.42204, -6.30658, -4.57313, -2.09966, 1.15019, 4.59937, 8.05602", \
-            "-10.3534, -9.00876, -7.35932, -4.82347, -1.81761, 1.86991, 5.19444", \
-            "-14.5257, -13.0918, -10.9369, -8.47577, -5.261, -1.68723, 1.64671", \
-            "-19.3863, -17.8429, -15.5926, -12.8486, -9.16718, -5.51648, -2.31831", \
-            "-24.0289, -22.4648, -20.1227, -17.0658, -13.2148, -9.08908, -5.40717" \
+            "-3.75, -2.7805, -1.16738, 0.949466, 3.30205, 5.6366, 6.75", \
+            "-5.07648, -4.05652, -2.27644, -0.206095, 2.18754, 4.46628, 5.58914", \
+            "-6.99232, -5.912, -4.33272, -2.25903, 0.369888, 2.65835, 3.97665", \
+            "-9.47028, -8.16379, -6.50775, -4.50216, -2.10731, 0.214853, 1.36193", \
+            "-12.7796, -11.4779, -9.63082, -7.44733, -4.8393, -2.517, -1.3109", \
+            "-16.3925, -14.9012, -12.792, -10.381, -7.47645, -4.82267, -3.74927", \
+            "-18.6331, -17.0749, -14.8953, -12.2222, -9.27061, -6.23801, -4.56578" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.0008, 13.7364, 17.2708, 23.0228, 30.9925, 41.6604, 54.4239", \
-            "9.91925, 11.7038, 15.2086, 21.0729, 29.3855, 39.8289, 52.8278", \
-            "6.86398, 8.45734, 12.1659, 18.3325, 26.4007, 37.2372, 50.1716", \
-            "2.87061, 4.4814, 8.0667, 14.2557, 22.5314, 33.3731, 46.5023", \
-            "-3.1072, -1.4337, 1.71651, 8.40067, 17.0881, 28.3414, 41.3526", \
-            "-12.3403, -11.001, -7.64061, -1.05667, 8.25555, 21.1955, 35.0708", \
-            "-25.9983, -24.7138, -21.9221, -16.3359, -7.4913, 7.01292, 22.9392" \
+            "11.5322, 13.2997, 16.6745, 21.9047, 29.0237, 38.1396, 48.118", \
+            "9.53035, 11.3666, 14.571, 19.9728, 27.4056, 36.3714, 46.5563", \
+            "6.41085, 8.27051, 11.7628, 17.1378, 24.5136, 33.8366, 44.1759", \
+            "2.65747, 4.28562, 7.74678, 13.3818, 20.7797, 29.9771, 40.3499", \
+            "-3.25565, -1.67934, 1.53932, 7.73021, 15.5652, 25.2545, 36.1229", \
+            "-12.4412, -11.1733, -8.06659, -1.57606, 7.09827, 18.5783, 29.8581", \
+            "-26.756, -25.6406, -22.8694, -17.4253, -8.65171, 4.34031, 17.2009" \
           );
         }
       }

@@ -1,10 +1,11 @@
 /*
-  scathe_asap7_SEQ_R_TT_fresh_dc: written by Scathe 0.1 on 2026-12-16 20:19:19 UTC
+  scathe_asap7_SEQ_R_TT_fresh_dc: written by Scathe 0.1 on 2026-12-17 02:11:41 UTC
   Every table value is from Scathe's own ngspice runs; the header (units, thresholds,
   derate, PVT, templates, driver waveforms) is the shipped library's, unchanged.
   ngspice version:     ngspice-45
   corner:              R TT
-  operating point:     corner TT flavour R view extracted VDD 0.7 V temp 25 C
+  operating point:     corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107
+  model card:          7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md)
   age:                 fresh
   stress:              dc
   ageing:              fresh (no NBTI shift)
@@ -12,10 +13,10 @@
   constraint criterion: output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels
   cells: DFFHQNx1
 */
-/* scathe-provenance cell DFFHQNx1 ngspice ngspice-45 corner {R TT} describe {corner TT flavour R view extracted VDD 0.7 V temp 25 C} age fresh stress dc age_describe {fresh (no NBTI shift)} stress_law {dVth_AC = dVth_DC * alpha^(1/6), alpha = 1 (DC), 0.5 (AC); reaction-diffusion, Bhardwaj et al. CICC 2006} criterion {output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels} group SEQ */
+/* scathe-provenance cell DFFHQNx1 ngspice ngspice-45 corner {R TT} describe {corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107} card {7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md)} age fresh stress dc age_describe {fresh (no NBTI shift)} stress_law {dVth_AC = dVth_DC * alpha^(1/6), alpha = 1 (DC), 0.5 (AC); reaction-diffusion, Bhardwaj et al. CICC 2006} criterion {output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels} group SEQ */
 library (scathe_asap7_SEQ_R_TT_fresh_dc) {
   comment : "Scathe 0.1 NLDM model from its own ngspice runs; header of SEQ copied from the shipped library";
-  date : "2026-12-16 20:19:19 UTC";
+  date : "2026-12-17 02:11:41 UTC";
   revision : "scathe-0.1";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
@@ -161,52 +162,52 @@ library (scathe_asap7_SEQ_R_TT_fresh_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.3139, 54.3788, 62.6119, 76.273, 100.55, 147.489, 240.806", \
-            "51.1089, 56.1739, 64.4065, 78.0683, 102.344, 149.283, 242.605", \
-            "54.6783, 59.7437, 67.976, 81.6379, 105.913, 152.852, 246.181", \
-            "60.668, 65.7352, 73.9678, 87.6294, 111.905, 158.844, 252.18", \
-            "69.2769, 74.3472, 82.5802, 96.2431, 120.519, 167.459, 260.801", \
-            "81.3447, 86.4195, 94.6532, 108.32, 132.596, 179.534, 272.879", \
-            "97.8715, 102.952, 111.185, 124.859, 149.139, 196.081, 289.428" \
+            "48.266, 53.2541, 61.3958, 74.9453, 99.045, 145.66, 238.347", \
+            "50.0005, 54.9886, 63.1302, 76.6798, 100.779, 147.394, 240.085", \
+            "53.4113, 58.3998, 66.5411, 80.0896, 104.189, 150.804, 243.501", \
+            "58.9842, 63.9745, 72.1161, 85.6651, 109.763, 156.379, 249.083", \
+            "66.7723, 71.7633, 79.9038, 93.4545, 117.554, 164.169, 256.878", \
+            "77.3598, 82.3583, 90.5016, 104.056, 128.156, 174.77, 267.482", \
+            "91.3073, 96.3071, 104.447, 118.008, 142.112, 188.731, 281.444" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.5232, 25.5829, 38.1436, 62.2207, 110.988, 210.621, 413.037", \
-            "18.5261, 25.5864, 38.1411, 62.2208, 110.985, 210.621, 413.037", \
-            "18.5166, 25.5825, 38.1513, 62.2152, 110.987, 210.622, 413.037", \
-            "18.53, 25.5879, 38.1414, 62.2243, 110.988, 210.623, 413.037", \
-            "18.5186, 25.5854, 38.1507, 62.225, 110.995, 210.625, 413.037", \
-            "18.5332, 25.6024, 38.173, 62.239, 110.998, 210.627, 413.035", \
-            "18.5617, 25.6176, 38.1847, 62.2642, 111.018, 210.638, 413.038" \
+            "18.3762, 25.4012, 37.9007, 61.9037, 110.533, 209.845, 411.577", \
+            "18.3692, 25.3983, 37.9132, 61.8957, 110.533, 209.848, 411.577", \
+            "18.379, 25.4034, 37.9077, 61.9039, 110.532, 209.847, 411.577", \
+            "18.3849, 25.4073, 37.9075, 61.9079, 110.535, 209.847, 411.577", \
+            "18.3685, 25.3875, 37.9184, 61.8996, 110.538, 209.851, 411.578", \
+            "18.3886, 25.4153, 37.9368, 61.9194, 110.548, 209.854, 411.575", \
+            "18.3998, 25.4315, 37.9541, 61.9435, 110.566, 209.864, 411.578" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.5797, 54.1086, 62.8274, 75.8044, 97.3971, 137.455, 215.947", \
-            "50.4007, 55.9277, 64.6471, 77.6239, 99.2167, 139.279, 217.81", \
-            "54.0186, 59.5461, 68.2678, 81.2455, 102.84, 142.908, 221.503", \
-            "60.1452, 65.6723, 74.3925, 87.375, 108.973, 149.049, 227.73", \
-            "69.0138, 74.5419, 83.2645, 96.2506, 117.853, 157.935, 236.694", \
-            "81.4425, 86.9533, 95.6697, 108.661, 130.274, 170.366, 249.161", \
-            "98.7267, 104.218, 112.922, 125.917, 147.538, 187.634, 266.439" \
+            "47.176, 52.5858, 61.1181, 73.8119, 94.8712, 133.838, 210.125", \
+            "48.9315, 54.3431, 62.8735, 75.5684, 96.6279, 135.599, 211.923", \
+            "52.3898, 57.8001, 66.3337, 79.0297, 100.09, 139.068, 215.452", \
+            "58.1052, 63.5134, 72.0466, 84.7467, 105.811, 144.796, 221.263", \
+            "66.1458, 71.5527, 80.091, 92.7949, 113.864, 152.855, 229.396", \
+            "77.0942, 82.4866, 91.0137, 103.724, 124.803, 163.803, 240.379", \
+            "91.7577, 97.1288, 105.644, 118.358, 139.445, 178.448, 255.033" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.7231, 26.1311, 36.4381, 55.2127, 92.339, 168.867, 326.369", \
-            "19.7408, 26.1252, 36.4331, 55.2198, 92.339, 168.866, 326.366", \
-            "19.7544, 26.1236, 36.4521, 55.2291, 92.3407, 168.863, 326.361", \
-            "19.7614, 26.1696, 36.4715, 55.2334, 92.3486, 168.866, 326.355", \
-            "19.8102, 26.1967, 36.5108, 55.2683, 92.3568, 168.868, 326.35", \
-            "19.8245, 26.2232, 36.5315, 55.2835, 92.3764, 168.879, 326.357", \
-            "19.9028, 26.2822, 36.5771, 55.3104, 92.3856, 168.88, 326.358" \
+            "19.5013, 25.7575, 35.8755, 54.2513, 90.5485, 165.369, 319.426", \
+            "19.4972, 25.7737, 35.8638, 54.2483, 90.5468, 165.369, 319.423", \
+            "19.5166, 25.7754, 35.8903, 54.2552, 90.5518, 165.369, 319.418", \
+            "19.5357, 25.8, 35.9072, 54.2644, 90.5573, 165.37, 319.412", \
+            "19.5906, 25.8469, 35.956, 54.2991, 90.5733, 165.373, 319.408", \
+            "19.6002, 25.8711, 35.9604, 54.3086, 90.588, 165.385, 319.415", \
+            "19.678, 25.9508, 36.0174, 54.3488, 90.6023, 165.388, 319.416" \
           );
         }
       }
@@ -214,35 +215,35 @@ library (scathe_asap7_SEQ_R_TT_fresh_dc) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.469844;
-      rise_capacitance : 0.469844;
-      fall_capacitance : 0.469073;
-      rise_capacitance_range (0.347143, 0.469844);
-      fall_capacitance_range (0.343014, 0.469073);
+      capacitance : 0.471647;
+      rise_capacitance : 0.471647;
+      fall_capacitance : 0.470484;
+      rise_capacitance_range (0.349777, 0.471647);
+      fall_capacitance_range (0.344997, 0.470484);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "36.3363, 36.6165, 37.8631, 42.4401, 80, 160, 320" \
+            "35.4009, 35.6246, 36.7581, 40.8873, 80, 160, 320" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.343, 20.5805, 25.1563, 40, 80, 160, 320" \
+            "18.8753, 20.2498, 24.788, 40, 80, 160, 320" \
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.559264;
-      rise_capacitance : 0.559264;
-      fall_capacitance : 0.545286;
-      rise_capacitance_range (0.437346, 0.559264);
-      fall_capacitance_range (0.42799, 0.545286);
+      capacitance : 0.560386;
+      rise_capacitance : 0.560386;
+      fall_capacitance : 0.548589;
+      rise_capacitance_range (0.439289, 0.560386);
+      fall_capacitance_range (0.430571, 0.548589);
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -250,26 +251,26 @@ library (scathe_asap7_SEQ_R_TT_fresh_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.4935, 8.64956, 6.37253, 3.5438, -0.18588, -5.06846, -11.5", \
-            "11.9202, 9.96878, 7.85938, 4.83705, 1.24584, -3.73096, -10.2809", \
-            "14.3708, 12.3789, 9.9406, 7.07152, 3.34969, -1.39583, -8.12228", \
-            "18.2628, 16.338, 13.5405, 10.4401, 6.58223, 1.73152, -5.07221", \
-            "23.9806, 21.9045, 18.7396, 15.0376, 10.8333, 5.78762, -0.865189", \
-            "31.8431, 29.8018, 26.4036, 21.8844, 17.1407, 11.2106, 4.12404", \
-            "42.3128, 40.0555, 36.3603, 31.4424, 25.7661, 18.8331, 10.6455" \
+            "10.1763, 8.37518, 6.2289, 3.72621, 0.515959, -3.26198, -7.5625", \
+            "11.4999, 9.60463, 7.46941, 4.89954, 1.75572, -2.01191, -6.56715", \
+            "13.7743, 12.004, 9.52737, 6.89718, 3.69328, -0.104869, -4.70025", \
+            "17.2073, 15.5288, 12.7593, 9.76275, 6.50463, 2.55527, -1.91502", \
+            "22.2007, 20.3071, 17.1938, 13.6724, 9.918, 6.12682, 1.42335", \
+            "28.6927, 26.7105, 23.4738, 19.2494, 14.7366, 10.1671, 5.34022", \
+            "36.8363, 34.7422, 31.3669, 26.627, 21.4462, 15.5671, 9.8067" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.56226, 0.707266, -3.10917, -9.66263, -18.8215, -31.1775, -47.0943", \
-            "4.01177, 2.09944, -1.67717, -8.19141, -17.4475, -29.7492, -45.7386", \
-            "6.44763, 4.42266, 0.703718, -5.62224, -14.9738, -27.2594, -43.5106", \
-            "11.2202, 9.25555, 5.29776, -1.03354, -10.3936, -23.41, -40.131", \
-            "18.5039, 16.4442, 12.3302, 5.84423, -3.71226, -17.294, -35.2845", \
-            "28.6107, 26.5158, 22.3573, 15.5865, 6.29623, -7.77214, -26.9485", \
-            "42.5961, 40.5466, 36.3505, 29.4318, 19.4302, 5.45923, -14.9346" \
+            "2.77409, 0.919637, -2.75014, -8.88814, -17.2091, -28.0392, -41.3096", \
+            "4.06634, 2.23832, -1.29234, -7.50647, -15.8465, -26.6485, -39.9935", \
+            "6.54783, 4.73846, 1.02412, -4.91678, -13.5012, -24.3818, -37.869", \
+            "11.2684, 9.37182, 5.59385, -0.4, -9.16598, -20.3741, -34.7528", \
+            "18.436, 16.4859, 12.5044, 6.45681, -2.41155, -14.0402, -29.7708", \
+            "28.609, 26.6034, 22.6299, 16.367, 7.836, -4.5557, -21.7116", \
+            "43.4191, 41.185, 37.2051, 30.6058, 21.6126, 9.34799, -8.94956" \
           );
         }
       }
@@ -280,26 +281,26 @@ library (scathe_asap7_SEQ_R_TT_fresh_dc) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.89956, -2.82354, -1.037, 1.32162, 4.56498, 9.06281, 14.8961", \
-            "-5.04304, -3.98414, -2.2567, 0.139277, 3.39448, 7.81027, 13.7179", \
-            "-7.15678, -6.06348, -4.30725, -1.88807, 1.38005, 5.84251, 11.7399", \
-            "-10.2408, -9.00823, -7.11504, -4.76043, -1.51851, 2.89822, 8.92222", \
-            "-14.449, -13.0411, -11.0399, -8.45359, -5.0284, -0.530548, 5.0638", \
-            "-20.159, -18.6302, -16.4029, -13.5792, -9.83656, -5.24524, 0.422971", \
-            "-27.5643, -25.9891, -23.5618, -20.6975, -16.797, -11.776, -5.45373" \
+            "-3.75, -2.64016, -1.06737, 0.982558, 3.56547, 7.01722, 10.8984", \
+            "-4.94615, -3.9313, -2.1903, -0.263275, 2.41324, 5.76927, 9.78122", \
+            "-6.85186, -5.7697, -4.1856, -2.12364, 0.80905, 4.04466, 8.01525", \
+            "-9.3363, -8.22232, -6.49041, -4.42229, -1.68441, 1.60342, 5.4412", \
+            "-12.7869, -11.5872, -9.69306, -7.51856, -4.67848, -1.07913, 2.4763", \
+            "-17.4115, -15.794, -13.8355, -11.3436, -8.34633, -4.61112, -1.06151", \
+            "-22.7526, -21.2065, -19.1173, -16.5505, -13.3328, -9.16067, -5.17222" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.786, 13.4827, 16.9993, 22.6177, 30.5996, 41.3618, 55.7452", \
-            "10.1632, 11.8899, 15.416, 21.1774, 29.2488, 40.1015, 54.4937", \
-            "8.00897, 9.73892, 13.3096, 19.1894, 27.2078, 38.2509, 52.5982", \
-            "5.64031, 7.39205, 10.9788, 16.9209, 24.9729, 36.0559, 50.4167", \
-            "2.58375, 4.18984, 7.92228, 14.2045, 22.8185, 34.0369, 48.411", \
-            "-1.95532, -0.61007, 2.78807, 9.8739, 19.1243, 31.7037, 46.6878", \
-            "-8.07539, -6.97962, -3.98414, 2.58662, 12.3548, 27.2333, 42.8968" \
+            "11.3625, 12.9543, 16.2967, 21.5123, 28.7282, 38.0476, 49.7236", \
+            "9.76627, 11.4627, 14.8428, 20.1378, 27.5206, 36.8905, 48.6644", \
+            "7.69717, 9.37996, 12.8126, 18.2372, 25.5536, 35.0549, 47.0271", \
+            "5.4686, 7.07443, 10.5126, 16.1277, 23.2741, 32.8951, 44.8936", \
+            "2.62706, 4.13067, 7.71827, 13.6511, 21.1781, 31.1202, 43.1324", \
+            "-2.17327, -0.860743, 2.51385, 9.09009, 17.6018, 28.7969, 41.5472", \
+            "-9.08465, -7.97646, -4.96957, 1.51735, 10.9476, 23.851, 37.5153" \
           );
         }
       }

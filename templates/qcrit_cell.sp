@@ -22,6 +22,12 @@ CLOAD out 0 {{LOAD}}
 * gear runs it (qinj 80.02 fC). DFFHQNx1 MH and SS Qcrit are the same with both rules to the
 * 0.01 fC step (1.73, 1.38, 2.51, 2.10 fC).
 .option method=gear
+* Convergence aid (runner.tcl retry_deck): a run stopping with 'Timestep too small' reruns once
+* at half its largest step TMAX. Measured: the 80 fC ceiling strike on DFFASRHQNx1 N_M29_d (phase
+* high, D=1, 77 mV DC) stopped 0.29 ps after the strike at TMAX 1 ps and ran at 0.5 ps; DFFHQNx1's
+* 32 entries (fresh, 77 mV DC) searched at TMAX 0.5 ps equal those at 1 ps, two of them by one
+* 0.01 fC step.
+* scathe-retry-tstep: {{TMAX}}
 .tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}} uic
 .meas tran vout_pre find v(out) at={{TPRE}}
 .meas tran vout_min min v(out) from={{TCHECK}} to={{TSTOP}}

@@ -118,4 +118,15 @@ test runner-retry-tstep-1 {a deck declaring scathe-retry-tstep reruns at that st
     lappend out [scathe::run::retry_deck [string map {STEP 5e-12} $deck] "measure delay failed"]
 } -result {1e-12 5e-13 2.5e-13 {}}
 
+test runner-retry-tstep-2 {where the .tran gives a TMAX (a Qcrit deck), the retry sets TMAX, or halves it, and keeps TSTEP and uic} -body {
+    set deck "* t\n* scathe-retry-tstep: 5e-13\n.tran 2e-13 1.3e-09 0 TMAX uic\n.end"
+    set tts "doAnalyses: TRAN:  Timestep too small; time = 7.00287e-10"
+    set out {}
+    foreach tm {1e-12 5e-13} {
+        regexp -line {^(\.tran .*)$} [scathe::run::retry_deck [string map [list TMAX $tm] $deck] $tts] -> x
+        lappend out $x
+    }
+    set out
+} -result {{.tran 2e-13 1.3e-09 0 5e-13 uic} {.tran 2e-13 1.3e-09 0 2.5e-13 uic}}
+
 cleanupTests

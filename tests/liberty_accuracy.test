@@ -124,13 +124,22 @@ test acc-morning-real-1 {char_timing's aged DFFHQNx1: clk-to-Q larger than fresh
             dict set med [dict get $r age] [dict get $r what] [dict get $r stress] [dict get $r median_ps]
         }
     }
-    # Pointwise DC against AC at the same age: clk-to-Q strictly, setup within the 0.25 ps resolution.
+    # Pointwise DC against AC at the same age: clk-to-Q strictly, setup within the 0.25 ps resolution,
+    # except in the slow-rising-data corner exempted above: there the setup's direction with the
+    # shift depends on the clock slew (2026-12-17: at 320/40 ps it shrinks, 41 mV DC 23.45 < AC
+    # 23.78 ps, as the direct searches of tests/cases/aged_setup_slowslew.tcl do; at 320/320 ps it
+    # grows, 77 mV DC 11.95 > AC 11.56 ps), so the DC/AC order is printed there, not asserted.
     dict for {age st} $byage {
         if {![dict exists $st dc] || ![dict exists $st ac]} continue
         dict for {k pts} [dict get $st dc] {
             dict for {pt d} $pts {
                 set a [dict get $st ac $k $pt]
-                if {[string match clk_to_q* $k] ? $d <= $a : $d < $a - 0.25} { lappend bad "$age $k $pt DC $d <= AC $a" }
+                if {[lindex [split $k ,] end] eq "rise_constraint" && [lindex $pt 0] >= 160} {
+                    puts "slow rising data, not asserted: $age $k $pt DC $d AC $a"
+                    continue
+                }
+                set wrong [expr {[string match clk_to_q* $k] ? $d <= $a : $d < $a - 0.25}]
+                if {$wrong} { lappend bad "$age $k $pt DC $d <= AC $a" }
             }
         }
     }

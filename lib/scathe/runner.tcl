@@ -141,15 +141,16 @@ proc scathe::run::cost {deck} {
 }
 
 # Convergence aid, declared by the deck itself: a deck holding `* scathe-retry-tstep: STEP` that
-# stops with "Timestep too small" is run once more with its .tran step (ngspice's largest step)
-# set to STEP; the value then comes from that converged run (both logs are kept, the rerun's deck
+# stops with "Timestep too small" is run once more with its largest step (the .tran TMAX where it
+# gives one, else TSTEP) set to STEP; the value then comes from that converged run (both logs are kept, the rerun's deck
 # as <key>.retry.sp). Returns the rerun deck, or "" when the deck declares none or the failure
 # is another one. Measured: DFFLQx4 setup_falling at 160/160 ps stopped at a 5 ps step and ran at
 # 2 ps and at 1 ps (templates/seq_check.sp). Where the deck already runs at STEP or finer, the
 # rerun takes half its own step (a rerun of the same deck would fail the same way). Measured:
 # DFFHQNx1 setup_rising check at 5/5 ps, 77 mV DC, 0.63 V, 1 ps step, stopped at its very end
 # (time = TSTOP 3.185373 ns, step 1.25e-24 s); at a 0.5 ps step it ran, delay 81.719 ps (81.704 ps
-# at 1 ps with the stop time moved to 3.186 ns, 81.725 ps at 0.25 ps).
+# at 1 ps with the stop time moved to 3.186 ns, 81.725 ps at 0.25 ps). Qcrit decks: see
+# templates/qcrit_cell.sp.
 # Second aid of the same kind: a deck holding `* scathe-retry-drop-op: LINE` whose operating point
 # could not be simulated is run once more without that exact LINE (`.option noopiter`: ngspice then
 # tries its Newton iteration before gmin stepping). Measured: DFFHQNx1 pincap D {CLK 1} with the
@@ -168,13 +169,16 @@ proc scathe::run::retry_deck {deck log} {
     }
     if {![string match "*Timestep too small*" $log]} { return "" }
     if {![regexp -line {^\* scathe-retry-tstep: (\S+)} $deck -> step]} { return "" }
-    if {[regexp -line {^\.tran\s+(\S+)\s} $deck -> now]} {
-        set now [scathe::netlist::spice_number $now]
-        if {[scathe::netlist::spice_number $step] >= $now} { set step [format %.6g [expr {0.5 * $now}]] }
-    }
     set out {}
     foreach line [split $deck \n] {
-        if {[regexp {^\.tran\s+\S+\s+(.*)$} $line -> rest]} { set line ".tran $step $rest" }
+        if {[regexp {^\.tran\s} $line]} {
+            # The largest step is TMAX (4th value) where the deck gives one, else TSTEP (1st).
+            set w [regexp -all -inline {\S+} $line]
+            set i [expr {[llength $w] > 4 && ![catch {scathe::netlist::spice_number [lindex $w 4]}] ? 4 : 1}]
+            set now [scathe::netlist::spice_number [lindex $w $i]]
+            set new [expr {[scathe::netlist::spice_number $step] >= $now ? [format %.6g [expr {0.5 * $now}]] : $step}]
+            set line [join [lreplace $w $i $i $new] " "]
+        }
         lappend out $line
     }
     return [join $out \n]

@@ -140,33 +140,32 @@ fully cached rerun.
 | `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). Issue 4's 180 s target is missed by 2-12% |
 
 ## Known gaps (measured)
-- Our fresh tables are slower than the shipped Liberate tables by a systematic, device-level
-  offset: INVx1 cell_fall +5.3..+6.6% at 5 ps input slew growing to +22% at 320 ps slew and the
-  smallest load, cell_rise +3..+5% everywhere; setup/hold differ most in the 320 ps clock-slew
-  column and the 320 ps data-slew row. Our cells see a rising input later than the reference's.
-  Not a measurement setting (time step, temperature, the resistor clamp each move it < 0.2%).
-  Measured cause: the kit's model cards are BSIM-CMG `version = 107` (HSPICE level 72, which made
-  the shipped tables), but the only OSDI model on the machine is compiled from BSIM-CMG 111.0.0
-  (`$PDK_ROOT/asap7/bsimcmg/bsimcmg.va`); ngspice reports `version`, `capmod`, `coremod` and `nseg`
-  of the cards as unrecognized and ignores them. `tests/cases/diag_nvth.tcl` (a diagnosis, never
-  a model) lowers every n-device's Vth by 15 mV and reruns the CI sample: cell_fall median 5.62% ->
-  1.94%, setup 7.04% -> 4.35%, hold 11.49% -> 6.81%. Issue 4's 5% median goal is therefore missed
-  on cell_fall (and 10% on hold and recovery over the full tables); see `reports/accuracy_R_TT.md`.
-  The drive itself shows it, with no threshold crossing in the way: INVx1 at 5 ps input slew and
-  46.08 fF, where the output edge is set by the on-current alone, gives fall_transition 320.25 ps
-  against the shipped 307.85 ps (+4.0%, n-device pull-down) and rise_transition 411.32 against
-  402.70 ps (+2.1%, p-device) (2026-12-16, `scathe::comb::measure`). A 4% lower n-device
-  on-current is what a Vth about 13 mV higher gives (alpha-power law, alpha 1.3, Vdd - Vth =
-  0.70 - 0.26 V with `report_vth`'s 263 mV n-device threshold), the size the diagnosis
-  above removes. Others who run these cards in ngspice compile BSIM-CMG 107.0.0 for them for the
-  same reason; no BSIM-CMG 107 model is on this machine, and Scathe uses only the kit's own, so
-  the gap stays and is reported, never corrected by a fudge.
+- Device model: the kit's cards are BSIM-CMG 107 and run in the 111.0.0 model. With the card
+  translation (above; docs/CARD_TRANSLATION.md) the thresholds match the ASAP7 paper within
+  3.2 mV, but per-fin Idsat stays 2.3% (n) and 2.2% (p) below it: two 111 core changes (the `q0`
+  coefficient of 110 and the unified core charge with `ALPHA_UFCM`), measured by a diagnostic
+  rebuild of the kit's 111 source with the 107 forms put back (37.850 / 32.877 uA against the
+  published 37.85 / 32.88). Neither is a width or geometry term, so no derived card value can
+  restore them; Scathe uses the kit's own OSDI library as it is.
+- Accuracy against the shipped Liberate tables (reports/accuracy_R_TT.md, 2026-12-17, 12 cells,
+  full 7x7, every point): every arc type's median now meets issue 4's bounds: cell_fall 3.07%
+  (5.94% with the card as shipped), cell_rise 2.86% (4.56%), fall_transition 1.82% (3.84%),
+  rise_transition 1.82% (2.17%), setup 4.75% (7.26%; 1.63 ps where the reference is under 5 ps),
+  hold 8.68% (14.16%; 1.33 ps), recovery 7.21% (10.67%), removal 3.24% (5.70%; 0.08 ps, was
+  3.65 ps), min_pulse_width 0.70%, capacitance 1.24%. What is left over 10% is per cell and per
+  table: SDFHx1 hold 12.5% and DFFHQNx1 setup 10.3% (per-cell medians); DFFHQNx1's 3x3 setup
+  fall_constraint and hold rise_constraint tables (tests/timing_dffhqn.test, `make test-gaps`:
+  median normalised errors 1.10 and 1.41 where 1 is 10% or 2 ps). INVx1 at 5 ps and 46.08 fF,
+  where the on-current alone sets the edge: fall_transition 313.38 ps against the shipped 307.85
+  ps (+1.8%; +4.0% as shipped), rise_transition 409.93 against 402.70 ps (+1.8%).
 - ICG hold checks judge the latch state node as well as GCLK (lib/scathe/constraint.tcl,
   tests/cases/icg_state_sweep.tcl): judged at GCLK alone, ICGx2 hold was 14-43 ps more optimistic
   than the shipped table (a disturbed latch node that recovered through its feedback passed).
+  With the state criterion ENA hold rise at 5/5 ps is -13.18 ps against the shipped -9.92 ps
+  (-13.36 ps with the card as shipped: not the card).
 - Ageing does not lengthen every setup point: DFFHQNx1 rise_constraint at a slow rising data
-  edge (constrained slew 160-320 ps) is 1.0-2.6 ps smaller at 22-77 mV (direct searches to
-  0.02 ps, `tests/cases/aged_setup_slowslew.tcl`): the weaker p-devices lower the D-input trip
-  point (347.1 -> 328.6 mV at 41 mV DC, `tests/cases/trip_dffhqn.tcl`), so a slow rising D is
+  edge (data slew 320 ps) is 1.4-3.9 ps smaller at 22-77 mV (direct searches to 0.02 ps,
+  `tests/cases/aged_setup_slowslew.tcl`, 2026-12-17): the weaker p-devices lower the D-input trip
+  point (341.4 -> 323.0 mV at 41 mV DC, `tests/cases/trip_dffhqn.tcl`), so a slow rising D is
   seen earlier. Clk-to-Q grows at every point. The morning
   answer in `reports/accuracy_R_TT.md` lists, per age, how many setup points do not grow and where.

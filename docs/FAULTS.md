@@ -16,6 +16,10 @@ qcrit-fault-pc-1, qcrit-check-1, qcrit-sanity-1, qcrit-ageing-1, path-fault-1, p
 tools-planted-1/2/3, tools-sta-1, tools-yosys-1, qcrit-nodes-4/5 and timing-error-1 all passed:
 each fault was caught and each control passed. fit-qcrit-fault-ndev-1 and its control
 fit-qcrit-heldout-1 were confirmed the same way on 2026-12-16 (`taskset -c 2,3`, fresh cache).
+Values in the rows below were measured with the kit's card as shipped (before the card
+translation of docs/CARD_TRANSLATION.md) unless a row says 2026-12-17; every fault was caught and
+every control passed again in the landing check of 2026-12-17 on the translated cards
+(reports/ci_2core.txt).
 
 ## The issue-7 list
 
@@ -24,7 +28,7 @@ fit-qcrit-heldout-1 were confirmed the same way on 2026-12-16 (`taskset -c 2,3`,
 | 1 | rise and fall swapped on an arc | `scathe::pathcalc::mutate {cell DFFHQNx1 timing_type setup_rising}`: calc_path reads the capture flop's setup rise_constraint as fall and back (they differ by more than 1% of the slack) | `path_spice.test` path-fault-1 | calc_path's slack against OpenSTA's on the unmutated Liberty: > 1% apart (bound 1%) | same test, first half: unmutated calc_path equals OpenSTA within 1% (0 failures); also path-sta-1 |
 | 2 | a unit off by 1000 (capacitance) | load given as 0.00576 fF instead of 5.76 fF (pF read as fF) to `measure_delay INVx1` | `faults_core.test` fault-unit-1 | INVx1 cell_fall at 20 ps / 5.76 fF against the shipped INVBUF table: relative error > 10% (bound 10%) | same test: the correct load is within 10% |
 | 3 | a wrong timing sense | INVx1 A->Y measured as `positive_unate` instead of the registry's `negative_unate` (`scathe::comb::measure`) | `faults_timing.test` fault-sense-1 | cell_rise and cell_fall at 20 ps / 5.76 fF against the shipped INVBUF table: both > 10% off (the deck times the output edge from the wrong input edge, one gap later); 1 ngspice run, values returned | fault-sense-0: the registry sense passes both |
-| 3b | ICG hold judged on GCLK only (latch state ignored) | the ICGx2 ENA hold_rising plan with its storage-node `probes` removed (`timing_table.test`) | `timing_table.test` timing-icg-state-1 | ENA hold rise at slew 5/5 against the shipped ICGx2 table: the GCLK-only search lands > 10 ps off (-28.6 ps against -9.92 ps) | same test: with the latch probes (storage nodes within 10% VDD of their relaxed excursion) -13.36 ps, within 5 ps, confirmed by direct runs at x and x - resolution |
+| 3b | ICG hold judged on GCLK only (latch state ignored) | the ICGx2 ENA hold_rising plan with its storage-node `probes` removed (`timing_table.test`) | `timing_table.test` timing-icg-state-1 | ENA hold rise at slew 5/5 against the shipped ICGx2 table: the GCLK-only search lands > 10 ps off (2026-12-17: -28.58 ps against -9.92 ps) | same test: with the latch probes (storage nodes within 10% VDD of their relaxed excursion) -13.18 ps, within 5 ps, confirmed by direct runs at x and x - resolution |
 | 4 | one transistor's length doubled | `scathe::netlist::mutate {length_x2 M0}`: the prepared INVx1 netlist gets `l=4e-08` on the n-device N0 and a `* PLANTED FAULT` line | `faults_core.test` fault-length-1 | INVx1 cell_fall against the shipped table > 10% (cell_rise stays within) | fault-length-0: unmutated INVx1 passes |
 | 5a | shift on n-devices instead of p: aged setup moves the wrong way | `scathe::age::set_age 0.041 dc n` (DELVTRAND on nmos) | `faults_timing.test` fault-ndev-1 | DFFHQNx1 setup_rising fall_constraint at 40/40 and 320/320 ps, aged vs fresh: smaller than fresh at both points (measured -1.09 -> -3.59 ps and -14.77 -> -40.25 ps), where NBTI must make it larger | fault-ndev-0: the p-device shift makes it larger at both points (-1.09 -> +1.56, -14.77 -> +7.73 ps); ci_sample.test ci-aged-1 checks the same direction on the whole 3x3 sample |
 | 5b | shift on n-devices instead of p: Qcrit moves the wrong way | `char_qcrit ... -devices n` | `qcrit.test` qcrit-fault-ndev-1 | DFFHQNx1 SS held high (clock low): aged Qcrit is not below fresh (the p-ageing direction check fails) | qcrit-ageing-1: the p-device shift lowers it, SERR > 1 |
@@ -43,6 +47,7 @@ fit-qcrit-heldout-1 were confirmed the same way on 2026-12-16 (`taskset -c 2,3`,
 | `timing_type : setup_risingg` | `liberty_tools.test` tools-planted-2 | OpenSTA reports a warning/error | tools-sta-1 |
 | `direction : outptu` | `liberty_tools.test` tools-planted-3 | Yosys fails with a reported error; OpenSTA reports one | tools-yosys-1, tools-sta-1 |
 | storage-node mapping swapped (MH probed at SH's extracted net) | `qcrit_nodes.test` qcrit-nodes-5 | operating-point check: node not within 5% of VDD of its level, error 1604 naming the deck | qcrit-nodes-4: every held state of the CI cells passes |
+| card translation on the p-models only, the n-models as shipped (`scathe::card::only p`) | `core_card.test` card-fault-1 (card-fault-2: no translation at all) | nmos_rvt Vtsat and Vtlin against the ASAP7 paper (2026-12-17: 184.0 and 200.6 mV against 0.17 and 0.19 V), past the 5 mV bound, on value; the p-figures stay within | card-paper-1: the full translation puts all six figures within their bounds; card-gate-1 proves the gate just inside and just past each bound |
 | constraint search expecting the opposite output level | `timing_table.test` timing-error-1 | error 2455 naming the relaxed deck (a failed check is an error, never a default value; this one is caught by a `.measure` failure by design) | the timing tests that solve the same plan |
 
 The Liberty and node-mapping faults are structural: they are caught by the tools' own messages or

@@ -1,33 +1,34 @@
 # Accuracy of Scathe R FF tables against the shipped NLDM
 
-Written by `make accuracy` (report_accuracy) on 2026-12-16 from `R_FF_fresh_dc` (6 cells: BUFx2, DFFHQNx1, INVx1, INVx2, NAND2x1, NOR2x1; ngspice-45).
+Written by `make accuracy` (report_accuracy) on 2026-12-17 from `R_FF_fresh_dc` (6 cells: BUFx2, DFFHQNx1, INVx1, INVx2, NAND2x1, NOR2x1; ngspice-45).
 Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and transition arcs, 10% for constraint arcs.
+Model card: 7nm_FF.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md).
 
 | arc type | compared | points | median abs error | worst error (at) | bound | pass |
 |---|---|---|---|---|---|---|
-| capacitance | relative | 27 | 1.09% | -3.75% (NOR2x1 A) | 5% | yes |
-| cell_fall | relative | 352 | 4.75% | +78.55% (NAND2x1 Y <- A cell_fall) | 5% | yes |
-| cell_rise | relative | 352 | 2.66% | +14.55% (BUFx2 Y <- A cell_rise) | 5% | yes |
-| fall_transition | relative | 352 | 1.76% | +5.77% (INVx2 Y <- A fall_transition) | 5% | yes |
-| hold | ps | 8 | 1.73 ps | +3.39 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
-| hold | relative | 10 | 13.22% | +87.66% (DFFHQNx1 D <- CLK rise_constraint) | 10% | **no** |
-| min_pulse_width | relative | 6 | 0.51% | -1.23% (DFFHQNx1 CLK <- CLK fall_constraint) | 10% | yes |
-| rise_transition | relative | 352 | 1.16% | -5.16% (INVx2 Y <- A rise_transition) | 5% | yes |
-| setup | ps | 6 | 2.57 ps | -5.78 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | **no** |
-| setup | relative | 12 | 14.56% | -34.69% (DFFHQNx1 D <- CLK rise_constraint) | 10% | **no** |
+| capacitance | relative | 27 | 0.87% | -3.51% (NOR2x1 A) | 5% | yes |
+| cell_fall | relative | 392 | 2.43% | +15.95% (NAND2x1 Y <- A cell_fall) | 5% | yes |
+| cell_rise | relative | 392 | 1.92% | +5.66% (NOR2x1 Y <- A cell_rise) | 5% | yes |
+| fall_transition | relative | 392 | 0.99% | +4.93% (INVx2 Y <- A fall_transition) | 5% | yes |
+| hold | ps | 44 | 1.21 ps | -3.52 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
+| hold | relative | 54 | 9.32% | +53.06% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
+| min_pulse_width | relative | 14 | 0.70% | -6.77% (DFFHQNx1 CLK <- CLK fall_constraint) | 10% | yes |
+| rise_transition | relative | 392 | 1.00% | +5.09% (NOR2x1 Y <- A rise_transition) | 5% | yes |
+| setup | ps | 28 | 0.85 ps | -2.92 ps (DFFHQNx1 D <- CLK fall_constraint) | 2 ps | yes |
+| setup | relative | 70 | 9.33% | -77.71% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
 
 Median |error| per cell (relative points only; ps-compared constraints are in the table above).
 
 | cell | cell_rise | cell_fall | rise_transition | fall_transition | setup | hold | recovery | removal |
 |---|---|---|---|---|---|---|---|---|
-| BUFx2 | 5.0% | 3.9% | 1.2% | 1.9% | - | - | - | - |
-| DFFHQNx1 | 4.2% | 5.5% | 1.4% | 2.2% | 14.6% | 13.2% | - | - |
-| INVx1 | 2.7% | 5.3% | 1.0% | 1.8% | - | - | - | - |
-| INVx2 | 2.8% | 5.5% | 1.2% | 1.7% | - | - | - | - |
-| NAND2x1 | 2.2% | 5.5% | 1.0% | 1.8% | - | - | - | - |
-| NOR2x1 | 2.3% | 4.5% | 1.3% | 1.7% | - | - | - | - |
+| BUFx2 | 2.5% | 2.5% | 0.9% | 1.0% | - | - | - | - |
+| DFFHQNx1 | 2.1% | 2.8% | 1.0% | 1.2% | 9.3% | 9.3% | - | - |
+| INVx1 | 2.0% | 2.6% | 0.9% | 1.0% | - | - | - | - |
+| INVx2 | 2.2% | 2.9% | 1.0% | 1.0% | - | - | - | - |
+| NAND2x1 | 1.4% | 2.2% | 1.0% | 1.1% | - | - | - | - |
+| NOR2x1 | 1.7% | 1.9% | 1.2% | 1.0% | - | - | - | - |
 
-Why delay and constraint errors share one sign pattern (slow cell_fall, constraints off most in the 320 ps clock-slew column and data-slew row): our cells see a rising input later than the reference's. The kit's cards are BSIM-CMG version 107 (HSPICE made the shipped tables); ngspice runs them in the OSDI model compiled from BSIM-CMG 111.0.0, which ignores version, capmod, coremod and nseg. The diagnosis `tests/cases/diag_nvth.tcl` (n-device Vth 15 mV lower, never a model) brings the TT sample's cell_fall median from 5.62% to 1.94% and hold from 11.49% to 6.81% (README, Known gaps).
+The model card line above says how the kit's BSIM-CMG 107 cards were read by the 111.0.0 model; docs/CARD_TRANSLATION.md gives the translation and what it leaves (per-fin Idsat 2.2% below the ASAP7 paper from two 111 core changes, reports/devices_R_TT.md); README, Known gaps, the rest.
 
 ## Histograms of |error|
 
@@ -35,73 +36,73 @@ Why delay and constraint errors share one sign pattern (slow cell_fall, constrai
 
 ```
 capacitance (relative, 27 points)
-  0-1%           7 ##########
-  1-2%          17 #########################
-  2-5%           3 ####
+  0-1%          16 ########################
+  1-2%           9 #############
+  2-5%           2 ###
   5-10%          0 
   10-20%         0 
   >20%           0 
-cell_fall (relative, 352 points)
-  0-1%           0 
-  1-2%           2 
-  2-5%         187 #####################
-  5-10%        101 ###########
-  10-20%        49 ######
-  >20%          13 #
-cell_rise (relative, 352 points)
-  0-1%          16 ##
-  1-2%          53 ######
-  2-5%         254 #############################
-  5-10%         21 ##
-  10-20%         8 #
+cell_fall (relative, 392 points)
+  0-1%           2 
+  1-2%         131 #############
+  2-5%         245 #########################
+  5-10%         13 #
+  10-20%         1 
   >20%           0 
-fall_transition (relative, 352 points)
-  0-1%          54 ######
-  1-2%         155 ##################
-  2-5%         141 ################
+cell_rise (relative, 392 points)
+  0-1%          13 #
+  1-2%         195 ####################
+  2-5%         182 ###################
   5-10%          2 
   10-20%         0 
   >20%           0 
-hold (ps, 8 points)
-  0-0.5ps        2 ##########
-  0.5-1ps        0 
-  1-2ps          2 ##########
-  2-5ps          4 ####################
-  >5ps           0 
-hold (relative, 10 points)
-  0-1%           0 
-  1-2%           1 ####
-  2-5%           0 
-  5-10%          1 ####
-  10-20%         6 ########################
-  >20%           2 ########
-min_pulse_width (relative, 6 points)
-  0-1%           5 #################################
-  1-2%           1 #######
-  2-5%           0 
+fall_transition (relative, 392 points)
+  0-1%         204 #####################
+  1-2%         159 ################
+  2-5%          29 ###
   5-10%          0 
   10-20%         0 
   >20%           0 
-rise_transition (relative, 352 points)
-  0-1%         139 ################
-  1-2%         193 ######################
-  2-5%          19 ##
+hold (ps, 44 points)
+  0-0.5ps       10 #########
+  0.5-1ps        9 ########
+  1-2ps          8 #######
+  2-5ps         17 ###############
+  >5ps           0 
+hold (relative, 54 points)
+  0-1%           4 ###
+  1-2%           7 #####
+  2-5%           8 ######
+  5-10%          9 #######
+  10-20%        13 ##########
+  >20%          13 ##########
+min_pulse_width (relative, 14 points)
+  0-1%           8 #######################
+  1-2%           1 ###
+  2-5%           4 ###########
+  5-10%          1 ###
+  10-20%         0 
+  >20%           0 
+rise_transition (relative, 392 points)
+  0-1%         194 ####################
+  1-2%         167 #################
+  2-5%          30 ###
   5-10%          1 
   10-20%         0 
   >20%           0 
-setup (ps, 6 points)
-  0-0.5ps        0 
-  0.5-1ps        1 #######
-  1-2ps          1 #######
-  2-5ps          3 ####################
-  >5ps           1 #######
-setup (relative, 12 points)
-  0-1%           2 #######
-  1-2%           0 
-  2-5%           1 ###
-  5-10%          3 ##########
-  10-20%         2 #######
-  >20%           4 #############
+setup (ps, 28 points)
+  0-0.5ps        6 #########
+  0.5-1ps        9 #############
+  1-2ps          5 #######
+  2-5ps          8 ###########
+  >5ps           0 
+setup (relative, 70 points)
+  0-1%           8 #####
+  1-2%           3 ##
+  2-5%          13 #######
+  5-10%         14 ########
+  10-20%        10 ######
+  >20%          22 #############
 ```
 
 ## Morning answer: how much slower after ageing
