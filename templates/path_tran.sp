@@ -5,6 +5,10 @@
 * Nets are named p_<net>. Measures: 50% arrivals from the clock port edge, 10-90 slews, and for
 * a strike run the 50% pulse widths at each net after the struck one.
 * scathe-optional: {{OPTIONAL}}
+* Convergence aid (runner.tcl retry_deck): an operating point that cannot be simulated reruns once
+* without noopiter (path_mix5 at 41 mV DC, card_compat 107: 'Transient op failed' with it; ran
+* without it).
+* scathe-retry-drop-op: .option noopiter
 .include {{MODEL_CARD}}
 {{NETLISTS}}
 .temp {{TEMP}}

@@ -88,7 +88,7 @@ write_liberty -fitted      ;# build/lib/scathe_asap7_SEQ_R_TT_dvt30mV_dc_0p66V_f
 Every output says `fitted` and names the training grid; outside the training box it refuses
 unless `-extrapolate` (then `extrapolated` with the distance). `verify_fit -tables` (`make
 fit-report`) proves the tables against direct `char_timing` runs at held-out points
-(`reports/fit_R_TT.md`, 2026-12-16, DFFHQNx1/DHLx2/ICGx2 on the 3x3 sample grid at the four
+(`reports/fit_R_TT.md`, 2026-12-16, made with the card as shipped and not regenerated since the card translation; DFFHQNx1/DHLx2/ICGx2 on the 3x3 sample grid at the four
 held-out points: clk-to-Q delay worst 0.50%, setup worst 4.82% relative and 0.45 ps where the
 value is under 5 ps, hold 3.42%, Qcrit of every entry 0.46%). The one setup point past the
 report's 0.25 ps mark (issue 4's convention below 5 ps is 2 ps) is DFFHQNx1 fall_constraint at
@@ -158,6 +158,11 @@ fully cached rerun.
   median normalised errors 1.10 and 1.41 where 1 is 10% or 2 ps). INVx1 at 5 ps and 46.08 fF,
   where the on-current alone sets the edge: fall_transition 313.38 ps against the shipped 307.85
   ps (+1.8%; +4.0% as shipped), rise_transition 409.93 against 402.70 ps (+1.8%).
+- FF and SS (reports/accuracy_R_{FF,SS}.md, 2026-12-17; BUFx2, INVx1, INVx2, NAND2x1, NOR2x1 and
+  DFFHQNx1, all full 7x7; before, DFFHQNx1 was on the 3x3 sample): every median meets issue 4's
+  bounds. FF: cell_fall 2.43% (4.75% before), setup 9.33% (14.56%), hold 9.32% (13.22%), so the
+  constraint margins are thin (0.7 points); SS: cell_fall 3.68% (8.61%), fall_transition 3.05%
+  (5.84%), setup 7.91% (14.55%), hold 4.49% (13.04%).
 - ICG hold checks judge the latch state node as well as GCLK (lib/scathe/constraint.tcl,
   tests/cases/icg_state_sweep.tcl): judged at GCLK alone, ICGx2 hold was 14-43 ps more optimistic
   than the shipped table (a disturbed latch node that recovered through its feedback passed).

@@ -80,3 +80,18 @@ With all three 107 forms the rebuild gives 37.850 / 32.877 uA (published 37.85 /
 same thresholds. In GEOMOD 4 the card has three free quantities and all three are already fixed by
 `cox`, `Weff0` and `2*Ach/Weff_UFCM = TFIN`, so no further derived card value can restore `q0` or
 the core. The remaining ~2.2% is a stated difference of the 111 core, within the 3% bound.
+
+## Effect on the morning answer (`make example`, DFFHQNx1, TT, 20 ps / 1.44 fF, 2026-12-17)
+Clk-to-Q and setup from direct runs, Qcrit of the slave node SS storing 1 with the clock low
+(strike tr 1 ps, tf 50 ps), as shipped (`-card_compat none`) and translated (the default):
+
+| age | clk-to-Q rise, none / 107 | clk-to-Q fall, none / 107 | setup rise, none / 107 | Qcrit SS, none / 107 |
+|---|---|---|---|---|
+| fresh | 59.74 / 58.40 ps | 59.55 / 57.80 ps | 9.91 / 9.51 ps | 2.10 / 2.10 fC |
+| 22 mV DC | +3.00 / +2.92 ps | +2.25 / +2.16 ps | +0.35 / +0.33 ps | 2.05 / 2.05 fC |
+| 41 mV DC | +5.84 / +5.67 ps | +4.49 / +4.31 ps | +0.71 / +0.66 ps | 2.00 / 2.00 fC |
+| 77 mV DC | +12.00 / +11.65 ps | +9.64 / +9.24 ps | +1.52 / +1.47 ps | 1.90 / 1.90 fC |
+| 41 mV AC | +5.15 / +5.00 ps | +3.93 / +3.78 ps | +0.65 / +0.58 ps | 2.02 / 2.01 fC |
+
+The fresh cell is 1.3-1.8 ps faster and ages by 3-4% less in ps (the same in %); the slave-node
+Qcrit, set by the p-device that restores a node held high, is the same to the 0.01 fC step.

@@ -3,19 +3,20 @@
 Written by `make accuracy` (report_accuracy) on 2026-12-17 from `R_FF_fresh_dc` (6 cells: BUFx2, DFFHQNx1, INVx1, INVx2, NAND2x1, NOR2x1; ngspice-45).
 Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and transition arcs, 10% for constraint arcs.
 Model card: 7nm_FF.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md).
+Before: accuracy_R_FF.md as it stood before this run (the kit's card as shipped (no model card line)); its line: "Written by `make accuracy` (report_accuracy) on 2026-12-16 from `R_FF_fresh_dc` (6 cells: BUFx2, DFFHQNx1, INVx1, INVx2, NAND2x1, NOR2x1; ngspice-45)."
 
-| arc type | compared | points | median abs error | worst error (at) | bound | pass |
-|---|---|---|---|---|---|---|
-| capacitance | relative | 27 | 0.87% | -3.51% (NOR2x1 A) | 5% | yes |
-| cell_fall | relative | 392 | 2.43% | +15.95% (NAND2x1 Y <- A cell_fall) | 5% | yes |
-| cell_rise | relative | 392 | 1.92% | +5.66% (NOR2x1 Y <- A cell_rise) | 5% | yes |
-| fall_transition | relative | 392 | 0.99% | +4.93% (INVx2 Y <- A fall_transition) | 5% | yes |
-| hold | ps | 44 | 1.21 ps | -3.52 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
-| hold | relative | 54 | 9.32% | +53.06% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
-| min_pulse_width | relative | 14 | 0.70% | -6.77% (DFFHQNx1 CLK <- CLK fall_constraint) | 10% | yes |
-| rise_transition | relative | 392 | 1.00% | +5.09% (NOR2x1 Y <- A rise_transition) | 5% | yes |
-| setup | ps | 28 | 0.85 ps | -2.92 ps (DFFHQNx1 D <- CLK fall_constraint) | 2 ps | yes |
-| setup | relative | 70 | 9.33% | -77.71% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
+| arc type | compared | points | median abs error | median before | worst error (at) | bound | pass |
+|---|---|---|---|---|---|---|---|
+| capacitance | relative | 27 | 0.87% | 1.09% | -3.51% (NOR2x1 A) | 5% | yes |
+| cell_fall | relative | 392 | 2.43% | 4.75% | +15.95% (NAND2x1 Y <- A cell_fall) | 5% | yes |
+| cell_rise | relative | 392 | 1.92% | 2.66% | +5.66% (NOR2x1 Y <- A cell_rise) | 5% | yes |
+| fall_transition | relative | 392 | 0.99% | 1.76% | +4.93% (INVx2 Y <- A fall_transition) | 5% | yes |
+| hold | ps | 44 | 1.21 ps | 1.73 ps | -3.52 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
+| hold | relative | 54 | 9.32% | 13.22% | +53.06% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
+| min_pulse_width | relative | 14 | 0.70% | 0.51% | -6.77% (DFFHQNx1 CLK <- CLK fall_constraint) | 10% | yes |
+| rise_transition | relative | 392 | 1.00% | 1.16% | +5.09% (NOR2x1 Y <- A rise_transition) | 5% | yes |
+| setup | ps | 28 | 0.85 ps | 2.57 ps | -2.92 ps (DFFHQNx1 D <- CLK fall_constraint) | 2 ps | yes |
+| setup | relative | 70 | 9.33% | 14.56% | -77.71% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
 
 Median |error| per cell (relative points only; ps-compared constraints are in the table above).
 

@@ -3,19 +3,20 @@
 Written by `make accuracy` (report_accuracy) on 2026-12-17 from `R_SS_fresh_dc` (6 cells: BUFx2, DFFHQNx1, INVx1, INVx2, NAND2x1, NOR2x1; ngspice-45).
 Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and transition arcs, 10% for constraint arcs.
 Model card: 7nm_SS.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md).
+Before: accuracy_R_SS.md as it stood before this run (the kit's card as shipped (no model card line)); its line: "Written by `make accuracy` (report_accuracy) on 2026-12-16 from `R_SS_fresh_dc` (6 cells: BUFx2, DFFHQNx1, INVx1, INVx2, NAND2x1, NOR2x1; ngspice-45)."
 
-| arc type | compared | points | median abs error | worst error (at) | bound | pass |
-|---|---|---|---|---|---|---|
-| capacitance | relative | 27 | 1.23% | -3.16% (NOR2x1 A) | 5% | yes |
-| cell_fall | relative | 392 | 3.68% | -4.99% (INVx2 Y <- A cell_fall) | 5% | yes |
-| cell_rise | relative | 392 | 3.58% | +4.80% (NOR2x1 Y <- A cell_rise) | 5% | yes |
-| fall_transition | relative | 392 | 3.05% | +5.41% (INVx2 Y <- A fall_transition) | 5% | yes |
-| hold | ps | 13 | 0.53 ps | -1.36 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
-| hold | relative | 85 | 4.49% | +38.08% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
-| min_pulse_width | relative | 14 | 0.98% | +3.24% (DFFHQNx1 CLK <- CLK rise_constraint) | 10% | yes |
-| rise_transition | relative | 392 | 3.07% | +4.83% (INVx2 Y <- A rise_transition) | 5% | yes |
-| setup | ps | 17 | 1.53 ps | +4.12 ps (DFFHQNx1 D <- CLK fall_constraint) | 2 ps | yes |
-| setup | relative | 81 | 7.91% | -54.09% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
+| arc type | compared | points | median abs error | median before | worst error (at) | bound | pass |
+|---|---|---|---|---|---|---|---|
+| capacitance | relative | 27 | 1.23% | 1.50% | -3.16% (NOR2x1 A) | 5% | yes |
+| cell_fall | relative | 392 | 3.68% | 8.61% | -4.99% (INVx2 Y <- A cell_fall) | 5% | yes |
+| cell_rise | relative | 392 | 3.58% | 4.51% | +4.80% (NOR2x1 Y <- A cell_rise) | 5% | yes |
+| fall_transition | relative | 392 | 3.05% | 5.84% | +5.41% (INVx2 Y <- A fall_transition) | 5% | yes |
+| hold | ps | 13 | 0.53 ps | 0.63 ps | -1.36 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
+| hold | relative | 85 | 4.49% | 13.04% | +38.08% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
+| min_pulse_width | relative | 14 | 0.98% | 2.23% | +3.24% (DFFHQNx1 CLK <- CLK rise_constraint) | 10% | yes |
+| rise_transition | relative | 392 | 3.07% | 3.39% | +4.83% (INVx2 Y <- A rise_transition) | 5% | yes |
+| setup | ps | 17 | 1.53 ps | 3.79 ps | +4.12 ps (DFFHQNx1 D <- CLK fall_constraint) | 2 ps | yes |
+| setup | relative | 81 | 7.91% | 14.55% | -54.09% (DFFHQNx1 D <- CLK rise_constraint) | 10% | yes |
 
 Median |error| per cell (relative points only; ps-compared constraints are in the table above).
 

@@ -3,23 +3,24 @@
 Written by `make accuracy` (report_accuracy) on 2026-12-17 from `R_TT_fresh_dc` (12 cells: BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx2, INVx1, INVx2, NAND2x1, NOR2x1, SDFHx1; ngspice-45).
 Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and transition arcs, 10% for constraint arcs.
 Model card: 7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md).
+Before: accuracy_R_TT.md as it stood before this run (the kit's card as shipped (no model card line)); its line: "Written by `make accuracy` (report_accuracy) on 2026-12-16 from `R_TT_fresh_dc` (12 cells: BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx2, INVx1, INVx2, NAND2x1, NOR2x1, SDFHx1; ngspice-45)."
 
-| arc type | compared | points | median abs error | worst error (at) | bound | pass |
-|---|---|---|---|---|---|---|
-| capacitance | relative | 78 | 1.24% | -17.09% (DFFASRHQNx1 RESETN) | 5% | yes |
-| cell_fall | relative | 833 | 3.07% | -11.32% (DFFASRHQNx1 QN <- SETN cell_fall) | 5% | yes |
-| cell_rise | relative | 833 | 2.86% | -20.48% (DFFASRHQNx1 QN <- RESETN cell_rise) | 5% | yes |
-| fall_transition | relative | 833 | 1.82% | -15.48% (DFFASRHQNx1 QN <- SETN fall_transition) | 5% | yes |
-| hold | ps | 205 | 1.33 ps | -3.53 ps (DLLx1 D <- CLK fall_constraint) | 2 ps | yes |
-| hold | relative | 775 | 8.68% | +59.83% (DLLx1 D <- CLK rise_constraint) | 10% | yes |
-| min_pulse_width | relative | 84 | 0.70% | -28.51% (DFFASRHQNx1 SETN <- SETN fall_constraint) | 10% | yes |
-| recovery | ps | 6 | 0.78 ps | -2.73 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
-| recovery | relative | 92 | 7.21% | -29.86% (DFFASRHQNx1 RESETN <- CLK rise_constraint) | 10% | yes |
-| removal | ps | 2 | 0.08 ps | +0.15 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
-| removal | relative | 96 | 3.24% | -12.74% (DFFASRHQNx1 SETN <- CLK rise_constraint) | 10% | yes |
-| rise_transition | relative | 833 | 1.82% | -9.55% (DFFASRHQNx1 QN <- RESETN rise_transition) | 5% | yes |
-| setup | ps | 104 | 1.63 ps | -4.18 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
-| setup | relative | 876 | 4.75% | -67.16% (DFFLQx4 D <- CLK fall_constraint) | 10% | yes |
+| arc type | compared | points | median abs error | median before | worst error (at) | bound | pass |
+|---|---|---|---|---|---|---|---|
+| capacitance | relative | 78 | 1.24% | 1.59% | -17.09% (DFFASRHQNx1 RESETN) | 5% | yes |
+| cell_fall | relative | 833 | 3.07% | 5.94% | -11.32% (DFFASRHQNx1 QN <- SETN cell_fall) | 5% | yes |
+| cell_rise | relative | 833 | 2.86% | 4.56% | -20.48% (DFFASRHQNx1 QN <- RESETN cell_rise) | 5% | yes |
+| fall_transition | relative | 833 | 1.82% | 3.84% | -15.48% (DFFASRHQNx1 QN <- SETN fall_transition) | 5% | yes |
+| hold | ps | 205 | 1.33 ps | 1.53 ps | -3.53 ps (DLLx1 D <- CLK fall_constraint) | 2 ps | yes |
+| hold | relative | 775 | 8.68% | 14.16% | +59.83% (DLLx1 D <- CLK rise_constraint) | 10% | yes |
+| min_pulse_width | relative | 84 | 0.70% | 0.70% | -28.51% (DFFASRHQNx1 SETN <- SETN fall_constraint) | 10% | yes |
+| recovery | ps | 6 | 0.78 ps | 0.63 ps | -2.73 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
+| recovery | relative | 92 | 7.21% | 10.67% | -29.86% (DFFASRHQNx1 RESETN <- CLK rise_constraint) | 10% | yes |
+| removal | ps | 2 | 0.08 ps | 3.65 ps | +0.15 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
+| removal | relative | 96 | 3.24% | 5.70% | -12.74% (DFFASRHQNx1 SETN <- CLK rise_constraint) | 10% | yes |
+| rise_transition | relative | 833 | 1.82% | 2.17% | -9.55% (DFFASRHQNx1 QN <- RESETN rise_transition) | 5% | yes |
+| setup | ps | 104 | 1.63 ps | 1.94 ps | -4.18 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
+| setup | relative | 876 | 4.75% | 7.26% | -67.16% (DFFLQx4 D <- CLK fall_constraint) | 10% | yes |
 
 Median |error| per cell (relative points only; ps-compared constraints are in the table above).
 

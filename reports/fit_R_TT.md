@@ -1,5 +1,11 @@
 # Ageing and voltage fits, flavour R, corner TT
 
+> **Predates the card translation** (docs/CARD_TRANSLATION.md): this report was made on
+> 2026-12-16 with the kit's cards as shipped (its operating point line has no `card_compat`). It was
+> not regenerated on 2026-12-17: `make fit-report` trains whole tables at 12 points for three
+> cells cold, measured 490 s per training point on 6 cores before it was stopped, about 2.4 h in all. The fit method and its bounds do not depend on the card;
+> tests/fit_*.test rerun the fit proofs on the translated cards in every landing check.
+
 - Written by `verify_fit` (2026-12-16 21:21 UTC): corner TT flavour R view extracted VDD 0.7 V temp 25 C; ngspice ngspice-45; wall time 3398 s
 - Form: g(y) = c0 + c1 s + c2 s^2 + c3 u + c4 u^2 + c5 s u, s = dVth/77 mV, u = (VDD - VDD_nom)/(0.1 VDD_nom); g = ln y where y > 0 at every training point (delays, Qcrit, positive setup), g = y otherwise; linear least squares (SVD) over the 12 training points. Source: second-order expansion of the log of the alpha-power-law delay t_d ~ C VDD/(VDD - Vth - dVth)^alpha (Sakurai and Newton, IEEE JSSC 25(2), 1990); see lib/scathe/fit.tcl.
 - Training grid (12 points, NBTI dc on the p-devices): shifts {0 22 41 77} mV x VDD {0.9 1.0 1.1} x 0.7 V
