@@ -24,10 +24,12 @@ example: setup
 # every entry), Liberty writer + OpenSTA/Yosys reading, table contract, storage nodes, Qcrit (CI
 # sample, playback, faults), path calculator against OpenSTA and whole-path ngspice, aged DFFHQNx1
 # ordering. Measured from a clean clone on 2 cores (make ci-log: taskset -c 0,1, SCATHE_JOBS=2,
-# cold cache, 2026-12-16, the other 6 cores busy with a report run): 41.9 min in all;
-# ci_sample 1164 s, fit_seq 714 s, fit_qcrit 233 s, qcrit 106 s, timing_aged 89 s, fit_tables 85 s,
-# path_spice 58 s, the rest 63 s; 141 passed, 0 failed, 2 skipped (the two that need
-# full tables in build/tables). timing_dffhqn (issue 4's bounds per table of DFFHQNx1 against the
+# cold cache, empty HOME, 2026-12-17, card_compat 107, the other cores idle): 46.2 min in all;
+# ci_sample 1234 s, fit_seq 786 s, fit_qcrit 263 s, timing_aged 124 s, qcrit 119 s, fit_tables
+# 108 s, path_spice 70 s, the rest 65 s; 156 passed, 0 failed, 2 skipped (the two that need
+# full tables in build/tables; they pass on make tables' full R TT set). The translated card
+# costs about 10% per deck (DFFHQNx1 3x3 on 2 idle cores: 1.44 against 1.30 ngspice s a deck).
+# timing_dffhqn (issue 4's bounds per table of DFFHQNx1 against the
 # shipped tables) is in `make test-gaps` only: with the card translation its clk-to-Q medians meet
 # 5%, but two constraint tables miss (2026-12-17: setup fall_constraint median normalised error
 # 1.10, hold rise_constraint 1.41, where 1 is 10% or 2 ps); the landing check's bounds (5% delay,
