@@ -6,7 +6,6 @@
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $scathe::home reports devices_R_TT.md]}]
 proc fmt_fig {q v} { return [expr {$q eq "idsat" ? [format "%.2f uA" [expr {$v * 1e6}]] : [format "%.1f mV" [expr {$v * 1e3}]]}] }
 proc fmt_err {kind e} { return [expr {$kind eq "rel" ? [format "%+.2f%%" [expr {100 * $e}]] : [format "%+.1f mV" [expr {1e3 * $e}]]}] }
-set rows {}
 foreach mode {107 none} {
     set_corner -corner TT -flavour R -card_compat $mode
     set fig($mode) [scathe::device::figures]
@@ -34,7 +33,6 @@ foreach co {TT FF SS} {
         append md "\n"
     }
 }
-set notes [file join $scathe::home docs CARD_TRANSLATION.md]
 append md "\nWhy Idsat stays low after the translation, and what the translation changes: docs/CARD_TRANSLATION.md.\n"
 set_corner -corner TT -flavour R -card_compat 107
 set h [open $out w]; puts -nonewline $h $md; close $h

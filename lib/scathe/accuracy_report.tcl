@@ -57,7 +57,7 @@ proc scathe::accuracy::plot {summary png workdir} {
 # Medians of an earlier report's summary table: dict "type|compared" -> median text, and the
 # source line ("Written by ...") and model-card line of that report.
 proc scathe::accuracy::earlier {path} {
-    set f [open $path]; set text [read $f]; close $f
+    set text [scathe::cache::read_file $path]
     set med {}
     set src ""
     set card "the kit's card as shipped (no model card line)"

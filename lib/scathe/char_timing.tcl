@@ -277,7 +277,7 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
         kind $kind area [scathe::area::of $cell]]
     if {[scathe::age::get devices] ne "p"} { dict set d devices [scathe::age::get devices] }
     if {![scathe::corner::nominal_supply]} { dict set d vdd [format %.6g [scathe::corner::voltage]] }
-    if {[scathe::corner::get card] ne "107"} { dict set d card_compat [scathe::corner::get card] }
+    if {[scathe::corner::card_tag] ne ""} { dict set d card_compat [scathe::corner::get card] }
     foreach grp {ff latch statetable clock_gating_integrated_cell} {
         if {[dict exists $st $grp]} {
             if {$grp eq "clock_gating_integrated_cell"} {

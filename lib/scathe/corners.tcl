@@ -26,9 +26,8 @@ proc scathe::corner::header {{group SEQ}} {
 }
 
 # Set corner; voltage/temp default to the shipped header's nominal values.
-proc scathe::corner::set_corner {corner flavour view voltage temp {card ""}} {
+proc scathe::corner::set_corner {corner flavour view voltage temp card} {
     variable state
-    if {$card eq ""} { set card $state(card) }
     scathe::card::check_mode $card
     if {$corner ni {TT FF SS}} { scathe_error 402 "unknown corner '$corner'; the kit has TT, FF and SS." }
     vt $flavour
@@ -97,11 +96,12 @@ proc scathe::corner::card_text {} {
     return [scathe::card::describe $state(corner) $state(card)]
 }
 
-# Set-name tag of the card: "" for the default (107), "_rawcard" for the card as shipped, so
-# tables of the two never overwrite each other.
-proc scathe::corner::card_tag {} {
+# Set-name tag of a card mode (default: the current one): "" for the default (107), "_rawcard"
+# for the card as shipped, so tables of the two never overwrite each other.
+proc scathe::corner::card_tag {{mode ""}} {
     variable state
-    return [expr {$state(card) eq "107" ? "" : "_rawcard"}]
+    if {$mode eq ""} { set mode $state(card) }
+    return [expr {$mode eq "107" ? "" : "_rawcard"}]
 }
 
 proc scathe::corner::get {key} {

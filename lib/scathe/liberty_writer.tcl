@@ -47,7 +47,7 @@ proc scathe::libwriter::set_name {t} {
     set n [join [list [dict get $t flavour] [dict get $t corner] [dict get $t age] [dict get $t stress]] _]
     if {[dict exists $t devices] && [dict get $t devices] ne "p"} { append n _ndevices }
     if {[dict exists $t vdd]} { append n _[scathe::corner::vdd_tag [dict get $t vdd]] }
-    if {[dict exists $t card_compat] && [dict get $t card_compat] ne "107"} { append n _rawcard }
+    if {[dict exists $t card_compat]} { append n [scathe::corner::card_tag [dict get $t card_compat]] }
     if {[dict exists $t fitted]} { append n _fitted }
     return $n
 }
