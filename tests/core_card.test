@@ -102,7 +102,7 @@ test card-none-1 {card_compat none includes the kit's card itself, states it in 
     set_corner -card_compat none
     set v [scathe::deck::common "t" {}]
     set r [list [expr {[dict get $v MODEL_CARD] eq [kit_card TT]}] [string match *card_compat\ none* [dict get $v TITLE]] \
-        [scathe::chartiming::set_tag] [scathe::libwriter::set_name {flavour R corner TT age fresh stress dc card_compat none}]]
+        [scathe::chartiming::set_tag] [scathe::libwriter::set_name {flavour R corner TT age fresh stress dc conditions {view extracted vdd 0.7 temp 25 card_compat none}}]]
     reset_scathe
     lappend r [scathe::chartiming::set_tag]
 } -result {1 1 R_TT_fresh_dc_rawcard R_TT_fresh_dc_rawcard R_TT_fresh_dc}

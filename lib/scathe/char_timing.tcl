@@ -70,16 +70,16 @@ proc scathe::chartiming::write_table_file {path d title writer {origin "Every nu
     scathe::cache::write_atomic $path $text
 }
 
-# Set name of the current corner, age and supply: <flavour>_<corner>_<age>_<stress>, with
-# _ndevices when the shift is on the n-devices (planted-fault mode) and _<VDD> (0p63V) when the
-# supply is not the corner's nominal, and _rawcard for the card as shipped (set_corner
-# -card_compat none), so that such runs never overwrite the nominal set (libwriter::set_name
-# derives the same name from a table).
+# Set name of the current corner, age and conditions: <flavour>_<corner>_<age>_<stress>, with
+# _ndevices when the shift is on the n-devices (planted-fault mode), then one part per condition
+# that is not the corner's nominal (corner::condition_tag: supply _0p63V, temperature _150C,
+# view _schematic, card _rawcard), so that no run ever overwrites the tables of another
+# condition. libwriter::set_name derives the same name from a table's own `conditions`, and
+# calc_path looks tables up under this name.
 proc scathe::chartiming::set_tag {} {
     set tag "[scathe::corner::get flavour]_[scathe::corner::get corner]_[scathe::age::tag]_[scathe::age::get stress]"
     if {[scathe::age::get devices] ne "p"} { append tag _ndevices }
-    if {[scathe::corner::supply_tag] ne ""} { append tag _[scathe::corner::supply_tag] }
-    append tag [scathe::corner::card_tag]
+    append tag [scathe::corner::condition_tag]
     return $tag
 }
 
@@ -276,8 +276,7 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
         age [scathe::age::tag] stress [scathe::age::get stress] meta $meta \
         kind $kind area [scathe::area::of $cell]]
     if {[scathe::age::get devices] ne "p"} { dict set d devices [scathe::age::get devices] }
-    if {![scathe::corner::nominal_supply]} { dict set d vdd [format %.6g [scathe::corner::voltage]] }
-    if {[scathe::corner::card_tag] ne ""} { dict set d card_compat [scathe::corner::get card] }
+    dict set d conditions [scathe::corner::conditions]
     foreach grp {ff latch statetable clock_gating_integrated_cell} {
         if {[dict exists $st $grp]} {
             if {$grp eq "clock_gating_integrated_cell"} {
@@ -299,7 +298,7 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
 }
 
 define_cmd_args char_timing {cell [-slews {ps ..}] [-loads {fF ..}] [-points full|sample]} \
-    "Characterise a cell's timing arcs (Liberty names) and pin capacitances under the current corner and age; write build/tables/<flavour>_<corner>_<age>_<stress>/<cell>.tcl (with _ndevices for set_age -devices n and _<VDD> such as _0p63V for a supply other than the corner's nominal, so those runs never overwrite the nominal set). Grids default to the shipped header's 7x7 index grids; -points sample takes indices 0 3 6 (3x3); -slews/-loads give explicit values (ps, fF) used for both the delay and the constraint grids."
+    "Characterise a cell's timing arcs (Liberty names) and pin capacitances under the current corner and age; write build/tables/<flavour>_<corner>_<age>_<stress>/<cell>.tcl (the name grows _ndevices for set_age -devices n and one part per condition other than the corner's nominal: supply _0p63V, temperature _150C or _m60C, view _schematic, card _rawcard; so no run overwrites the tables of another condition). Grids default to the shipped header's 7x7 index grids; -points sample takes indices 0 3 6 (3x3); -slews/-loads give explicit values (ps, fF) used for both the delay and the constraint grids."
 proc char_timing {args} {
     parse_key_args char_timing args keys {-slews -loads -points} flags {}
     check_argc char_timing $args 1 1

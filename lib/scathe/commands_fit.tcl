@@ -421,9 +421,8 @@ proc verify_fit {args} {
     if {$stress ni {ac dc}} { scathe_error 1707 "verify_fit: -stress takes ac or dc." }
     set devices [expr {[info exists keys(-devices)] ? $keys(-devices) : "p"}]
     if {$devices ni {p n}} { scathe_error 1708 "verify_fit: -devices must be p or n." }
-    set tag "[scathe::corner::get flavour]_[scathe::corner::get corner]"
-    set report [expr {[info exists keys(-report)] ? $keys(-report) : [file join $scathe::home reports fit_$tag.md]}]
-    set fdir [expr {[info exists keys(-fit_dir)] ? $keys(-fit_dir) : [file join $scathe::home build liberty ${tag}_fit]}]
+    set report [expr {[info exists keys(-report)] ? $keys(-report) : [file join $scathe::home reports fit_[scathe::fittab::fit_tag].md]}]
+    set fdir [expr {[info exists keys(-fit_dir)] ? $keys(-fit_dir) : [scathe::fittab::default_fit_dir]}]
     set t0 [clock milliseconds]
     if {!$flags(-tables) && ([info exists keys(-points)] || [info exists keys(-work)])} {
         scathe_error 1815 "verify_fit: -points and -work go with -tables."
@@ -467,8 +466,7 @@ proc fitted_value {args} {
     check_argc fitted_value $args 2 2
     lassign $args cell q
     if {[scathe::age::get devices] ne "p"} { scathe_error 1712 "fitted_value: the fits are of p-device NBTI; -devices n has no fit." }
-    set tag "[scathe::corner::get flavour]_[scathe::corner::get corner]"
-    set dir [expr {[info exists keys(-dir)] ? $keys(-dir) : [file join $scathe::home build liberty ${tag}_fit]}]
+    set dir [expr {[info exists keys(-dir)] ? $keys(-dir) : [scathe::fittab::default_fit_dir]}]
     set fits [scathe::fitseq::read_fits [file join $dir $cell.fit]]
     if {![dict exists $fits $q]} {
         scathe_error 1710 "fitted_value: $cell has no fit of '$q' (has: [lsearch -all -inline -not [dict keys $fits] #])."

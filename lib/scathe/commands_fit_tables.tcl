@@ -6,7 +6,14 @@
 namespace eval scathe::fittab {}
 
 proc scathe::fittab::default_fit_dir {} {
-    return [file join $scathe::home build liberty "[scathe::corner::get flavour]_[scathe::corner::get corner]_fit"]
+    return [file join $scathe::home build liberty "[fit_tag]_fit"]
+}
+
+# <flavour>_<corner> and one part per condition other than the corner's nominal except the
+# supply, which the fits span (temperature _150C, view _schematic, card _rawcard): the fits and
+# the fit report of one condition never overwrite another's.
+proc scathe::fittab::fit_tag {} {
+    return "[scathe::corner::get flavour]_[scathe::corner::get corner][scathe::corner::condition_tag {} {} {} {temp view card_compat}]"
 }
 proc scathe::fittab::default_work {} {
     return [file join $scathe::home build fit]

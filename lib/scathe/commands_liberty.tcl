@@ -26,13 +26,7 @@ proc write_liberty {args} {
             foreach f [lsort [glob -nocomplain -directory $d *.tcl]] {
                 set cell [file rootname [file tail $f]]
                 if {[info exists keys(-cells)] && $cell ni $keys(-cells)} continue
-                set t [scathe::libwriter::read_table $f]
-                if {[dict get $t cell] ne $cell} {
-                    scathe_error 2030 "write_liberty: $f holds cell [dict get $t cell], not $cell."
-                }
-                if {[scathe::libwriter::set_name $t] ne [file tail $d]} {
-                    scathe_error 2031 "write_liberty: $f is for [scathe::libwriter::set_name $t], not [file tail $d]."
-                }
+                set t [scathe::libwriter::read_set_table $f]
                 lappend files [scathe::libwriter::write_cell $t $out]
             }
             # A per-cell file whose table is gone would be merged stale: remove it.

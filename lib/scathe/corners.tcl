@@ -18,10 +18,12 @@ proc scathe::corner::vt {flavour} {
     return [dict get $vt_name $flavour]
 }
 
-# Header of the shipped SEQ library of the current corner and flavour.
-proc scathe::corner::header {{group SEQ}} {
+# Header of the shipped SEQ library of the current corner and flavour (or of FLAVOUR and CORNER).
+proc scathe::corner::header {{group SEQ} {flavour ""} {corner ""}} {
     variable state
-    set lib [scathe::env::shipped_lib $group [vt $state(flavour)] $state(corner)]
+    if {$flavour eq ""} { set flavour $state(flavour) }
+    if {$corner eq ""} { set corner $state(corner) }
+    set lib [scathe::env::shipped_lib $group [vt $flavour] $corner]
     return [scathe::liberty::header $lib]
 }
 
@@ -52,15 +54,76 @@ proc scathe::corner::vdd_tag {v} {
     return "[string map {. p} [format %.4g $v]]V"
 }
 
-# Tag of the current supply for folder and library names: "" at the corner's nominal supply
-# (so the default names stay <flavour>_<corner>_<age>_<stress>), else vdd_tag.
-proc scathe::corner::supply_tag {} {
-    if {[nominal_supply]} { return "" }
-    return [vdd_tag [voltage]]
+# File-name tag of a temperature: 150 -> 150C, -60 -> m60C, 25.5 -> 25p5C (no dot or minus, so
+# it is also part of a Liberty library name).
+proc scathe::corner::temp_tag {t} {
+    return "[string map {. p - m} [format %.4g $t]]C"
 }
 
 proc scathe::corner::nominal_supply {} {
     return [expr {abs([voltage] - [dict get [header] nom_voltage]) < 1e-9}]
+}
+
+# The operating point of a run beyond flavour, corner and age: netlist view, supply (V),
+# temperature (C) and card mode. Every table file stores it (key `conditions`), and every reader
+# of tables compares it with what it expects, so a table made at one condition is never taken
+# for another.
+proc scathe::corner::conditions {} {
+    variable state
+    return [dict create view $state(view) vdd [format %.6g [voltage]] temp [format %.6g [temp]] card_compat $state(card)]
+}
+
+# Set-name suffix of CONDITIONS (default: the current ones) at FLAVOUR and CORNER (default: the
+# current ones): one part per condition that is not the corner's nominal, in this order: supply
+# (_0p63V), temperature (_150C, _m60C), view (_schematic), card (_rawcard). "" at the nominal
+# conditions, so the default names stay <flavour>_<corner>_<age>_<stress>. PARTS limits the
+# conditions named (a fit spans the supply, so its folder leaves vdd out).
+proc scathe::corner::condition_tag {{cond ""} {flavour ""} {corner ""} {parts {vdd temp view card_compat}}} {
+    if {$cond eq ""} { set cond [conditions] }
+    set h [header SEQ $flavour $corner]
+    set tag ""
+    foreach k $parts {
+        if {![dict exists $cond $k]} { scathe_error 408 "conditions {$cond} do not state '$k'." }
+        set v [dict get $cond $k]
+        switch -- $k {
+            vdd { if {abs($v - [dict get $h nom_voltage]) >= 1e-9} { append tag _[vdd_tag $v] } }
+            temp { if {abs($v - [dict get $h nom_temperature]) >= 1e-9} { append tag _[temp_tag $v] } }
+            view { if {$v ne "extracted"} { append tag _$v } }
+            card_compat { append tag [card_tag $v] }
+        }
+    }
+    return $tag
+}
+
+# The corner, flavour and conditions stated by a describe line (the form describe writes:
+# "corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107"), or "" when TEXT
+# holds none. A line without card_compat was written before the card translation existed,
+# when every deck read the card as shipped: card_compat none.
+proc scathe::corner::parse_describe {text} {
+    if {![regexp {corner (\S+) flavour (\S+) view (\S+) VDD (\S+) V temp (\S+) C(?: card_compat ([A-Za-z0-9_.]+))?} $text -> co fl view vdd temp card]} {
+        return ""
+    }
+    if {$card eq ""} { set card none }
+    return [dict create corner $co flavour $fl conditions [dict create view $view vdd $vdd temp $temp card_compat $card]]
+}
+
+# A condition dict in words: "view extracted, VDD 0.7 V, 150 C (extrapolated), card_compat 107".
+proc scathe::corner::condition_text {cond} {
+    set t [dict get $cond temp]
+    return "view [dict get $cond view], VDD [dict get $cond vdd] V, $t C[expr {[temp_flag $t] ne "" ? " (extrapolated)" : ""}], card_compat [dict get $cond card_compat]"
+}
+
+# Differences between two condition dicts: "" when equal, else "temp 150 C (expected 25 C), ...".
+proc scathe::corner::condition_diff {have want} {
+    set units {vdd " V" temp " C" view "" card_compat ""}
+    set out {}
+    dict for {k u} $units {
+        set a [expr {[dict exists $have $k] ? [dict get $have $k] : "(not stated)"}]
+        set b [expr {[dict exists $want $k] ? [dict get $want $k] : "(not stated)"}]
+        set same [expr {[string is double -strict $a] && [string is double -strict $b] ? abs($a - $b) < 1e-9 : $a eq $b}]
+        if {!$same} { lappend out "$k $a$u (expected $b$u)" }
+    }
+    return [join $out ", "]
 }
 
 proc scathe::corner::temp {} {
@@ -69,11 +132,12 @@ proc scathe::corner::temp {} {
     return [dict get [header] nom_temperature]
 }
 
-# "extrapolated" when the temperature lies outside the kit's -40..125 C, else "".
-proc scathe::corner::temp_flag {} {
+# "extrapolated" when the temperature (default: the current one) lies outside the kit's
+# -40..125 C, else "".
+proc scathe::corner::temp_flag {{t ""}} {
     variable temp_range
     lassign $temp_range lo hi
-    set t [temp]
+    if {$t eq ""} { set t [temp] }
     return [expr {($t < $lo || $t > $hi) ? "extrapolated" : ""}]
 }
 

@@ -92,10 +92,23 @@ proc scathe::fit::heldout_points {vnom} {
 }
 
 # Lines of a stored fit file; error ID with MSG when it cannot be read.
+# Every stored fit file opens with "# Scathe ... fits: CELL, <corner::describe>; ...": the
+# flavour, corner, view, temperature and card it was trained at must be the current ones (the
+# supply is a variable of the fit), else error 1715; a file that does not state them, 1716.
 proc scathe::fit::file_lines {path id msg} {
     if {![file readable $path]} { scathe_error $id $msg }
     set h [open $path]
-    try { return [split [read $h] \n] } finally { close $h }
+    try { set lines [split [read $h] \n] } finally { close $h }
+    set d [scathe::corner::parse_describe [lindex $lines 0]]
+    if {$d eq ""} { scathe_error 1716 "$path does not state the corner and conditions it was trained at (first line); train it again." }
+    set diff [scathe::corner::condition_diff [dict remove [dict get $d conditions] vdd] [dict remove [scathe::corner::conditions] vdd]]
+    foreach k {flavour corner} {
+        if {[dict get $d $k] ne [scathe::corner::get $k]} { set diff [string trimleft "$diff, $k [dict get $d $k] (expected [scathe::corner::get $k])" ", "] }
+    }
+    if {$diff ne ""} {
+        scathe_error 1715 "$path was trained under other conditions: $diff; a fit answers only at the flavour, corner, view, temperature and card it was trained at. Train it under these conditions (its default folder is [file tail [scathe::fittab::default_fit_dir]])."
+    }
+    return $lines
 }
 
 # Serialise a fit as one line: form vnom box coefs.

@@ -23,7 +23,7 @@ namespace eval scathe::fittab {
     variable small 5.0
     # Table entries of a table dict that are measured numbers (pins) and that are not structure.
     variable cap_attrs {capacitance rise_capacitance fall_capacitance rise_capacitance_range fall_capacitance_range}
-    variable not_skeleton {age stress vdd devices meta fitted}
+    variable not_skeleton {age stress conditions devices meta fitted}
 }
 
 # Arc type of a table of a timing entry (the unit the report groups by).
@@ -272,7 +272,7 @@ proc scathe::fittab::evaluate {f dvt vdd status dist} {
     set t [fill [dict get $f skeleton] [values $f $dvt $vdd]]
     dict set t age [scathe::age::tag]
     dict set t stress [scathe::age::get stress]
-    if {![scathe::corner::nominal_supply]} { dict set t vdd [format %.6g $vdd] }
+    dict set t conditions [dict replace [scathe::corner::conditions] vdd [format %.6g $vdd]]
     dict set t fitted 1
     set text [format "%s at dVth %.1f mV applied, VDD %.4g V%s; training grid (dVth@VDD, stress %s, devices %s): %s; table grid %s; constraint bisection to %s ps in training" \
         $status [expr {$dvt*1e3}] $vdd [expr {$dist ne "" ? " ($dist outside the training box)" : ""}] \

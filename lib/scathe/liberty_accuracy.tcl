@@ -231,7 +231,7 @@ proc scathe::accuracy::fmt_err {e mode} {
 # Table files of a set directory -> list of table dicts.
 proc scathe::accuracy::load_set {dir} {
     set out {}
-    foreach f [lsort [glob -nocomplain -directory $dir *.tcl]] { lappend out [scathe::libwriter::read_table $f] }
+    foreach f [lsort [glob -nocomplain -directory $dir *.tcl]] { lappend out [scathe::libwriter::read_set_table $f] }
     return $out
 }
 

@@ -39,17 +39,45 @@ proc scathe::libwriter::read_table {path} {
     return $text
 }
 
-# Set name of a table: <flavour>_<corner>_<age>_<stress>.
-# Optional parts, as chartiming::set_tag writes them: _ndevices (devices n), _<VDD> (key vdd, a
-# supply other than the nominal), _rawcard (key card_compat: the card as shipped), _fitted (key
-# fitted: tables from fit_tables' fit, no ngspice).
+# Conditions a table was made at (corner::conditions: view, vdd, temp, card_compat): its own
+# `conditions`; a table written before they were stored states them only in its meta's
+# operating-point line (corner::parse_describe), which is read instead. A table that states
+# neither is refused: its conditions are unknown.
+proc scathe::libwriter::conditions {t} {
+    if {[dict exists $t conditions]} { return [dict get $t conditions] }
+    set d [scathe::corner::parse_describe [expr {[dict exists $t meta describe] ? [dict get $t meta describe] : ""}]]
+    if {$d eq ""} {
+        scathe_error 2024 "the table of [dict get $t cell] ([expr {[dict exists $t source] ? [dict get $t source] : "set [dict get $t flavour]_[dict get $t corner]"}]) does not state the conditions it was made at (no 'conditions', no operating point in its meta); run char_timing [dict get $t cell] again."
+    }
+    return [dict get $d conditions]
+}
+
+# Set name of a table: <flavour>_<corner>_<age>_<stress>, as chartiming::set_tag writes it:
+# _ndevices (devices n), then one part per condition other than the corner's nominal
+# (corner::condition_tag of the table's own conditions), then _fitted (key fitted: tables from
+# fit_tables' fit, no ngspice).
 proc scathe::libwriter::set_name {t} {
     set n [join [list [dict get $t flavour] [dict get $t corner] [dict get $t age] [dict get $t stress]] _]
     if {[dict exists $t devices] && [dict get $t devices] ne "p"} { append n _ndevices }
-    if {[dict exists $t vdd]} { append n _[scathe::corner::vdd_tag [dict get $t vdd]] }
-    if {[dict exists $t card_compat]} { append n [scathe::corner::card_tag [dict get $t card_compat]] }
+    append n [scathe::corner::condition_tag [conditions $t] [dict get $t flavour] [dict get $t corner]]
     if {[dict exists $t fitted]} { append n _fitted }
     return $n
+}
+
+# A table file read from its set folder <root>/<set>/<CELL>.tcl: it must hold CELL and its own
+# set name (from its flavour, corner, age and conditions) must be the folder's, so a table made
+# under other conditions (an older run at 150 C in the 25 C folder) is never read as this set.
+proc scathe::libwriter::read_set_table {path} {
+    set t [read_table $path]
+    set cell [file rootname [file tail $path]]
+    set dir [file tail [file dirname [file normalize $path]]]
+    if {[dict get $t cell] ne $cell} {
+        scathe_error 2030 "$path holds cell [dict get $t cell], not $cell."
+    }
+    if {[set_name $t] ne $dir} {
+        scathe_error 2031 "$path belongs to set [set_name $t], not $dir (made at [scathe::corner::condition_text [conditions $t]]); run char_timing $cell again under the conditions of $dir."
+    }
+    return $t
 }
 
 # ---- header -------------------------------------------------------------------------------
@@ -82,10 +110,11 @@ proc scathe::libwriter::library_name {group setname} {
 
 # Body of the shipped header (the attributes and groups inside library(...) before the first
 # cell), comments removed, with our name, date, comment and revision. Ends without the '}'.
-# VDD (optional): a supply other than the header's nominal; the supply attributes (voltage_map
-# VDD, nom_voltage, the operating condition and its name, input/output voltage levels) then
-# state it instead of the nominal value.
-proc scathe::libwriter::header_body {group flavour corner libname date {vdd ""} {fitted 0}} {
+# COND: the conditions of the tables (corner::conditions); where the supply or the temperature
+# is not the header's nominal, the operating-point attributes state the real one (op_lines),
+# and the library comment says so, and says "extrapolated" for a temperature outside the kit's
+# range.
+proc scathe::libwriter::header_body {group flavour corner libname date cond {fitted 0}} {
     set text [scathe::liberty::header_text [shipped_path $group $flavour $corner]]
     regsub -all {/\*.*?\*/} $text "" text
     if {![regexp -indices {library\s*\([^)]*\)\s*\{} $text m]} {
@@ -101,25 +130,52 @@ proc scathe::libwriter::header_body {group flavour corner libname date {vdd ""} 
         if {[regexp {^\s*(comment|date|revision)\s*:} $l]} continue
         lappend out $l
     }
-    if {$vdd ne ""} { set out [supply_lines $out $vdd] }
+    set h [scathe::corner::header $group $flavour $corner]
+    set out [op_lines $out $cond $h]
+    set what [expr {$fitted ? {fitted from a response surface over its own ngspice runs (see the file comment for the training grid)} : {from its own ngspice runs}}]
     set lead [list \
-        "  comment : \"Scathe [set scathe::version] NLDM model [expr {$fitted ? {fitted from a response surface over its own ngspice runs (see the file comment for the training grid)} : {from its own ngspice runs}}]; header of $group copied from the shipped library\";" \
+        "  comment : \"Scathe [set scathe::version] NLDM model $what at [op_text $cond $h]; header of $group copied from the shipped library\";" \
         "  date : \"$date\";" \
         "  revision : \"scathe-[set scathe::version]\";"]
     return "library ($libname) \{\n[join [concat $lead $out] \n]\n"
 }
 
-# Header lines with the supply VDD in place of the nominal: voltage_map (VDD, v), nom_voltage,
-# operating_conditions voltage and name (PVT_0P7V_25C -> PVT_0P66V_25C, also in
-# default_operating_conditions), vih/vimax/voh/vomax.
-proc scathe::libwriter::supply_lines {lines vdd} {
-    set v [num $vdd]
-    set vname [string toupper [string map {. P} [format %g $vdd]]]V
+# The operating point of COND in words, against the header H's nominal values: "VDD 0.7 V, 150 C
+# (temperature outside the kit's -40..125 C: extrapolated)", "... (not the header's nominal
+# 0.7 V)" where it differs.
+proc scathe::libwriter::op_text {cond h} {
+    set v [dict get $cond vdd]
+    set t [dict get $cond temp]
+    set s "VDD [num $v] V"
+    if {abs($v - [dict get $h nom_voltage]) >= 1e-9} { append s " (not the shipped header's nominal [dict get $h nom_voltage] V)" }
+    append s ", [num $t] C"
+    if {abs($t - [dict get $h nom_temperature]) >= 1e-9} { append s " (not the shipped header's nominal [dict get $h nom_temperature] C)" }
+    if {[scathe::corner::temp_flag $t] ne ""} { append s " (temperature outside the kit's -40..125 C: extrapolated)" }
+    return $s
+}
+
+# Header lines with the operating point of COND where it is not the header H's nominal: supply
+# (voltage_map VDD, nom_voltage, the operating condition's voltage, vih/vimax/voh/vomax),
+# temperature (nom_temperature, the operating condition's temperature), and the operating
+# condition's name in PVT_<V>V_<T>C form (PVT_0P7V_25C -> PVT_0P66V_150C, also in
+# default_operating_conditions; a minus is written M: PVT_0P7V_M60C).
+proc scathe::libwriter::op_lines {lines cond h} {
+    set v [num [dict get $cond vdd]]
+    set t [num [dict get $cond temp]]
+    set vdd_off [expr {abs($v - [dict get $h nom_voltage]) >= 1e-9}]
+    set temp_off [expr {abs($t - [dict get $h nom_temperature]) >= 1e-9}]
+    set vname [string toupper [string map {. P} [format %g $v]]]V
+    set tname [string toupper [string map {. P - M} [format %g $t]]]C
     set out {}
     foreach l $lines {
-        regsub {^(\s*voltage_map\s*\(\s*VDD\s*,\s*)[^)]*\)} $l "\\1$v)" l
-        regsub {^(\s*(nom_voltage|voltage|vih|vimax|voh|vomax)\s*:\s*)[0-9.eE+-]+\s*;} $l "\\1$v;" l
-        regsub -all {PVT_[0-9P]+V_} $l "PVT_${vname}_" l
+        if {$vdd_off} {
+            regsub {^(\s*voltage_map\s*\(\s*VDD\s*,\s*)[^)]*\)} $l "\\1$v)" l
+            regsub {^(\s*(nom_voltage|voltage|vih|vimax|voh|vomax)\s*:\s*)[0-9.eE+-]+\s*;} $l "\\1$v;" l
+        }
+        if {$temp_off} {
+            regsub {^(\s*(nom_temperature|temperature)\s*:\s*)[0-9.eE+-]+\s*;} $l "\\1$t;" l
+        }
+        if {$vdd_off || $temp_off} { regsub -all {PVT_[0-9P]+V_[0-9PM]+C} $l "PVT_${vname}_$tname" l }
         lappend out $l
     }
     return $out
@@ -368,6 +424,7 @@ proc scathe::libwriter::provenance {t} {
         age_describe [expr {[dict exists $m age] ? [dict get $m age] : ""}] \
         stress_law [expr {[dict exists $m stress_law] ? [dict get $m stress_law] : $stress_law}] \
         criterion [expr {[dict exists $m criterion] ? [dict get $m criterion] : "none (no constraint arcs)"}]]
+    dict set d conditions [conditions $t]
     if {[dict exists $m synthetic]} { dict set d synthetic [dict get $m synthetic] }
     if {[dict exists $m fitted]} { dict set d fitted [dict get $m fitted] }
     return $d
@@ -429,9 +486,7 @@ proc scathe::libwriter::write_cell {t outroot} {
     set body [cell_text $t [templates $group $flavour $corner]]
     set p [provenance $t]
     dict set p group $group
-    set vdd [expr {[dict exists $t vdd] ? [dict get $t vdd] : ""}]
-    if {$vdd ne ""} { dict set p vdd $vdd }
-    set text "[comment_block [list $p] $date $libname][header_body $group $flavour $corner $libname $date $vdd [dict exists $p fitted]]"
+    set text "[comment_block [list $p] $date $libname][header_body $group $flavour $corner $libname $date [dict get $p conditions] [dict exists $p fitted]]"
     append text "  /* scathe-cell-begin [dict get $t cell] */\n$body  /* scathe-cell-end */\n\}\n"
     return [write_atomic [file join $outroot $setname [dict get $t cell].lib] $text]
 }
@@ -463,15 +518,19 @@ proc scathe::libwriter::merge {dir outdir} {
             lappend provs $p
             append bodies $body
         }
-        lassign [dict get [lindex $provs 0] corner] flavour corner
-        set vdd [expr {[dict exists [lindex $provs 0] vdd] ? [dict get [lindex $provs 0] vdd] : ""}]
+        set p0 [lindex $provs 0]
+        lassign [dict get $p0 corner] flavour corner
         foreach p $provs {
-            if {([dict exists $p vdd] ? [dict get $p vdd] : "") ne $vdd} {
-                scathe_error 2023 "merge: $dir mixes supplies ([dict get $p cell] at [expr {[dict exists $p vdd] ? [dict get $p vdd] : "nominal"}], not [expr {$vdd eq "" ? "nominal" : $vdd}])."
+            foreach k {conditions corner} {
+                if {![dict exists $p $k]} { scathe_error 2021 "merge: the per-cell file of [dict get $p cell] in $dir does not state its $k; write_liberty it again." }
+            }
+            set diff [scathe::corner::condition_diff [dict get $p conditions] [dict get $p0 conditions]]
+            if {$diff ne "" || [dict get $p corner] ne [dict get $p0 corner]} {
+                scathe_error 2023 "merge: $dir mixes conditions: [dict get $p cell] at [dict get $p corner]: $diff (as [dict get $p0 cell]: [dict get $p0 corner]); one library holds one operating point."
             }
         }
         set libname [library_name $group $setname]
-        set text "[comment_block $provs $date $libname][header_body $group $flavour $corner $libname $date $vdd [dict exists [lindex $provs 0] fitted]]$bodies\}\n"
+        set text "[comment_block $provs $date $libname][header_body $group $flavour $corner $libname $date [dict get $p0 conditions] [dict exists $p0 fitted]]$bodies\}\n"
         lappend out [write_atomic [file join $outdir $libname.lib] $text]
     }
     return $out

@@ -19,17 +19,23 @@ namespace eval scathe::pathcalc {
     # tables of that cell's arcs of that type (cell_rise<->cell_fall, rise_transition<->
     # fall_transition, rise_constraint<->fall_constraint). Empty in normal use.
     variable mutate {}
+    # Lookups of the current calc outside their table's index range (lookup).
+    variable extrapolated {}
 }
 
 proc scathe::pathcalc::default_roots {} {
     return [list [file join $scathe::home build tables] [file join $scathe::home build path tables]]
 }
 
+# The set calc_path reads: char_timing's name for the current corner, age and conditions.
 proc scathe::pathcalc::set_name {} {
-    return "[scathe::corner::get flavour]_[scathe::corner::get corner]_[scathe::age::tag]_[scathe::age::get stress]"
+    return [scathe::chartiming::set_tag]
 }
 
 # Table dict of a cell for the current set (first root that holds it). Adds key 'source'.
+# A table whose own flavour, corner, age, stress, devices or conditions (view, supply,
+# temperature, card) differ from the current ones is refused with the differences named, so
+# one path never mixes tables of different conditions.
 proc scathe::pathcalc::table {cell {roots ""}} {
     variable loaded
     if {$roots eq ""} { set roots [expr {[llength $scathe::pathcalc::roots] ? $scathe::pathcalc::roots : [default_roots]}] }
@@ -38,14 +44,32 @@ proc scathe::pathcalc::table {cell {roots ""}} {
         set p [file normalize [file join $r $s $cell.tcl]]
         if {![file exists $p]} continue
         set mt [file mtime $p]
-        if {![info exists loaded($p)] || [lindex $loaded($p) 0] != $mt} {
+        set want [list [scathe::corner::describe] [scathe::age::describe]]
+        if {![info exists loaded($p)] || [lindex $loaded($p) 0] != $mt || [lindex $loaded($p) 1] ne $want} {
             set t [scathe::libwriter::read_table $p]
             dict set t source $p
-            set loaded($p) [list $mt $t]
+            check_conditions $t
+            set loaded($p) [list $mt $want $t]
         }
-        return [lindex $loaded($p) 1]
+        return [lindex $loaded($p) 2]
     }
-    scathe_error 2201 "no table file for $cell in set $s under: [join $roots {, }] (run char_timing $cell, or make path-tables)."
+    scathe_error 2201 "no table file for $cell in set $s under: [join $roots {, }] (run char_timing $cell under these conditions, or make path-tables)."
+}
+
+# Refuse a table made under other conditions than the current ones (error 2211, naming each).
+proc scathe::pathcalc::check_conditions {t} {
+    set diff {}
+    set cur [dict create flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
+        age [scathe::age::tag] stress [scathe::age::get stress] devices [scathe::age::get devices]]
+    dict for {k v} $cur {
+        set have [expr {[dict exists $t $k] ? [dict get $t $k] : ($k eq "devices" ? "p" : "(not stated)")}]
+        if {$have ne $v} { lappend diff "$k $have (expected $v)" }
+    }
+    set c [scathe::corner::condition_diff [scathe::libwriter::conditions $t] [scathe::corner::conditions]]
+    if {$c ne ""} { lappend diff $c }
+    if {[llength $diff]} {
+        scathe_error 2211 "calc_path: the table of [dict get $t cell] ([dict get $t source]) was made under other conditions: [join $diff {, }]; calc_path runs at [scathe::corner::describe], [scathe::age::describe] and does not mix tables of different conditions. Run char_timing [dict get $t cell] under these conditions."
+    }
 }
 
 # Variables of a table's template, from the shipped headers (SEQ first, then the cell groups).
@@ -118,12 +142,26 @@ proc scathe::pathcalc::lookup1 {axis vals x} {
 
 # Value of a table at named axis values: vars is a dict variable -> value
 # (input_net_transition, total_output_net_capacitance, constrained_pin_transition, related_pin_transition).
+# A value outside a table's index range is extrapolated (the edge segment extended, as OpenSTA
+# does); each such lookup is recorded in `extrapolated` ({where variable value lowest highest},
+# once each) for the result and its report.
 proc scathe::pathcalc::lookup {tb vars where} {
+    variable extrapolated
     set tv [template_vars [dict get $tb template]]
     set xs {}
-    foreach v $tv {
+    foreach v $tv idx {index_1 index_2} {
         if {![dict exists $vars $v]} { scathe_error 2203 "$where: table variable $v has no value." }
-        lappend xs [dict get $vars $v]
+        set x [dict get $vars $v]
+        lappend xs $x
+        if {[dict exists $tb $idx]} {
+            set ax [dict get $tb $idx]
+            set lo [tcl::mathfunc::min {*}$ax]
+            set hi [tcl::mathfunc::max {*}$ax]
+            if {$x < $lo - 1e-9 || $x > $hi + 1e-9} {
+                set e [list $where $v [format %.6g $x] [format %.6g $lo] [format %.6g $hi]]
+                if {$e ni $extrapolated} { lappend extrapolated $e }
+            }
+        }
     }
     lassign $xs x1 x2
     if {$x2 eq ""} { set x2 0 }
@@ -242,6 +280,7 @@ proc scathe::pathcalc::active_edge {cell} {
 # calc NL TRACE OPTS -> result dict. OPTS (lib units ps, fF):
 #   period, clock_slew, check setup|hold, wires {net fF ..}, ideal_clock 0|1
 proc scathe::pathcalc::calc {nl tr opts} {
+    variable extrapolated {}
     set period [dict get $opts period]
     set cs [dict get $opts clock_slew]
     set check [dict get $opts check]
@@ -310,7 +349,8 @@ proc scathe::pathcalc::calc {nl tr opts} {
     return [dict create set [set_name] check $check period $period clock_slew $cs wires $wires \
         launch_edge $tl capture_edge $tc launch_clock $lrecs capture_clock $crecs \
         launch_clock_arrival $lclk capture_clock_arrival $cclk capture_clock_slew $cslew \
-        paths $paths worst $worst tables [used_tables $nl]]
+        paths $paths worst $worst tables [used_tables $nl] extrapolated $extrapolated \
+        operating_point "[scathe::corner::describe]; [scathe::age::describe]"]
 }
 
 # Table files behind every cell of the netlist (for the Liberty given to OpenSTA).
@@ -326,6 +366,7 @@ proc scathe::pathcalc::used_tables {nl} {
 # Text report of a calc result (ps, fF).
 proc scathe::pathcalc::report {r} {
     set o [format "set %s  check %s  period %.2f ps  clock slew %.2f ps\n" [dict get $r set] [dict get $r check] [dict get $r period] [dict get $r clock_slew]]
+    if {[dict exists $r operating_point]} { append o "  at [dict get $r operating_point]\n" }
     foreach {lbl k} {"launch clock" launch_clock "capture clock" capture_clock} {
         foreach s [dict get $r $k] {
             append o [format "  %-13s %-8s %-10s %3s->%-4s %4s/%-4s slew %7.2f load %6.2f delay %7.2f slew %7.2f at %8.2f\n" \
@@ -346,6 +387,14 @@ proc scathe::pathcalc::report {r} {
             [dict get $p arrival] [dict get $r check] [dict get $p constraint] [dict get $p data_dir] [dict get $p data_slew] \
             [dict get $p required] [dict get $p slack]]
         incr i
+    }
+    if {[dict exists $r extrapolated] && [llength [dict get $r extrapolated]]} {
+        append o "  extrapolated (outside the table's index range; the edge segment is extended):\n"
+        foreach e [dict get $r extrapolated] {
+            lassign $e where var x lo hi
+            set u [expr {[string match *capacitance $var] ? "fF" : "ps"}]
+            append o [format "    %s: %s %s %s outside %s..%s %s\n" $where $var $x $u $lo $hi $u]
+        }
     }
     return $o
 }

@@ -38,6 +38,8 @@ proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"} {rsle
     set d [dict create cell $cell flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
         age [scathe::age::tag] stress [scathe::age::get stress] meta $meta \
         kind [dict get $c kind] area [scathe::area::of $cell]]
+    if {[scathe::age::get devices] ne "p"} { dict set d devices [scathe::age::get devices] }
+    dict set d conditions [scathe::corner::conditions]
     foreach grp {ff latch statetable} {
         if {[dict exists $st $grp]} { dict set d $grp [dict get $st $grp] }
     }

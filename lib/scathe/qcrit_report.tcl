@@ -1,4 +1,4 @@
-# Qcrit writers: reports/qcrit_<flavour>_<corner>.csv (one row per node, state, phase, age) and a
+# Qcrit writers: reports/qcrit_<flavour>_<corner>[_<condition>...].csv (one row per node, state, phase, age) and a
 # short Markdown report (one table per cell). Charges in fC, stated in every column header.
 
 namespace eval scathe::qcrit {
@@ -41,7 +41,9 @@ proc scathe::qcrit::write {result dir} {
     variable csv_columns
     set meta [dict get $result meta]
     file mkdir $dir
-    # A fitted result names its set (flavour_corner_age_stress[_VDD]_fitted).
+    # A result names its set: <flavour>_<corner> with one part per condition other than the
+    # corner's nominal (_0p63V, _150C, _schematic, _rawcard; qcrit::table), a fitted one
+    # <flavour>_<corner>_<age>_<stress>..._fitted; a result without (older) its flavour_corner.
     set base [file join $dir "qcrit_[expr {[dict exists $meta set] ? [dict get $meta set] : "[dict get $meta flavour]_[dict get $meta corner]"}]"]
     # CSV
     set lines [lmap l [header_lines $meta] { string cat "# " $l }]

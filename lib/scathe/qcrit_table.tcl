@@ -64,6 +64,7 @@ proc scathe::qcrit::table {found ages res ceil qs qs_source t0 ran0 verify} {
     }
     set rows [add_serr $rows $qs]
     set meta [dict create corner [scathe::corner::get corner] flavour [scathe::corner::get flavour] \
+        set "[scathe::corner::get flavour]_[scathe::corner::get corner][scathe::corner::condition_tag]" \
         describe [scathe::corner::describe] vdd [scathe::corner::voltage] \
         tr_ps [format %g [expr {[tr] * 1e12}]] tf_ps [format %g [expr {[tf] * 1e12}]] \
         resolution_fC [fc $res] ceiling_fC [fc $ceil] qs_fC [fc $qs] qs_source $qs_source \

@@ -38,13 +38,13 @@ proc make_inv_table {root} {
         meta [dict create ngspice [scathe::env::ngspice_version] describe [scathe::corner::describe] card [scathe::corner::card_text] \
               age [scathe::age::describe] criterion "none (combinational)" \
               source "tests/cases/inv_table.tcl: 3x3 grid test table, real ngspice runs"] \
-        kind combinational area [scathe::area::of INVx1] \
+        kind combinational area [scathe::area::of INVx1] conditions [scathe::corner::conditions] \
         pins [dict create \
             Y [dict create direction output function "!A"] \
             A [dict create direction input capacitance [format %.4f $cap] \
                 rise_capacitance [format %.4f $cr] fall_capacitance [format %.4f $cf]]] \
         timing [list [dict create pin Y related_pin A timing_type combinational timing_sense negative_unate tables $tables]]]
-    set dir [file join $root [scathe::corner::get flavour]_[scathe::corner::get corner]_${age}_$stress]
+    set dir [file join $root [scathe::chartiming::set_tag]]
     file mkdir $dir
     set path [file join $dir INVx1.tcl]
     set f [open $path w]

@@ -51,7 +51,7 @@ proc synth_timing {a} {
 # make_synthetic_tables ROOT ?CELLS? -> list of table files under ROOT/<set>/
 proc make_synthetic_tables {root {cells {DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFHx1 DFFASRHQNx1}}} {
     if {[catch {scathe::cells::get DFFHQNx1}]} { load_cells seq }
-    set setname [scathe::corner::get flavour]_[scathe::corner::get corner]_[scathe::age::tag]_[scathe::age::get stress]
+    set setname [scathe::chartiming::set_tag]
     set out {}
     foreach cell $cells {
         set c [scathe::cells::get $cell]
@@ -74,7 +74,7 @@ proc make_synthetic_tables {root {cells {DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFH
             age [scathe::age::tag] stress [scathe::age::get stress] \
             meta [dict create ngspice "none (SYNTHETIC)" describe [scathe::corner::describe] criterion "none (SYNTHETIC)" \
                  synthetic "numbers made up by tests/cases/synthetic_tables.tcl: writer structure test only, not a model"] \
-            kind [dict get $c kind] area [scathe::area::of $cell] pins $pins]
+            kind [dict get $c kind] area [scathe::area::of $cell] pins $pins conditions [scathe::corner::conditions]]
         foreach g {ff latch statetable} { if {[dict exists $st $g]} { dict set t $g [dict get $st $g] } }
         if {[dict exists $st clock_gating_integrated_cell]} {
             dict set t clock_gating_integrated_cell [dict get $st clock_gating_integrated_cell value]

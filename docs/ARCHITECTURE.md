@@ -11,7 +11,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache), ngspice version, cores |
 | libheader.tcl | shipped Liberty: `scathe::liberty::header path` (units, thresholds, derate, PVT, templates, driver waveforms); `ref_table` / `ref_pin_attr` read reference values (reports and tests only) |
 | card.tcl | the model card a deck includes: `card_compat 107` (default) a generated copy below `<cache>/cards/` with each model's BSIM-CMG 107 fin widths restored in the 111 model (GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived from its own TFIN/HFIN/EOT/EPSROX; docs/CARD_TRANSLATION.md), `none` the kit's card |
-| corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), card mode (`model_card`, `card_tag`: sets of `none` end `_rawcard`), `describe`, `temp_flag` |
+| corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), card mode (`model_card`, `card_tag`: sets of `none` end `_rawcard`), `conditions` (the operating point every table states), `condition_tag` (set-name parts of non-nominal conditions), `condition_diff`, `parse_describe`, `describe`, `temp_flag` |
 | netlist.tcl | `scathe::netlist::prepare CELL` -> dict path ports subckt ...: generated copy of the kit netlist (M->N, W dropped, 1e-5 ohm clamp, delvtrand={scathe_dvtp}/{scathe_dvtn}) |
 | ageing.tcl | `set_age` state, stress law, `scathe::age::params` (the two .param values), `tag`, `describe` |
 | cells.tcl | registry of `define_cell` / `define_arc` |
@@ -32,7 +32,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | pincap.tcl | input pin capacitance (templates/pincap.sp): capacitance, rise_capacitance, fall_capacitance |
 | area.tcl | cell area from the kit's LEF SIZE |
 | char_timing.tcl | `char_timing`: every arc of a cell on the header's grids -> table file (below); the arcs and the pin capacitances are measured in one lockstep (lockstep.tcl) |
-| liberty_writer.tcl, commands_liberty.tcl | `write_liberty`, `merge_liberty` (per-cell files, merged libraries named with the age) |
+| liberty_writer.tcl, commands_liberty.tcl | `write_liberty`, `merge_liberty` (per-cell files, merged libraries named with the age and conditions; the header states the tables' supply and temperature) |
 | liberty_accuracy.tcl, accuracy_report.tcl | errors of our tables against the shipped NLDM (bilinear lookup), `report_accuracy` -> reports/accuracy_<flavour>_<corner>.md |
 | commands_fit.tcl | `verify_fit` and fitted answers between training points -> reports/fit_<flavour>_<corner>.md (`-tables` adds the whole-table proof below, `-qcrit` the per-entry Qcrit proof) |
 | fit_tables.tcl | whole tables from the fit: a table file as a skeleton (every measured number replaced by `@k`) plus one fit per number; training by char_timing at fit::training_grid, `<CELL>.tables.fit` read/write, evaluation at any shift and supply (no ngspice), comparison with direct tables per cell and arc type |
@@ -48,7 +48,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | commands_qcrit.tcl | define_qcrit, report_storage_nodes, char_qcrit, check_qcrit, write_qcrit (`-fitted`: from commands_fit_qcrit.tcl, no ngspice) (cells/seq_qcrit.tcl holds the set-up of the seven cells) |
 | path_netlist.tcl | `scathe::pathnl::load_spec` (structural Verilog of our cells, or a Tcl list), `trace` -> launch flop, combinational stages, capture flop, clock stages (ICG) |
 | path_tables.tcl | table files for calc_path missing from build/tables, measured with char_timing's code into build/path/tables (arc subset allowed) |
-| path_calc.tcl | `scathe::pathcalc::calc`: OpenSTA-style bilinear lookup, slew propagation, pin-cap + wire loads, arrival/required/slack (setup or hold) |
+| path_calc.tcl | `scathe::pathcalc::calc`: OpenSTA-style bilinear lookup, slew propagation, pin-cap + wire loads, arrival/required/slack (setup or hold); reads the tables of char_timing's set name and refuses one made under other conditions (2211); every lookup outside a table's index range is listed as extrapolated in the result and report |
 | set_prop.tcl | struck-gate SET table (templates/set_gate.sp + qcrit_strike.sp), stage-by-stage width propagation, masking, latching window |
 | sdf_writer.tcl | SDF 3.0 of a calc_path result (IOPATH, SETUP/HOLD) |
 | path_sim.tcl | whole-path transistor-level reference (templates/path_tran.sp): arrivals/slews, strike pulse widths |
@@ -60,14 +60,25 @@ Templates live in `templates/*.sp` with `{{NAME}}` placeholders; every deck ends
 ngspice spin-wait against each other on a 2-core machine, 40-400x slower) so it reruns by hand with `ngspice -b`.
 
 ## Table files (measurement -> Liberty writer)
-`char_timing` stores one Tcl dict per cell and (flavour, corner, age, stress) in
-`build/tables/<flavour>_<corner>_<age>_<stress>/<CELL>.tcl` (Liberty units: ps, fF). The set name
-(`chartiming::set_tag`, `libwriter::set_name`) grows `_ndevices` when the shift is on the
-n-devices (planted-fault mode, table key `devices n`) and `_<VDD>` such as `_0p63V` when the
-supply is not the corner's nominal (table key `vdd`), so such runs never overwrite the nominal
-set; the Liberty header then states that supply. Tables evaluated from a fit carry `fitted 1`
-and the set name ends in `_fitted`. The fit's training and held-out runs are written below
-`build/fit/` (train/, direct/), not `build/tables/`, so the accuracy report never reads them.
+`char_timing` stores one Tcl dict per cell and (flavour, corner, age, stress, conditions) in
+`build/tables/<set>/<CELL>.tcl` (Liberty units: ps, fF). Every table states the operating point
+it was made at in `conditions {view .. vdd .. temp .. card_compat ..}` (`corner::conditions`).
+The set name (`chartiming::set_tag` from the current state, `libwriter::set_name` from a table's
+own keys) is `<flavour>_<corner>_<age>_<stress>`, then `_ndevices` when the shift is on the
+n-devices (planted-fault mode, table key `devices n`), then one part per condition other than
+the corner's nominal (`corner::condition_tag`): supply `_0p63V`, temperature `_150C` / `_m60C`,
+view `_schematic`, card `_rawcard`. So no run overwrites the tables of another condition; the
+Liberty header states the real supply and temperature (`nom_voltage`, `nom_temperature`, the
+operating condition and its `PVT_<V>V_<T>C` name) and its `comment` says `extrapolated` for a
+temperature outside -40..125 C. A reader checks a table against its folder
+(`libwriter::read_set_table`: write_liberty, the accuracy report) or against the current
+conditions (calc_path, error 2211); a table written before `conditions` existed is read by its
+meta's operating-point line (`corner::parse_describe`). Tables evaluated from a fit carry
+`fitted 1` and the set name ends in `_fitted`. Fit files go to
+`build/liberty/<flavour>_<corner>[_150C][_schematic][_rawcard]_fit/` (`fittab::fit_tag`: the
+supply is a variable of the fit) and are refused under other conditions (`fit::file_lines`,
+error 1715). The fit's training and held-out runs are written below `build/fit/` (train/,
+direct/), not `build/tables/`, so the accuracy report never reads them.
 
 ```
 cell DFFHQNx1  flavour R  corner TT  age fresh  stress dc  meta {ngspice .. describe .. criterion ..}
