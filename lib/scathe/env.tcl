@@ -53,14 +53,63 @@ proc scathe::env::lef {flavour} {
 }
 
 # Build/cache folder outside git: $SCATHE_CACHE, else <repo>/build/cache (ignored by git).
+# Scathe writes below it whatever a run needs (prepared netlists and cards, decks, logs, locks,
+# run folders, results), before any deck runs, so the folder is checked the first time it is
+# asked for: a path too long for those files, a folder that cannot be created, or one that
+# cannot be written is an error naming the folder and the fix, never a failed write later.
+namespace eval scathe::env {
+    variable cache_checked
+    array set cache_checked {}
+    # Linux: a path has at most PATH_MAX = 4096 bytes with its closing NUL, a name NAME_MAX = 255
+    # (tried here: open() of a 4096-byte path fails with "file name too long"; ngspice 45 itself
+    # ran a deck at a 4007-byte path including a card at a 4021-byte path, so its own line and
+    # path buffers are not the limit).
+    variable path_max 4095
+    variable name_max 255
+    # Bytes Scathe adds below the cache folder at most. The longest names it writes are
+    # netlists/<flavour>_<view>_<clamp>_mut<8 hex>/<cell>.sp and decks/<key>.retry.log, each with
+    # write_atomic's ".tmp<pid>.<9 digits>" while written: about 105 bytes with a 40-byte cell
+    # name; run/<host>-<pid>/w<slot> is at most 82 with a 64-byte host name. 160 leaves room.
+    variable cache_reserve 160
+}
+
 proc scathe::env::cache_dir {} {
+    variable cache_checked
     if {[info exists ::env(SCATHE_CACHE)] && $::env(SCATHE_CACHE) ne ""} {
         set d $::env(SCATHE_CACHE)
     } else {
         set d [file join $scathe::home build cache]
     }
-    file mkdir $d
-    return [file normalize $d]
+    set d [file normalize $d]
+    if {![info exists cache_checked($d)]} { check_cache_path $d }
+    if {[catch {file mkdir $d} err opts]} {
+        scathe_error 902 "cache: the cache folder $d cannot be created ([scathe::cache::os_reason $opts]): set SCATHE_CACHE to a folder you can write."
+    }
+    if {![info exists cache_checked($d)]} {
+        if {![file writable $d]} {
+            scathe_error 902 "cache: the cache folder $d is not writable (read-only, or not yours); Scathe writes its prepared netlists, decks, logs and results there: set SCATHE_CACHE to a writable folder."
+        }
+        set cache_checked($d) 1
+    }
+    return $d
+}
+
+# Length of the cache path against Linux's limits, in bytes (UTF-8), before anything is written.
+proc scathe::env::check_cache_path {d} {
+    variable path_max
+    variable name_max
+    variable cache_reserve
+    foreach part [file split $d] {
+        set n [string length [encoding convertto utf-8 $part]]
+        if {$n > $name_max} {
+            scathe_error 903 "cache: the cache path $d has a folder name of $n bytes ('[string range $part 0 19]...'); Linux allows $name_max bytes per name: set SCATHE_CACHE to a path with shorter folder names."
+        }
+    }
+    set n [string length [encoding convertto utf-8 $d]]
+    set limit [expr {$path_max - $cache_reserve}]
+    if {$n > $limit} {
+        scathe_error 903 "cache: the cache path is $n bytes long ([string range $d 0 39]...); Linux allows $path_max bytes in a path and Scathe's files below the cache add up to $cache_reserve, so the cache path may have at most $limit bytes: set SCATHE_CACHE to a shorter path."
+    }
 }
 
 proc scathe::env::ngspice {} {
@@ -83,7 +132,7 @@ proc scathe::env::ncores {} {
     if {[info exists ::env(SCATHE_JOBS)] && [string is integer -strict $::env(SCATHE_JOBS)]} {
         return $::env(SCATHE_JOBS)
     }
-    # nproc honours CPU affinity (taskset) but also OMP_NUM_THREADS, which the runner sets to 1.
+    # nproc honours CPU affinity (taskset) but also OMP_NUM_THREADS, which a user may have set.
     set n 1
     catch {set n [exec env -u OMP_NUM_THREADS nproc]}
     return $n

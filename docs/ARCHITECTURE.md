@@ -8,7 +8,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | cmdargs.tcl | `define_cmd_args`, `parse_key_args`, `check_argc`, `help` (OpenSTA style) |
 | units.tcl | `scathe::units::parse_quantity "41mV" V cmd` -> SI value |
 | log.tcl | `scathe::log::msg`, `scathe::log::progress` |
-| env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache), ngspice version, cores |
+| env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache; checked before anything is written below it: not creatable or not writable is error 902, a path over 3935 bytes or a name over 255 bytes error 903), ngspice version, cores |
 | libheader.tcl | shipped Liberty: `scathe::liberty::header path` (units, thresholds, derate, PVT, templates, driver waveforms); `ref_table` / `ref_pin_attr` read reference values (reports and tests only) |
 | card.tcl | the model card a deck includes: `card_compat 107` (default) a generated copy below `<cache>/cards/` with each model's BSIM-CMG 107 fin widths restored in the 111 model (GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived from its own TFIN/HFIN/EOT/EPSROX; docs/CARD_TRANSLATION.md), `none` the kit's card |
 | corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), card mode (`model_card`, `card_tag`: sets of `none` end `_rawcard`), `describe`, `temp_flag` |
@@ -17,8 +17,8 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | cells.tcl | registry of `define_cell` / `define_arc` |
 | stimulus.tcl | `scathe::stim::pwl start_level {t50 dir ...} slew vdd`: normalized_driver_waveform PWL, edges placed by their 50% crossing |
 | deck.tcl | `scathe::deck::fill TEMPLATE values`, `scathe::deck::common title netlists` (TITLE MODEL_CARD OSDI NETLISTS TEMP VDD AGE_PARAMS) |
-| cache.tcl | deck-hash key, atomic entries with checksums |
-| runner.tcl | `scathe::run::batch decks label` -> list of measure dicts (bounded pool, cache first, longest decks started first) |
+| cache.tcl | deck-hash key (deck, included files, ngspice version and invocation: flags, environment, Scathe's spinit), atomic entries with checksums (a failed write is error 904), per-key lock files `<cache>/locks/<key>.lock` (host, pid, start time; created whole by a hard link) |
+| runner.tcl | `scathe::run::batch decks label` -> list of measure dicts (bounded pool, cache first, longest decks started first, equal decks run once). Every run is `ngspice -b -n <cache>/decks/<key>.sp` under `env -i` (PATH, HOME = run folder, SPICE_SCRIPTS = templates/ngspice with Scathe's empty spinit, OMP_NUM_THREADS=1, LC_ALL=C, SCATHE_*), each pool slot in its own folder `<cache>/run/<host>-<pid>/w<slot>`; a deck runs under its key's lock: a deck locked by another process waits aside (polled, `lock_polls` polls, then error 1102) while the pool runs the rest, and a lock left by a process that is gone is taken over |
 | lockstep.tcl | `scathe::lockstep::run scripts`: several measurements advance together; each script's `run::batch` calls join one merged batch per step (coroutines), so the pool is filled by all of them; each script sees the values it would see alone |
 | measure.tcl | parse .measure output (and `meas` commands of a .control section); failures raise error 1001 naming the deck; `* scathe-optional: name` lets a measure fail as the word `failed` |
 | search.tcl | `scathe::search::bisect searches make_deck judge resolution label` (lockstep batch bisection: min_pulse_width, Qcrit) and `interpolate ... score ...` (same contract; probes placed by regula falsi/Illinois on a continuous score of the same decks, the judge alone decides, the result is still the upper end of a judged bracket no wider than the resolution: constraints) |
@@ -57,7 +57,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 
 Templates live in `templates/*.sp` with `{{NAME}}` placeholders; every deck ends with a
 `.control set num_threads=1; pre_osdi <osdi> .endc` block (one OpenMP thread: two threads per
-ngspice spin-wait against each other on a 2-core machine, 40-400x slower) so it reruns by hand with `ngspice -b`.
+ngspice spin-wait against each other on a 2-core machine, 40-400x slower) so it reruns by hand as the runner runs it: `env -i PATH="$PATH" SPICE_SCRIPTS=templates/ngspice OMP_NUM_THREADS=1 LC_ALL=C ngspice -b -n <deck>` (no user or system init file: templates/ngspice/spinit says why).
 
 ## Table files (measurement -> Liberty writer)
 `char_timing` stores one Tcl dict per cell and (flavour, corner, age, stress) in
