@@ -102,7 +102,7 @@ proc scathe::env::check_cache_path {d} {
     foreach part [file split $d] {
         set n [string length [encoding convertto utf-8 $part]]
         if {$n > $name_max} {
-            scathe_error 903 "cache: the cache path $d has a folder name of $n bytes ('[string range $part 0 19]...'); Linux allows $name_max bytes per name: set SCATHE_CACHE to a path with shorter folder names."
+            scathe_error 903 "cache: a folder name in the cache path is $n bytes long ('[string range $part 0 19]...'); Linux allows $name_max bytes per name: set SCATHE_CACHE to a path with shorter folder names."
         }
     }
     set n [string length [encoding convertto utf-8 $d]]
