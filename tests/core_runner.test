@@ -230,20 +230,21 @@ proc one_deck_script {dir load} {
     return $s
 }
 
-test runner-readonly-1 {a read-only cache (empty, or holding other decks' results) is a clean error 902 through bin/scathe} -setup {
+test runner-readonly-1 {a read-only cache: a run it holds every result of reads them and passes; a miss is a clean error 904 through bin/scathe naming the file and SCATHE_CACHE, as is any run on an empty read-only cache} -setup {
     reset_scathe; set dir [fresh_cache readonly]
     set full [file join $dir full]
     set empty [file join $dir empty]
     file mkdir $empty
 } -body {
-    lassign [run_scathe $full [one_deck_script $dir 1.44]] rc0
+    lassign [run_scathe $full [one_deck_script $dir 1.44]] rc0 out0
     exec chmod -R a-w,a+rX $full $empty
-    lassign [run_scathe $full [one_deck_script $dir 2.88] other] rc1 out1
-    lassign [run_scathe $empty [one_deck_script $dir 2.88] other] rc2 out2
-    list $rc0 $rc1 [is_clean_error $out1 902] [string match "*$full*SCATHE_CACHE*" $out1] $rc2 [is_clean_error $out2 902]
+    lassign [run_scathe $full [one_deck_script $dir 1.44] other] rc1 out1
+    lassign [run_scathe $full [one_deck_script $dir 2.88] other] rc2 out2
+    lassign [run_scathe $empty [one_deck_script $dir 2.88] other] rc3 out3
+    list $rc0 $rc1 [expr {$out1 eq $out0}] $rc2 [is_clean_error $out2 904] [string match "*$full*SCATHE_CACHE*" $out2] $rc3 [is_clean_error $out3 904]
 } -cleanup {
     exec chmod -R u+w $full $empty
-} -result {0 1 1 1 1 1}
+} -result {0 0 1 1 1 1 1 1}
 
 # A folder path of exactly N bytes below BASE, in names of 200 bytes.
 proc path_of {base n} {

@@ -46,7 +46,7 @@ proc scathe::cache::write_atomic {path text} {
     } err opts]} {
         catch {close $f}
         catch {file delete -force $tmp}
-        scathe_error 904 "cache: cannot write $path ([os_reason $opts]): make its folder writable and free space on its disk, or set SCATHE_CACHE to another folder."
+        scathe_error 904 "cache: cannot write $path ([os_reason $opts]); a result missing from the cache is run and stored there: make the cache folder writable (and free space on its disk), or set SCATHE_CACHE to a writable folder."
     }
 }
 

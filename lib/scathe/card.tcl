@@ -136,7 +136,6 @@ proc scathe::card::path {corner mode} {
         "* card_compat $mode: BSIM-CMG 107 fin widths restored in the 111 model (docs/CARD_TRANSLATION.md)" \
         {*}$notes]
     set out "[join $hdr \n]\n$body"
-    file mkdir $dir
     set p [file join $dir [file tail $src]]
     if {![file exists $p] || [scathe::cache::read_file $p] ne $out} { scathe::cache::write_atomic $p $out }
     set memo($mkey) [list $p [list [file size $p] [file mtime $p]]]

@@ -53,10 +53,12 @@ proc scathe::env::lef {flavour} {
 }
 
 # Build/cache folder outside git: $SCATHE_CACHE, else <repo>/build/cache (ignored by git).
-# Scathe writes below it whatever a run needs (prepared netlists and cards, decks, logs, locks,
-# run folders, results), before any deck runs, so the folder is checked the first time it is
-# asked for: a path too long for those files, a folder that cannot be created, or one that
-# cannot be written is an error naming the folder and the fix, never a failed write later.
+# Scathe writes below it what a run needs (prepared netlists and cards, decks, logs, locks, run
+# folders, results). The folder is checked the first time it is asked for: a path too long for
+# those files or a folder that cannot be created is an error naming the folder and the fix.
+# A folder that exists but cannot be written is accepted: a run whose every deck and prepared
+# file is already there reads it and writes nothing; the first write a miss needs stops with
+# error 904 naming the file and the fix (cache::write_atomic).
 namespace eval scathe::env {
     variable cache_checked
     array set cache_checked {}
@@ -85,12 +87,7 @@ proc scathe::env::cache_dir {} {
     if {[catch {file mkdir $d} err opts]} {
         scathe_error 902 "cache: the cache folder $d cannot be created ([scathe::cache::os_reason $opts]): set SCATHE_CACHE to a folder you can write."
     }
-    if {![info exists cache_checked($d)]} {
-        if {![file writable $d]} {
-            scathe_error 902 "cache: the cache folder $d is not writable (read-only, or not yours); Scathe writes its prepared netlists, decks, logs and results there: set SCATHE_CACHE to a writable folder."
-        }
-        set cache_checked($d) 1
-    }
+    set cache_checked($d) 1
     return $d
 }
 

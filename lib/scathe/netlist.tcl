@@ -164,7 +164,6 @@ proc scathe::netlist::prepare {base args} {
         append tag _mut[string range [sha2::sha256 -hex $o(-mutate)] 0 7]
     }
     set dir [file join [scathe::env::cache_dir] netlists $tag]
-    file mkdir $dir
     set path [file join $dir $cell.sp]
     set total 0
     set body {}
