@@ -1,5 +1,6 @@
 # Decks: a template file under templates/ filled by name ({{NAME}} placeholders), nothing else.
-# The filled deck is a plain SPICE file that runs by hand with `ngspice -b deck.sp`.
+# The filled deck is a plain SPICE file that runs by hand with `ngspice -b -n deck.sp` (-n: no
+# .spiceinit, as the runner runs it).
 
 namespace eval scathe::deck {}
 

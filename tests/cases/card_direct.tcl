@@ -36,7 +36,8 @@ proc card_direct::sweep {card osdi dir model vd} {
     append deck "VG g 0 0\nVD d 0 [expr {$type * $vd}]\nND d gx 0 0 $model l=20n nfin=1\nEG gx 0 g 0 $type\n"
     append deck ".control\nset num_threads=1\npre_osdi $osdi\ndc VG 0 0.7 0.001\nwrdata $name.dat abs(i(VD))\n.endc\n.end\n"
     set f [open $name.sp w]; puts $f $deck; close $f
-    exec ngspice -b $name.sp > $name.log 2>@1
+    # -n: no user or local .spiceinit, as the runner (an init file must not move the reference).
+    exec ngspice -b -n $name.sp > $name.log 2>@1
     set f [open $name.dat]; set rows [split [string trim [read $f]] \n]; close $f
     return [lmap r $rows { lrange $r 0 1 }]
 }
