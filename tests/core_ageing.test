@@ -27,7 +27,7 @@ test ageing-ac-1 {AC stress gives a smaller applied shift than DC, by the stated
 
 test ageing-dnit-1 {-dnit maps by reference 002: 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV} -setup reset_scathe -body {
     set out {}
-    foreach {d mv} {5e11 22 1e12 41 2e12 77} {
+    foreach {d mv} {5e11/cm2 22 1e12cm^-2 41 2e12cm-2 77} {
         set_age -dnit $d
         lappend out [format %.1f [expr {[scathe::age::get dvt] * 1e3}]]
     }

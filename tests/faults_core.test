@@ -28,12 +28,19 @@ test fault-length-1 {one transistor's length doubled (the n-device M0) is caught
     list $bad [string match "*PLANTED FAULT*" $nl] [regexp {N0 \S+ \S+ \S+ \S+ nmos_rvt [^\n]*l=4e-0?8} $nl]
 } -cleanup { set scathe::netlist::mutate {}; unset ::env(SCATHE_NGSPICE) } -result {cell_fall 1 1}
 
-test fault-unit-1 {a load written 1000x off (pF read as fF) is caught on value} -setup reset_scathe -body {
+# A load 1000x too small (0.00576 fF) is below the plausible range of a load (units.tcl, from
+# 0.01 fF) and refused before any deck; 1000x too large (5.76 pF, fF read as pF) is inside the
+# range, so the value check must catch it (one 17 s deck on 2 cores: its transient is 290 ns long).
+test fault-unit-1 {a load written 1000x off: too small is refused by the range check (no ngspice run), too large (fF read as pF) is caught on value} -setup {
+    reset_scathe; set cnt [count_ngspice]
+} -body {
     set lib [scathe::env::shipped_lib INVBUF RVT TT]
     set ref [lindex [dict get [scathe::liberty::ref_table $lib INVx1_ASAP7_75t_R Y A combinational cell_fall] values] 2 3]
+    set low [lindex [scathe_catch {measure_delay INVx1 -from A -to Y -slew 20ps -load 0.00576fF}] 0]
+    set n_low [ngspice_runs $cnt]
     set good [dict get [measure_delay INVx1 -from A -to Y -slew 20ps -load 5.76fF] cell_fall]
-    set bad [dict get [measure_delay INVx1 -from A -to Y -slew 20ps -load 0.00576fF] cell_fall]
-    list [expr {[relerr $good $ref] <= 0.10}] [expr {[relerr $bad $ref] <= 0.10}]
-} -result {1 0}
+    set bad [dict get [measure_delay INVx1 -from A -to Y -slew 20ps -load 5.76pF] cell_fall]
+    list $low $n_low [expr {[relerr $good $ref] <= 0.10}] [expr {[relerr $bad $ref] <= 0.10}]
+} -cleanup { unset ::env(SCATHE_NGSPICE) } -result {113 0 1 0}
 
 cleanupTests

@@ -99,7 +99,7 @@ test fit-qcrit-fitted-1 {write_qcrit -fitted at 30 mV / 0.66 V plays back the fi
     set r [fq_train]
     set f [count_ngspice]
     set_age -dvt 30mV
-    set_corner -voltage 0.66
+    set_corner -voltage 0.66V
     set a [write_qcrit -fitted -fit_dir $::FQ(fit) -dir $::FQ(out)]
     set ok 1
     foreach row [scathe::qcrit::rows_where [dict get $a result] age dc30mV] {

@@ -113,7 +113,7 @@ test fit-seq-fitted-1 {fitted_value answers 30 mV / 0.66 V from the .fit file (n
     scathe::fitseq::write_fits $r $dir
     set f [count_ngspice]
     set_age -dvt 30mV
-    set_corner -voltage 0.66
+    set_corner -voltage 0.66V
     set a [fitted_value DFFHQNx1 cell_rise -dir $dir]
     set want [scathe::fit::eval [dict get $r fits DFFHQNx1/cell_rise] 0.030 0.66]
     set_age -dvt 90mV

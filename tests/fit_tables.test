@@ -19,7 +19,7 @@ testConstraint yosys [expr {[auto_execok yosys] ne ""}]
 
 set ::FT(root) [scathe::env::cache_dir]
 set ::FT(cell) DFFHQNx1
-set ::FT(grid) {-slews {20} -loads {1.44}}
+set ::FT(grid) {-slews {20ps} -loads {1.44fF}}
 set ::FT(arcs) {rising_edge setup_rising}
 set ::FT(ps_bound) 0.25
 foreach k {work fit fit_n fit_p1 tables liberty lib} { set ::FT($k) [file join $::FT(root) $k] }
@@ -91,9 +91,9 @@ test fit-tables-held-1 {the held-out point is fit::heldout_points' 60 mV, 0.665 
 # Reference: the folder names char_timing used before (nominal supply, p-devices) must not change.
 test fit-tables-tag-1 {char_timing's set name: nominal unchanged; another supply and n-device training get their own folders} -setup reset_scathe -body {
     set a [scathe::chartiming::set_tag]
-    set_corner -voltage 0.7
+    set_corner -voltage 0.7V
     set b [scathe::chartiming::set_tag]
-    set_corner -voltage 0.63
+    set_corner -voltage 0.63V
     set c [scathe::chartiming::set_tag]
     set_age -dvt 22mV -devices n
     set d [scathe::chartiming::set_tag]
@@ -114,7 +114,7 @@ test fit-tables-write-1 {write_liberty -fitted at 30 mV, 0.66 V: no ngspice run,
 } -body {
     set cnt [count_ngspice]
     set_age -dvt 30mV
-    set_corner -voltage 0.66
+    set_corner -voltage 0.66V
     set w [write_liberty -fitted {*}[ft_dirs]]
     set n [ngspice_runs $cnt]
     set lib [lindex [dict get $w merged] 0]
@@ -132,7 +132,7 @@ test fit-tables-read-1 {the fitted Liberty reads in OpenSTA and Yosys with no wa
     reset_scathe; ft_train
 } -body {
     set_age -dvt 30mV
-    set_corner -voltage 0.66
+    set_corner -voltage 0.66V
     set lib [lindex [dict get [write_liberty -fitted {*}[ft_dirs]] merged] 0]
     set s [lt::sta_read $lib]
     set y [lt::yosys_read $lib]
@@ -159,7 +159,7 @@ test fit-tables-heldout-1 {the Liberty tables written by write_liberty -fitted a
     lassign $::FT(held) dvt vdd
     set cnt [count_ngspice]
     set_age -dvt [format %gmV [expr {$dvt*1e3}]]
-    set_corner -voltage $vdd
+    set_corner -voltage ${vdd}V
     set w [write_liberty -fitted {*}[ft_dirs]]
     set n [ngspice_runs $cnt]
     unset ::env(SCATHE_NGSPICE) ::env(SCATHE_NGSPICE_COUNT)
@@ -186,7 +186,7 @@ test fit-tables-fault-ndev-1 {planted fault: tables trained with the shift on th
         fit_tables -cells $::FT(cell) {*}$::FT(grid) -arcs rising_edge -devices $dev -work $::FT(work) -fit_dir $dir
         set f [scathe::fittab::read_file [file join $dir $::FT(cell).tables.fit]]
         set_age -dvt [format %gmV [expr {$dvt*1e3}]]
-        set_corner -voltage $vdd
+        set_corner -voltage ${vdd}V
         set fitted [scathe::fittab::evaluate $f $dvt $vdd fitted ""]
         reset_scathe
         set rows [ft_rows $fitted $direct]

@@ -83,7 +83,7 @@ test path-tran-1 {clk-to-D arrival of both launch transitions within 10% of the 
 } -result {rise ok fall ok}
 
 test path-set-1 {strike 16 fC on n1 (held high): pulse widths at n1, n2, n3 within 10% of the whole-path run; latching window and decision} -setup reset_scathe -body {
-    lassign [calc -strike n1 -charge 16fC -level 1 -charges {4 8 16 32} -loads {0.72 1.44 2.88}] nl tr r
+    lassign [calc -strike n1 -charge 16fC -level 1 -charges {4fC 8fC 16fC 32fC} -loads {0.72fF 1.44fF 2.88fF}] nl tr r
     set st [dict get $r strike]
     set s [sim_path $::V {*}$::OPTS -strike n1 -charge 16fC -level 1]
     set out {}
@@ -94,8 +94,8 @@ test path-set-1 {strike 16 fC on n1 (held high): pulse widths at n1, n2, n3 with
     # Window: width at D minus setup minus hold; a strike in its middle latches, one before it not.
     lassign [dict get $st strike_times] t0 t1
     set mid [expr {0.5 * ($t0 + $t1)}]
-    lassign [calc -strike n1 -charge 16fC -level 1 -charges {4 8 16 32} -loads {0.72 1.44 2.88} -strike_time ${mid}ps] - - rin
-    lassign [calc -strike n1 -charge 16fC -level 1 -charges {4 8 16 32} -loads {0.72 1.44 2.88} -strike_time [expr {$t0 - 20}]ps] - - rout
+    lassign [calc -strike n1 -charge 16fC -level 1 -charges {4fC 8fC 16fC 32fC} -loads {0.72fF 1.44fF 2.88fF} -strike_time ${mid}ps] - - rin
+    lassign [calc -strike n1 -charge 16fC -level 1 -charges {4fC 8fC 16fC 32fC} -loads {0.72fF 1.44fF 2.88fF} -strike_time [expr {$t0 - 20}]ps] - - rout
     # The clocked whole-path run agrees: the capture flop takes the pulse in mid-window, not before.
     set sin [sim_path $::V {*}$::OPTS -strike n1 -charge 16fC -level 1 -strike_time ${mid}ps]
     set sout [sim_path $::V {*}$::OPTS -strike n1 -charge 16fC -level 1 -strike_time [expr {$t0 - 20}]ps]
@@ -106,7 +106,7 @@ test path-set-1 {strike 16 fC on n1 (held high): pulse widths at n1, n2, n3 with
 } -result {n1 ok n2 ok n3 ok 0 0 1 1 1 1 0 1 0}
 
 test path-set-2 {strike 6.5 fC on n1 (held high): calc_path says masked, and the whole-path pulse never crosses 50% at the D pin} -setup reset_scathe -body {
-    lassign [calc -strike n1 -charge 6.5fC -level 1 -charges {4 8 16 32} -loads {0.72 1.44 2.88}] nl tr r
+    lassign [calc -strike n1 -charge 6.5fC -level 1 -charges {4fC 8fC 16fC 32fC} -loads {0.72fF 1.44fF 2.88fF}] nl tr r
     set st [dict get $r strike]
     set s [sim_path $::V {*}$::OPTS -strike n1 -charge 6.5fC -level 1]
     list [dict get $st masked] [dict get $st masked_at] [dict get $s crossed] [lindex [dict get $s nets] end 1]

@@ -298,8 +298,8 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
     return $path
 }
 
-define_cmd_args char_timing {cell [-slews {ps ..}] [-loads {fF ..}] [-points full|sample]} \
-    "Characterise a cell's timing arcs (Liberty names) and pin capacitances under the current corner and age; write build/tables/<flavour>_<corner>_<age>_<stress>/<cell>.tcl (with _ndevices for set_age -devices n and _<VDD> such as _0p63V for a supply other than the corner's nominal, so those runs never overwrite the nominal set). Grids default to the shipped header's 7x7 index grids; -points sample takes indices 0 3 6 (3x3); -slews/-loads give explicit values (ps, fF) used for both the delay and the constraint grids."
+define_cmd_args char_timing {cell [-slews {10ps 40ps ..}] [-loads {1.44fF ..}] [-points full|sample]} \
+    "Characterise a cell's timing arcs (Liberty names) and pin capacitances under the current corner and age; write build/tables/<flavour>_<corner>_<age>_<stress>/<cell>.tcl (with _ndevices for set_age -devices n and _<VDD> such as _0p63V for a supply other than the corner's nominal, so those runs never overwrite the nominal set). Grids default to the shipped header's 7x7 index grids; -points sample takes indices 0 3 6 (3x3); -slews/-loads give explicit values with their units (slews 0.1ps..10ns, loads 0.01fF..10pF) used for both the delay and the constraint grids."
 proc char_timing {args} {
     parse_key_args char_timing args keys {-slews -loads -points} flags {}
     check_argc char_timing $args 1 1
@@ -319,12 +319,10 @@ proc char_timing {args} {
         set c1 [scathe::chartiming::pick $c1 $idx]
         set c2 [scathe::chartiming::pick $c2 $idx]
     }
-    foreach {k var} {-slews slews -loads loads} {
+    foreach {k var kind} {-slews slews slew -loads loads load} {
         if {[info exists keys($k)]} {
-            foreach x $keys($k) {
-                if {![string is double -strict $x] || $x <= 0} { scathe_error 2444 "char_timing: $k wants positive numbers (ps / fF), not '$x'." }
-            }
-            set $var [lsort -real $keys($k)]
+            set scale [dict get $g [expr {$kind eq "slew" ? "ts" : "cs"}]]
+            set $var [lsort -real [lmap x [scathe::units::values char_timing $k $keys($k) $kind] { scathe::units::in $x $scale }]]
         }
     }
     if {[info exists keys(-slews)]} { set c1 $slews; set c2 $slews }

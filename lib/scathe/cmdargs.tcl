@@ -48,14 +48,19 @@ proc check_argc {cmd argl min max} {
     }
 }
 
-define_cmd_args help {[command]} "List the commands, or show one command's synopsis and help."
+define_cmd_args help {[command|units]} "List the commands, or show one command's synopsis and help; help units: how quantities are written and their plausible ranges."
 proc help {{name ""}} {
     if {$name eq ""} {
         set out ""
         foreach c [lsort [array names scathe::cmd::synopsis]] {
             append out [format "%-14s %s\n" $c $scathe::cmd::synopsis($c)]
         }
+        append out "Every quantity takes its unit (20ps, 1.44fF, 41mV, 16fC, 0.7V, 25C); help units for the rule and the ranges.\n"
         puts -nonewline $out
+        return
+    }
+    if {$name eq "units"} {
+        puts -nonewline [scathe::units::help_text]
         return
     }
     if {![info exists scathe::cmd::synopsis($name)]} {

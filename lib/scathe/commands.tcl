@@ -33,8 +33,8 @@ proc define_arc {args} {
     return [scathe::cells::add_arc [lindex $args 0] $keys(-from) $keys(-to) $keys(-timing_type) $sense $when $side]
 }
 
-define_cmd_args set_corner {[-corner TT|FF|SS] [-flavour R|L|SL] [-view extracted|schematic] [-voltage V] [-temp C] [-card_compat 107|none]} \
-    "Choose process corner, flavour and netlist view; supply and temperature default to the shipped Liberty's nominal values. A temperature outside -40..125 C is accepted and flagged extrapolated. -card_compat 107 (default) reads the kit's BSIM-CMG 107 cards with their 107 fin widths restored in the 111 model (a derived copy, docs/CARD_TRANSLATION.md); none reads them as shipped (tables then go to sets ending _rawcard). The mode is kept until set again."
+define_cmd_args set_corner {[-corner TT|FF|SS] [-flavour R|L|SL] [-view extracted|schematic] [-voltage 0.7V] [-temp 25C] [-card_compat 107|none]} \
+    "Choose process corner, flavour and netlist view; supply (0..1.2V, 0 excluded) and temperature (-100C..200C) default to the shipped Liberty's nominal values. A temperature outside -40..125 C is accepted and flagged extrapolated. -card_compat 107 (default) reads the kit's BSIM-CMG 107 cards with their 107 fin widths restored in the 111 model (a derived copy, docs/CARD_TRANSLATION.md); none reads them as shipped (tables then go to sets ending _rawcard). The mode is kept until set again."
 proc set_corner {args} {
     parse_key_args set_corner args keys {-corner -flavour -view -voltage -temp -card_compat} flags {}
     check_argc set_corner $args 0 0
@@ -43,11 +43,8 @@ proc set_corner {args} {
     set view [expr {[info exists keys(-view)] ? $keys(-view) : [scathe::corner::get view]}]
     set v ""
     set t ""
-    if {[info exists keys(-voltage)]} {
-        set v [scathe::units::parse_quantity $keys(-voltage) V set_corner]
-        if {$v <= 0 || $v > 1.2} { scathe_error 1403 "set_corner: -voltage $keys(-voltage) outside 0..1.2 V." }
-    }
-    if {[info exists keys(-temp)]} { set t [scathe::units::parse_quantity $keys(-temp) C set_corner] }
+    if {[info exists keys(-voltage)]} { set v [scathe::units::value set_corner -voltage $keys(-voltage) supply] }
+    if {[info exists keys(-temp)]} { set t [scathe::units::value set_corner -temp $keys(-temp) temperature] }
     set card [expr {[info exists keys(-card_compat)] ? $keys(-card_compat) : [scathe::corner::get card]}]
     scathe::corner::set_corner $corner $flavour $view $v $t $card
     if {[scathe::corner::temp_flag] ne ""} {
@@ -57,8 +54,8 @@ proc set_corner {args} {
     return [scathe::corner::describe]
 }
 
-define_cmd_args set_age {[-dvt 0|22mV|41mV|77mV] [-dnit cm-2] [-stress ac|dc] [-devices p|n]} \
-    "Set the NBTI age: a DC-stress threshold shift on p-devices (BSIM-CMG DELVTRAND), or an interface-trap density mapped by reference 002. AC stress applies dVth_DC * 0.5^(1/6). -devices n is for planted-fault tests only."
+define_cmd_args set_age {[-dvt 0|22mV|41mV|77mV] [-dnit 0..2e12/cm2] [-stress ac|dc] [-devices p|n]} \
+    "Set the NBTI age: a DC-stress threshold shift on p-devices (BSIM-CMG DELVTRAND, 0..200mV), or an interface-trap density (per cm^2, e.g. 1e12/cm2 or 1e12cm^-2) mapped by reference 002. AC stress applies dVth_DC * 0.5^(1/6). -devices n is for planted-fault tests only."
 proc set_age {args} {
     parse_key_args set_age args keys {-dvt -dnit -stress -devices} flags {}
     check_argc set_age $args 0 0
@@ -68,11 +65,11 @@ proc set_age {args} {
     set stress [expr {[info exists keys(-stress)] ? [string tolower $keys(-stress)] : "dc"}]
     set dev [expr {[info exists keys(-devices)] ? $keys(-devices) : "p"}]
     if {[info exists keys(-dnit)]} {
-        if {![string is double -strict $keys(-dnit)]} { scathe_error 1406 "set_age: -dnit wants a density in cm^-2 such as 1e12." }
-        set dvt [scathe::age::dnit_to_dvt $keys(-dnit)]
-        set src "dNit $keys(-dnit) cm^-2 (ref 002)"
+        set dnit [scathe::units::value set_age -dnit $keys(-dnit) density]
+        set dvt [scathe::age::dnit_to_dvt $dnit]
+        set src "dNit [string map {e+ e} [format %g $dnit]] cm^-2 (ref 002)"
     } elseif {[info exists keys(-dvt)]} {
-        set dvt [scathe::units::parse_quantity $keys(-dvt) V set_age]
+        set dvt [scathe::units::value set_age -dvt $keys(-dvt) shift]
         set src "dVth"
     } else {
         set dvt 0.0
@@ -82,13 +79,13 @@ proc set_age {args} {
     return [scathe::age::describe]
 }
 
-define_cmd_args set_pulse {[-tr time] [-tf time]} \
+define_cmd_args set_pulse {[-tr 1ps] [-tf 50ps]} \
     "Time constants of the double-exponential strike current I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)); defaults tr = 1ps, tf = 50ps (reference 000)."
 proc set_pulse {args} {
     parse_key_args set_pulse args keys {-tr -tf} flags {}
     check_argc set_pulse $args 0 0
-    set tr [expr {[info exists keys(-tr)] ? [scathe::units::parse_quantity $keys(-tr) s set_pulse] : $scathe::pulse::tr}]
-    set tf [expr {[info exists keys(-tf)] ? [scathe::units::parse_quantity $keys(-tf) s set_pulse] : $scathe::pulse::tf}]
+    set tr [expr {[info exists keys(-tr)] ? [scathe::units::value set_pulse -tr $keys(-tr) pulse_rise] : $scathe::pulse::tr}]
+    set tf [expr {[info exists keys(-tf)] ? [scathe::units::value set_pulse -tf $keys(-tf) pulse_fall] : $scathe::pulse::tf}]
     if {$tr <= 0 || $tf <= $tr} { scathe_error 1407 "set_pulse: need 0 < tr < tf (got tr=$tr s, tf=$tf s)." }
     set scathe::pulse::tr $tr
     set scathe::pulse::tf $tf
@@ -102,7 +99,7 @@ proc set_jobs {args} {
     scathe::run::set_jobs [lindex $args 0]
 }
 
-define_cmd_args measure_delay {cell -from pin -to pin -slew time -load cap} \
+define_cmd_args measure_delay {cell -from pin -to pin -slew 20ps -load 1.44fF} \
     "Measure one combinational arc at one slew/load point through the whole stack; returns cell_rise cell_fall rise_transition fall_transition in ps."
 proc measure_delay {args} {
     parse_key_args measure_delay args keys {-from -to -slew -load} flags {}
@@ -111,8 +108,8 @@ proc measure_delay {args} {
     foreach k {-from -to -slew -load} {
         if {![info exists keys($k)]} { scathe_error 1408 "measure_delay: $k is required." }
     }
-    set slew [scathe::units::parse_quantity $keys(-slew) s measure_delay]
-    set load [scathe::units::parse_quantity $keys(-load) F measure_delay]
+    set slew [scathe::units::value measure_delay -slew $keys(-slew) slew]
+    set load [scathe::units::value measure_delay -load $keys(-load) load]
     set arc ""
     foreach a [scathe::cells::arcs $cell] {
         if {[dict get $a from] eq $keys(-from) && [dict get $a to] eq $keys(-to)} { set arc $a }

@@ -25,7 +25,7 @@ proc scathe::ageing_report::clk_to_q {cell slew load} {
     return [dict create clkq_rise [dict get $v cell_rise] clkq_fall [dict get $v cell_fall]]
 }
 
-define_cmd_args report_ageing {cell [-pin data_pin] [-slew time] [-load cap] [-ages {22mV 41mV 77mV}] [-stress {dc ac}] [-qcrit_nodes {node ...}]} \
+define_cmd_args report_ageing {cell [-pin data_pin] [-slew 20ps] [-load 1.44fF] [-ages {22mV 41mV 77mV}] [-stress {dc ac}] [-qcrit_nodes {node ...}]} \
     "The morning answer: clk-to-Q (cell_rise/cell_fall at -slew/-load, default 20ps/1.44fF) and setup of -pin (default D; rise/fall at -slew) fresh and at each age and stress, with the change in ps and %; with -qcrit_nodes, Qcrit of those storage nodes held high (their most age-sensitive state) and SERR. Returns the text table."
 proc report_ageing {args} {
     parse_key_args report_ageing args keys {-pin -slew -load -ages -stress -qcrit_nodes} flags {}
@@ -33,18 +33,17 @@ proc report_ageing {args} {
     set cell [lindex $args 0]
     scathe::cells::get $cell
     set pin [expr {[info exists keys(-pin)] ? $keys(-pin) : "D"}]
-    set slew [expr {[info exists keys(-slew)] ? [scathe::units::parse_quantity $keys(-slew) s report_ageing] : 20e-12}]
-    set load [expr {[info exists keys(-load)] ? [scathe::units::parse_quantity $keys(-load) F report_ageing] : 1.44e-15}]
+    set slew [expr {[info exists keys(-slew)] ? [scathe::units::value report_ageing -slew $keys(-slew) slew] : 20e-12}]
+    set load [expr {[info exists keys(-load)] ? [scathe::units::value report_ageing -load $keys(-load) load] : 1.44e-15}]
     set ages [expr {[info exists keys(-ages)] ? $keys(-ages) : {22mV 41mV 77mV}}]
+    set dvts [scathe::units::values report_ageing -ages $ages aged_shift 1]
     set stresses [expr {[info exists keys(-stress)] ? $keys(-stress) : {dc ac}}]
     foreach s $stresses { if {$s ni {ac dc}} { scathe_error 2602 "report_ageing: -stress takes ac and/or dc." } }
     set saved [array get scathe::age::state]
     set rows {}
     try {
         set conds [list [list 0 dc]]
-        foreach a $ages {
-            set dvt [scathe::units::parse_quantity $a V report_ageing]
-            if {$dvt <= 0 || $dvt > 0.2} { scathe_error 2603 "report_ageing: age $a outside 0..200 mV." }
+        foreach dvt $dvts {
             foreach s $stresses { lappend conds [list $dvt $s] }
         }
         foreach c $conds {

@@ -30,9 +30,9 @@ proc fit_qcrit {args} {
     foreach c $cells { scathe::qcrit::config $c }
     set devices [expr {[info exists keys(-devices)] ? $keys(-devices) : "p"}]
     if {$devices ni {p n}} { scathe_error 1910 "fit_qcrit: -devices must be p or n." }
-    set res [expr {[info exists keys(-resolution)] ? [scathe::units::parse_quantity $keys(-resolution) C fit_qcrit] : $scathe::fitq::resolution}]
-    set ceil [expr {[info exists keys(-max)] ? [scathe::units::parse_quantity $keys(-max) C fit_qcrit] : $scathe::fitq::ceiling}]
-    if {$res <= 0 || $ceil <= $res} { scathe_error 1910 "fit_qcrit: need 0 < -resolution < -max." }
+    set res [expr {[info exists keys(-resolution)] ? [scathe::units::value fit_qcrit -resolution $keys(-resolution) resolution] : $scathe::fitq::resolution}]
+    set ceil [expr {[info exists keys(-max)] ? [scathe::units::value fit_qcrit -max $keys(-max) ceiling] : $scathe::fitq::ceiling}]
+    if {$ceil <= $res} { scathe_error 1910 "fit_qcrit: need -resolution < -max." }
     set dir [expr {[info exists keys(-fit_dir)] ? $keys(-fit_dir) : [scathe::fittab::default_fit_dir]}]
     set r [scathe::fitq::with_search $res $ceil { scathe::fitq::train $cells $sel $devices }]
     set files [scathe::fitq::write_all $r $dir]

@@ -12,12 +12,17 @@ proc scathe::fittab::default_work {} {
     return [file join $scathe::home build fit]
 }
 
-# char_timing grid options from -points / -slews / -loads keys (array in the caller).
+# char_timing grid options from -points / -slews / -loads keys (array in the caller); slews and
+# loads are checked here (units and ranges, before any deck) and passed on as ps and fF.
 proc scathe::fittab::ctargs {keysvar} {
     upvar 1 $keysvar keys
     set a {}
     if {[info exists keys(-slews)] || [info exists keys(-loads)]} {
-        foreach k {-slews -loads} { if {[info exists keys($k)]} { lappend a $k $keys($k) } }
+        foreach {k kind u scale} {-slews slew ps 1e-12 -loads load fF 1e-15} {
+            if {[info exists keys($k)]} {
+                lappend a $k [lmap x [scathe::units::values fit_tables $k $keys($k) $kind] { string cat [scathe::units::in $x $scale] $u }]
+            }
+        }
     } else {
         set p [expr {[info exists keys(-points)] ? $keys(-points) : "sample"}]
         if {$p ni {sample full}} { scathe_error 1806 "fit_tables: -points wants sample or full, not '$p'." }
@@ -33,7 +38,7 @@ proc scathe::fittab::grid_name {ctargs} {
         set i $scathe::chartiming::sample_idx
         return "sample (header indices $i: slews {[scathe::chartiming::pick [dict get $g slews] $i]} ps, loads {[scathe::chartiming::pick [dict get $g loads] $i]} fF, constraint slews {[scathe::chartiming::pick [dict get $g cslews1] $i]} ps)"
     }
-    return "custom ([join [lmap {k v} $ctargs {list [string range $k 1 end] $v}] {, }]; ps, fF)"
+    return "custom ([join [lmap {k v} $ctargs {list [string range $k 1 end] $v}] {, }])"
 }
 
 # train CELLS CTARGS ARCS WORK DEVICES -> dict vnom train sweep meta fits (cell -> fit_cell dict).
@@ -69,7 +74,7 @@ proc scathe::fittab::write_all {r dir} {
     return $files
 }
 
-define_cmd_args fit_tables {[-cells {CELL ...}] [-points sample|full] [-slews {ps ..}] [-loads {fF ..}] [-arcs {timing_type/pin ..}] [-devices p|n] [-fit_dir dir] [-work dir]} \
+define_cmd_args fit_tables {[-cells {CELL ...}] [-points sample|full] [-slews {20ps ..}] [-loads {1.44fF ..}] [-arcs {timing_type/pin ..}] [-devices p|n] [-fit_dir dir] [-work dir]} \
     "Fit whole Liberty tables over threshold shift and supply. Runs char_timing for each cell at every point of fit::training_grid (shifts 0, 22, 41, 77 mV DC x VDD 0.9, 1.0, 1.1 x nominal; constraint bisection to 0.02 ps), tables under <work>/train/<set>/ (default build/fit), then fits every table point of every timing table (cell_rise/fall, transitions, setup/hold/recovery/removal, min_pulse_width) and every pin capacitance with the response surface of lib/scathe/fit.tcl, and writes <fit_dir>/<CELL>.tables.fit (default build/liberty/<flavour>_<corner>_fit). -points sample (default: header indices 0 3 6) or full; -slews/-loads as char_timing; -arcs keeps only arcs whose timing_type/pin matches a glob (default all). -devices n trains with the shift on the n-devices (planted-fault mode). Read back by write_liberty -fitted. Returns a dict {files {..} wall_s s}."
 proc fit_tables {args} {
     parse_key_args fit_tables args keys {-cells -points -slews -loads -arcs -devices -fit_dir -work} flags {}

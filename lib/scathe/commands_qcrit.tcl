@@ -49,16 +49,14 @@ proc char_qcrit {args} {
     foreach s $stresses { if {$s ni {ac dc}} { scathe_error 1616 "char_qcrit: -stress takes ac and/or dc." } }
     set devices [expr {[info exists keys(-devices)] ? $keys(-devices) : "p"}]
     if {$devices ni {p n}} { scathe_error 1617 "char_qcrit: -devices must be p or n." }
-    set res [expr {[info exists keys(-resolution)] ? [scathe::units::parse_quantity $keys(-resolution) C char_qcrit] : $scathe::qcrit::resolution}]
-    set ceil [expr {[info exists keys(-max)] ? [scathe::units::parse_quantity $keys(-max) C char_qcrit] : $scathe::qcrit::ceiling}]
-    set qs [expr {[info exists keys(-qs)] ? [scathe::units::parse_quantity $keys(-qs) C char_qcrit] : $scathe::qcrit::qs}]
+    set res [expr {[info exists keys(-resolution)] ? [scathe::units::value char_qcrit -resolution $keys(-resolution) resolution] : $scathe::qcrit::resolution}]
+    set ceil [expr {[info exists keys(-max)] ? [scathe::units::value char_qcrit -max $keys(-max) ceiling] : $scathe::qcrit::ceiling}]
+    set qs [expr {[info exists keys(-qs)] ? [scathe::units::value char_qcrit -qs $keys(-qs) qs] : $scathe::qcrit::qs}]
     set qs_source [expr {[info exists keys(-qs)] ? "Qs = [format %g [expr {$qs * 1e15}]] fC given with -qs" : $scathe::qcrit::qs_source}]
-    if {$res <= 0 || $ceil <= $res || $qs <= 0} { scathe_error 1618 "char_qcrit: need 0 < -resolution < -max and -qs > 0." }
+    if {$ceil <= $res} { scathe_error 1618 "char_qcrit: need -resolution < -max." }
     # Ages: fresh once, then every shift under every stress.
     set ages [list [list 0.0 dc $devices]]
-    foreach a [expr {[info exists keys(-ages)] ? $keys(-ages) : {0 22mV 41mV 77mV}}] {
-        set dvt [scathe::units::parse_quantity $a V char_qcrit]
-        if {$dvt < 0 || $dvt > 0.2} { scathe_error 1619 "char_qcrit: age $a outside 0..200 mV." }
+    foreach dvt [scathe::units::values char_qcrit -ages [expr {[info exists keys(-ages)] ? $keys(-ages) : {0 22mV 41mV 77mV}}] shift 1] {
         if {$dvt == 0} continue
         foreach s $stresses { lappend ages [list $dvt $s $devices] }
     }
@@ -88,7 +86,7 @@ proc check_qcrit {args} {
     return [scathe::qcrit::check [lindex $args 0] $scale]
 }
 
-define_cmd_args write_qcrit {result [-dir folder] [-qs charge] | -fitted [-cells {CELL ...}] [-fit_dir dir] [-dir folder] [-qs charge] [-extrapolate]} \
+define_cmd_args write_qcrit {result [-dir folder] [-qs 1fC] | -fitted [-cells {CELL ...}] [-fit_dir dir] [-dir folder] [-qs 1fC] [-extrapolate]} \
     "Write reports/qcrit_<flavour>_<corner>.csv and .md from a char_qcrit result (fC in the headers, pulse tr/tf, resolution, ceiling and Qs stated). -qs recomputes SERR with another Qs. With -fitted (no result, no ngspice run): the Qcrit of every entry of each cell (-cells, default every <CELL>.qcrit.fit under -fit_dir, default build/liberty/<flavour>_<corner>_fit, written by fit_qcrit) is evaluated from its fit at the current age (set_age, applied shift) and supply (set_corner -voltage), with fresh at the same supply for the change and SERR, and written in the same CSV/Markdown shape to -dir (default build/qcrit)/qcrit_<flavour>_<corner>_<age>_<stress>(_<VDD>)_fitted.{csv,md}; every row and header says fitted and names the training grid. Outside the training box it refuses (error 1909) unless -extrapolate, then every row says extrapolated with the distance. Returns the two files, or with -fitted a dict {files {..} status fitted|extrapolated distance text result}."
 proc write_qcrit {args} {
     parse_key_args write_qcrit args keys {-dir -qs -cells -fit_dir} flags {-fitted -extrapolate}
@@ -100,8 +98,7 @@ proc write_qcrit {args} {
     set qs $scathe::qcrit::qs
     set qs_source $scathe::qcrit::qs_source
     if {[info exists keys(-qs)]} {
-        set qs [scathe::units::parse_quantity $keys(-qs) C write_qcrit]
-        if {$qs <= 0} { scathe_error 1621 "write_qcrit: -qs must be positive." }
+        set qs [scathe::units::value write_qcrit -qs $keys(-qs) qs]
         set qs_source "Qs = [format %g [expr {$qs * 1e15}]] fC given with write_qcrit -qs"
     }
     if {$flags(-fitted)} {

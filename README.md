@@ -68,7 +68,7 @@ Corners: TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C, read from the shipped Li
 A temperature outside -40..125 C is accepted and flagged `extrapolated` everywhere it appears.
 
 ## Ageing (NBTI)
-`set_age -dvt 41mV -stress dc` (or `-dnit 1e12`, mapped by the 14 nm p-FinFET table of
+`set_age -dvt 41mV -stress dc` (or `-dnit 1e12/cm2`, mapped by the 14 nm p-FinFET table of
 shared reference 002: 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV). The shift goes on p-devices
 only through BSIM-CMG's instance parameter `DELVTRAND` (negative raises |Vth|). AC stress applies
 the reaction-diffusion law dVth_AC = dVth_DC x alpha^(1/6) with stress ratio alpha = 0.5
@@ -82,7 +82,7 @@ ln for positive quantities; lib/scathe/fit.tcl), stored as
 `build/liberty/<flavour>_<corner>_fit/<CELL>.tables.fit`. Then, with no ngspice run:
 ```tcl
 set_age -dvt 30mV
-set_corner -voltage 0.66
+set_corner -voltage 0.66V
 write_liberty -fitted      ;# build/lib/scathe_asap7_SEQ_R_TT_dvt30mV_dc_0p66V_fitted.lib
 ```
 Every output says `fitted` and names the training grid; outside the training box it refuses

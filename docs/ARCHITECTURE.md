@@ -6,7 +6,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 |---|---|
 | errors.tcl | `scathe_error ID msg` / `scathe_warn`: messages with stable IDs; bin/scathe prints them without traceback |
 | cmdargs.tcl | `define_cmd_args`, `parse_key_args`, `check_argc`, `help` (OpenSTA style) |
-| units.tcl | `scathe::units::parse_quantity "41mV" V cmd` -> SI value |
+| units.tcl | one table of quantity kinds (unit, plausible range, example, why); `scathe::units::value cmd -opt "41mV" shift` / `values` -> SI value, a unit required (bare 0 only), prefixes and units without case but M refused; `help units` prints the rule and the table; `parse_quantity` (unit, no range) reads the Liberty header's units |
 | log.tcl | `scathe::log::msg`, `scathe::log::progress` |
 | env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache), ngspice version, cores |
 | libheader.tcl | shipped Liberty: `scathe::liberty::header path` (units, thresholds, derate, PVT, templates, driver waveforms); `ref_table` / `ref_pin_attr` read reference values (reports and tests only) |

@@ -26,7 +26,7 @@ every control passed again in the landing check of 2026-12-17 on the translated 
 | # | issue-7 fault | mutation (where) | test | check that catches it (value) | control (mutation reverted) |
 |---|---|---|---|---|---|
 | 1 | rise and fall swapped on an arc | `scathe::pathcalc::mutate {cell DFFHQNx1 timing_type setup_rising}`: calc_path reads the capture flop's setup rise_constraint as fall and back (they differ by more than 1% of the slack) | `path_spice.test` path-fault-1 | calc_path's slack against OpenSTA's on the unmutated Liberty: > 1% apart (bound 1%) | same test, first half: unmutated calc_path equals OpenSTA within 1% (0 failures); also path-sta-1 |
-| 2 | a unit off by 1000 (capacitance) | load given as 0.00576 fF instead of 5.76 fF (pF read as fF) to `measure_delay INVx1` | `faults_core.test` fault-unit-1 | INVx1 cell_fall at 20 ps / 5.76 fF against the shipped INVBUF table: relative error > 10% (bound 10%) | same test: the correct load is within 10% |
+| 2 | a unit off by 1000 (capacitance) | load given to `measure_delay INVx1` as 0.00576 fF or 5.76 pF instead of 5.76 fF | `faults_core.test` fault-unit-1 | 0.00576 fF: below a load's plausible range (from 0.01 fF), refused with error 113 before any deck (no ngspice run); 5.76 pF (fF read as pF): INVx1 cell_fall at 20 ps against the shipped INVBUF table at 5.76 fF: relative error > 10% (bound 10%) | same test: the correct load is within 10% |
 | 3 | a wrong timing sense | INVx1 A->Y measured as `positive_unate` instead of the registry's `negative_unate` (`scathe::comb::measure`) | `faults_timing.test` fault-sense-1 | cell_rise and cell_fall at 20 ps / 5.76 fF against the shipped INVBUF table: both > 10% off (the deck times the output edge from the wrong input edge, one gap later); 1 ngspice run, values returned | fault-sense-0: the registry sense passes both |
 | 3b | ICG hold judged on GCLK only (latch state ignored) | the ICGx2 ENA hold_rising plan with its storage-node `probes` removed (`timing_table.test`) | `timing_table.test` timing-icg-state-1 | ENA hold rise at slew 5/5 against the shipped ICGx2 table: the GCLK-only search lands > 10 ps off (2026-12-17: -28.58 ps against -9.92 ps) | same test: with the latch probes (storage nodes within 10% VDD of their relaxed excursion) -13.18 ps, within 5 ps, confirmed by direct runs at x and x - resolution |
 | 4 | one transistor's length doubled | `scathe::netlist::mutate {length_x2 M0}`: the prepared INVx1 netlist gets `l=4e-08` on the n-device N0 and a `* PLANTED FAULT` line | `faults_core.test` fault-length-1 | INVx1 cell_fall against the shipped table > 10% (cell_rise stays within) | fault-length-0: unmutated INVx1 passes |
