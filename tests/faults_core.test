@@ -30,7 +30,7 @@ test fault-length-1 {one transistor's length doubled (the n-device M0) is caught
 
 # A load 1000x too small (0.00576 fF) is below the plausible range of a load (units.tcl, from
 # 0.01 fF) and refused before any deck; 1000x too large (5.76 pF, fF read as pF) is inside the
-# range, so the value check must catch it (one 17 s deck on 2 cores: its transient is 290 ns long).
+# range, so the value check must catch it (one deck of 10-17 s on 2 cores: its transient is 290 ns long).
 test fault-unit-1 {a load written 1000x off: too small is refused by the range check (no ngspice run), too large (fF read as pF) is caught on value} -setup {
     reset_scathe; set cnt [count_ngspice]
 } -body {

@@ -2,7 +2,7 @@
 # Every command option that carries a physical quantity is read by `value` (or `values` for a
 # list) with a kind from the one table below, which gives its unit, plausible range and example;
 # no command states a unit or a range of its own. A bare number is an error, never read in a
-# default unit: `measure_delay -slew 20` was once read as 20 s and ran a 72130 s transient.
+# default unit: read as SI, `measure_delay -slew 20` is a 20 s edge and a 72130 s transient.
 #
 # The rule (printed by `help units`):
 # - A unit is required. Only 0 may be written bare (0 is 0 in every unit), where the option's
