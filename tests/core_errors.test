@@ -3,19 +3,6 @@
 source [file join [file dirname [info script]] testlib.tcl]
 fresh_cache errors
 
-# Run a one-line script through bin/scathe; returns {exit_code stderr}.
-proc run_script {text {env {}}} {
-    set f [file join [scathe::env::cache_dir] script.tcl]
-    set h [open $f w]; puts $h $text; close $h
-    set cmd [list env {*}$env [file join $::T(root) bin scathe] $f]
-    set rc [catch {exec {*}$cmd 2>@1} out]
-    return [list $rc [string trim $out]]
-}
-proc clean_message {out id} {
-    expr {[string match "*Error $id:*" $out] && ![string match "*while executing*" $out]
-          && ![string match "*internal error*" $out]}
-}
-
 test errors-cell-1 {unknown cell: clear message with the cell name} -body {
     lassign [run_script {define_cell NOSUCHx1 -kind flop -inputs {D} -outputs {Q}}] rc out
     list $rc [clean_message $out 1302] [string match *NOSUCHx1* $out]

@@ -52,3 +52,26 @@ proc scathe_catch {script} {
     if {![catch {uplevel 1 $script} msg opts]} { return "no error" }
     return [list [scathe_error_id $opts] $msg]
 }
+
+# Run a script through bin/scathe as a user would; returns {exit_code output} (stdout and
+# stderr together). ENV: extra `env` arguments (VAR=value, -u VAR).
+proc run_script {text {env {}}} {
+    set f [file join [scathe::env::cache_dir] script.tcl]
+    set h [open $f w]; puts $h $text; close $h
+    set cmd [list env {*}$env [file join $::T(root) bin scathe] $f]
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    return [list $rc [string trim $out]]
+}
+
+# The same through the interactive shell (bin/scathe reading its standard input).
+proc run_shell {text {env {}}} {
+    set cmd [list env {*}$env [file join $::T(root) bin scathe] << $text]
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    return [list $rc [string trim $out]]
+}
+
+# A user error as bin/scathe should print it: the ID, no Tcl traceback, no "internal error".
+proc clean_message {out id} {
+    expr {[string match "*Error $id:*" $out] && ![string match "*while executing*" $out]
+          && ![string match "*internal error*" $out]}
+}

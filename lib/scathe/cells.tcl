@@ -63,6 +63,23 @@ proc scathe::cells::get {name} {
     return $cells($name)
 }
 
+# The cell definition files: dict cells/<file>.tcl -> the cells it names in define_cell or
+# define_qcrit lines (read as text, without running them, so no kit file is needed).
+proc scathe::cells::catalogue {} {
+    set out [dict create]
+    foreach f [lsort [glob -nocomplain [file join $scathe::home cells *.tcl]]] {
+        set names {}
+        set h [open $f r]
+        set text [read $h]
+        close $h
+        foreach line [split $text \n] {
+            if {[regexp {^\s*define_(?:cell|qcrit)\s+(\S+)} $line -> c] && $c ni $names} { lappend names $c }
+        }
+        dict set out $f $names
+    }
+    return $out
+}
+
 proc scathe::cells::names {} {
     variable cells
     return [lsort [array names cells]]

@@ -96,7 +96,7 @@ proc set_pulse {args} {
     return [list $tr $tf]
 }
 
-define_cmd_args set_jobs {count} "Number of ngspice processes run at once (default: number of cores)."
+define_cmd_args set_jobs {count} "Number of ngspice processes run at once, a positive integer (default: \$SCATHE_JOBS, else the cores this process may use, as nproc counts them under taskset)."
 proc set_jobs {args} {
     check_argc set_jobs $args 1 1
     scathe::run::set_jobs [lindex $args 0]
@@ -132,15 +132,26 @@ proc report_vth {args} {
     return [dict create vth_p_mV [format %.3f [expr {[dict get $v vth_p]*1e3}]] vth_n_mV [format %.3f [expr {[dict get $v vth_n]*1e3}]]]
 }
 
-define_cmd_args load_cells {[pattern]} "Load the cell definitions under cells/ (all, or those matching a glob)."
+define_cmd_args load_cells {[cell|glob|file ...]} \
+    "Load cell definitions from cells/*.tcl: every file with no argument; otherwise the files that define the named cells (define_cell or define_qcrit; a glob such as DFF* matches cell names), or a file by its name without .tcl (comb, seq, seq_qcrit). A file defines all its cells, so loading one cell of cells/seq.tcl loads the seven sequential cells. A name that matches nothing is an error listing what can be loaded. Returns every cell defined so far (define_cell)."
 proc load_cells {args} {
-    check_argc load_cells $args 0 1
-    set pat [expr {[llength $args] ? [lindex $args 0] : "*"}]
-    set n 0
-    foreach f [lsort [glob -nocomplain [file join $scathe::home cells $pat.tcl]]] {
-        uplevel #0 [list source $f]
-        incr n
+    set cat [scathe::cells::catalogue]
+    set files {}
+    foreach pat [expr {[llength $args] ? $args : "*"}] {
+        set n 0
+        dict for {f names} $cat {
+            set base [file rootname [file tail $f]]
+            if {[string match $pat $base] || [llength [lsearch -all -glob $names $pat]]} {
+                if {$f ni $files} { lappend files $f }
+                incr n
+            }
+        }
+        if {!$n} {
+            set cells [lsort -unique [concat {*}[dict values $cat]]]
+            set groups [lmap f [dict keys $cat] {file rootname [file tail $f]}]
+            scathe_error 1410 "load_cells: no cell or cell file under cells/ matches '$pat'. Cells: [join $cells {, }]; files: [join $groups {, }]."
+        }
     }
-    if {!$n} { scathe_error 1410 "load_cells: no cell file matches '$pat' under cells/." }
+    foreach f [lsort $files] { uplevel #0 [list source $f] }
     return [scathe::cells::names]
 }

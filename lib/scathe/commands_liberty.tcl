@@ -2,7 +2,7 @@
 # merge_liberty (per-cell files -> one library per group and set). Neither runs ngspice.
 
 define_cmd_args write_liberty {[-tables dir] [-out dir] [-set flavour_corner_age_stress] [-cells {CELL ...}] [-fitted [-fit_dir dir] [-lib dir] [-extrapolate]]} \
-    "Write build/liberty/<flavour>_<corner>_<age>_<stress>/<CELL>.lib from the table files under -tables (default build/tables), one complete library per cell; the header is the shipped library's. Returns the files written. With -fitted: no ngspice run and no measured table; the tables of each cell (-cells, default every <CELL>.tables.fit under -fit_dir, default build/liberty/<flavour>_<corner>_fit, written by fit_tables) are evaluated at the current age (set_age, applied shift) and supply (set_corner -voltage) and written as table files under -tables (default build/fit/tables)/<set>_fitted/, per-cell Liberty under -out/<set>_fitted/ and the merged library -lib (default build/lib)/scathe_asap7_<GROUP>_<flavour>_<corner>_<age>_<stress>(_<VDD>)_fitted.lib, whose header states the supply; every output says fitted and names the training grid. Outside the training box it refuses (error 1812) unless -extrapolate, then it says extrapolated with the distance. Returns a dict {tables libs merged status text}."
+    "Write -out (default build/liberty)/<set>/<CELL>.lib, one complete library per cell (the header is the shipped library's), from the table files char_timing wrote in every set folder under -tables (default build/tables; <set> is e.g. R_TT_fresh_dc), or in the set -set only, and of the cells -cells only. A cell of -cells with no table file in those sets is an error that names the cells that have one. Without -cells, a per-cell file whose table file is gone is removed (merge_liberty would merge it stale). Runs no ngspice. Returns the files written. With -fitted: no ngspice run and no measured table; the tables of each cell (-cells, default every <CELL>.tables.fit under -fit_dir, default build/liberty/<flavour>_<corner>_fit, written by fit_tables) are evaluated at the current age (set_age, applied shift) and supply (set_corner -voltage) and written as table files under -tables (default build/fit/tables)/<set>_fitted/, per-cell Liberty under -out/<set>_fitted/ and the merged library -lib (default build/lib)/scathe_asap7_<GROUP>_<flavour>_<corner>_<age>_<stress>(_<VDD>)_fitted.lib, whose header states the supply; every output says fitted and names the training grid. Outside the training box it refuses (error 1812) unless -extrapolate, then it says extrapolated with the distance. Returns a dict {tables libs merged status text}."
 proc write_liberty {args} {
     parse_key_args write_liberty args keys {-tables -out -set -cells -fit_dir -lib} flags {-fitted -extrapolate}
     check_argc write_liberty $args 0 0
@@ -20,36 +20,60 @@ proc write_liberty {args} {
     set tables [expr {[info exists keys(-tables)] ? $keys(-tables) : [file join $scathe::home build tables]}]
     set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $scathe::home build liberty]}]
     set sets [expr {[info exists keys(-set)] ? [list $keys(-set)] : "*"}]
+    set dirs [lsort [glob -nocomplain -types d -directory $tables $sets]]
+    if {![llength $dirs]} {
+        set have [lmap d [lsort [glob -nocomplain -types d -directory $tables *]] {file tail $d}]
+        if {![llength $have]} { scathe_error 2032 "write_liberty: no table sets under $tables; run char_timing first." }
+        scathe_error 2032 "write_liberty: no table set '$sets' under $tables (sets there: [join $have {, }])."
+    }
+    if {[info exists keys(-cells)]} { scathe::libwriter::check_cells_have_tables $keys(-cells) $dirs }
     set files {}
-    foreach s $sets {
-        foreach d [lsort [glob -nocomplain -types d -directory $tables $s]] {
-            foreach f [lsort [glob -nocomplain -directory $d *.tcl]] {
-                set cell [file rootname [file tail $f]]
-                if {[info exists keys(-cells)] && $cell ni $keys(-cells)} continue
-                set t [scathe::libwriter::read_table $f]
-                if {[dict get $t cell] ne $cell} {
-                    scathe_error 2030 "write_liberty: $f holds cell [dict get $t cell], not $cell."
-                }
-                if {[scathe::libwriter::set_name $t] ne [file tail $d]} {
-                    scathe_error 2031 "write_liberty: $f is for [scathe::libwriter::set_name $t], not [file tail $d]."
-                }
-                lappend files [scathe::libwriter::write_cell $t $out]
+    foreach d $dirs {
+        foreach f [lsort [glob -nocomplain -directory $d *.tcl]] {
+            set cell [file rootname [file tail $f]]
+            if {[info exists keys(-cells)] && $cell ni $keys(-cells)} continue
+            set t [scathe::libwriter::read_table $f]
+            if {[dict get $t cell] ne $cell} {
+                scathe_error 2030 "write_liberty: $f holds cell [dict get $t cell], not $cell."
             }
-            # A per-cell file whose table is gone would be merged stale: remove it.
-            if {![info exists keys(-cells)]} {
-                foreach old [glob -nocomplain -directory [file join $out [file tail $d]] *.lib] {
-                    if {[file normalize $old] ni [lmap x $files {file normalize $x}]} { file delete $old }
-                }
+            if {[scathe::libwriter::set_name $t] ne [file tail $d]} {
+                scathe_error 2031 "write_liberty: $f is for [scathe::libwriter::set_name $t], not [file tail $d]."
+            }
+            lappend files [scathe::libwriter::write_cell $t $out]
+        }
+        # A per-cell file whose table is gone would be merged stale: remove it.
+        if {![info exists keys(-cells)]} {
+            foreach old [glob -nocomplain -directory [file join $out [file tail $d]] *.lib] {
+                if {[file normalize $old] ni [lmap x $files {file normalize $x}]} { file delete $old }
             }
         }
     }
-    if {![llength $files]} { scathe_error 2032 "write_liberty: no table files under $tables (set '$sets'); run char_timing first." }
+    if {![llength $files]} { scathe_error 2032 "write_liberty: no table files in [join [lmap d $dirs {file tail $d}] {, }] under $tables; run char_timing first." }
     scathe::log::msg "write_liberty: [llength $files] files under $out"
     return $files
 }
 
+# Error 2036 unless every cell of CELLS has a table file in one of the set folders DIRS: names
+# the sets looked at, the cells that have tables there, and whether the name is a cell at all.
+proc scathe::libwriter::check_cells_have_tables {cells dirs} {
+    set have {}
+    foreach d $dirs {
+        foreach f [glob -nocomplain -directory $d *.tcl] { lappend have [file rootname [file tail $f]] }
+    }
+    set have [lsort -unique $have]
+    set known [lsort -unique [concat [scathe::cells::names] {*}[dict values [scathe::cells::catalogue]]]]
+    foreach c $cells {
+        if {$c in $have} continue
+        set where "[join [lmap d $dirs {file tail $d}] {, }] under [file dirname [lindex $dirs 0]]"
+        set what [expr {$c in $known ? "char_timing $c under that corner and age writes it" \
+                                      : "'$c' is not a cell of cells/*.tcl nor one defined with define_cell"}]
+        set list [expr {[llength $have] ? [join $have {, }] : "none"}]
+        scathe_error 2036 "write_liberty: no table file for $c in set(s) $where ($what). Cells with tables there: $list."
+    }
+}
+
 define_cmd_args merge_liberty {[-in dir] [-out dir]} \
-    "Merge the per-cell files of each set under -in (default build/liberty) into build/lib/scathe_asap7_<GROUP>_<flavour>_<corner>_<age>_<stress>.lib. Returns the libraries written."
+    "Merge the per-cell files of each set folder under -in (default build/liberty; folders without .lib files are skipped) into one library per cell group (SEQ, INVBUF, SIMPLE, ...: the shipped library that holds the cell): -out (default build/lib)/scathe_asap7_<GROUP>_<set>.lib, e.g. scathe_asap7_SEQ_R_TT_fresh_dc.lib. A set that mixes supplies is an error. Returns the libraries written."
 proc merge_liberty {args} {
     parse_key_args merge_liberty args keys {-in -out} flags {}
     check_argc merge_liberty $args 0 0

@@ -1,5 +1,6 @@
-# User commands of the path calculator: calc_path (tables only, no ngspice unless a struck-gate
-# table or a missing table file must be measured) and sim_path (the transistor-level reference).
+# User commands of the path calculator: calc_path (reads table files only; ngspice runs only for
+# -strike's struck-gate table; a cell with no table file is an error naming char_timing and make
+# path-tables, never measured here) and sim_path (the transistor-level reference).
 # Results are dicts in Liberty units (ps, fF).
 
 proc scathe::pathcalc::parse_opts {cmd keys_name} {
@@ -31,7 +32,7 @@ proc scathe::pathcalc::with_roots {keys_name body} {
 }
 
 define_cmd_args calc_path {netlist -period time [-clock_slew time] [-check setup|hold] [-wire {net cap ...}] [-from inst] [-to inst] [-tables {dir ...}] [-strike net -charge Q [-level 0|1] [-strike_time time] [-charges {fC ..}] [-loads {fF ..}]] [-sdf file] [-report]} \
-    "Delay of a flop-to-flop path (Verilog file or Tcl list of our cells) over Scathe's table files of the current corner and age: per stage cell, arc, input slew, load, delay, output slew; arrival, required time and slack at -period. -strike NET -charge Q adds a single-event transient on NET (struck-gate table, propagation, masking, latching window); -sdf writes the path's delays as SDF 3.0. -report returns text instead of the dict. Defaults: -clock_slew 20ps (the clock port's input transition), -check setup, -tables {build/tables build/path/tables} (first holding the cell wins)."
+    "Delay of a flop-to-flop path (Verilog file or Tcl list of our cells) over Scathe's table files of the current corner and age: per stage cell, arc, input slew, load, delay, output slew; arrival, required time and slack at -period. -strike NET -charge Q adds a single-event transient on NET (struck-gate table, propagation, masking, latching window); -sdf writes the path's delays as SDF 3.0. -report returns text instead of the dict. Defaults: -clock_slew 20ps (the clock port's input transition), -check setup, -tables {build/tables build/path/tables} (first holding the cell wins). Tables are read, never measured: a cell with no table file of the current set in any -tables folder is an error (run char_timing CELL first; make path-tables makes the example paths' tables). Only -strike runs ngspice, for the struck gate's table over -charges x -loads (default 2..64 fC x 0.72..5.76 fF)."
 proc calc_path {args} {
     parse_key_args calc_path args keys {-period -clock_slew -check -wire -from -to -tables -strike -charge -level -strike_time -charges -loads -sdf} flags {-report}
     check_argc calc_path $args 1 1

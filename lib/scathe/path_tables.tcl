@@ -51,15 +51,3 @@ proc scathe::pathtables::make {cell root {slews ""} {loads ""} {types "*"} {rsle
         "Written by lib/scathe/path_tables.tcl for calc_path."
     return $path
 }
-
-# ensure CELLS ROOT ?SLEWS? ?LOADS?: make the table files missing from every root searched.
-proc scathe::pathtables::ensure {cells root {slews ""} {loads ""}} {
-    set roots [expr {[llength $scathe::pathcalc::roots] ? $scathe::pathcalc::roots : [scathe::pathcalc::default_roots]}]
-    set made {}
-    foreach cell $cells {
-        if {![catch {scathe::pathcalc::table $cell $roots}]} continue
-        scathe::log::msg "calc_path: no table file for $cell in [scathe::pathcalc::set_name]; measuring it into $root"
-        lappend made [make $cell $root $slews $loads]
-    }
-    return $made
-}

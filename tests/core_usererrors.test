@@ -1,0 +1,112 @@
+# Reference: the user mistakes seen when Scathe was tried as a new user would (a mistyped command,
+# write_liberty -cells of a cell with no table, load_cells of a cell name, calc_path's help): each
+# must end in a Scathe error with its ID, what is wrong and the fix, printed by bin/scathe with no
+# Tcl traceback and no "internal error"; a command's help must say what its body does.
+source [file join [file dirname [info script]] testlib.tcl]
+fresh_cache usererrors
+
+# ---- a mistyped command ---------------------------------------------------------------------
+
+test usererr-cmd-1 {a mistyped command in a script: error 105 naming it, the nearest command and help} -body {
+    lassign [run_script {char_timng INVx1}] rc out
+    list $rc [clean_message $out 105] [string match "*'char_timng'*" $out] \
+        [string match "*Did you mean: char_timing?*" $out] [string match "*'help'*" $out]
+} -result {1 1 1 1 1}
+
+test usererr-cmd-2 {the same in the interactive shell (bin/scathe reading stdin); the shell goes on} -body {
+    lassign [run_shell "char_timng INVx1\nputs after-the-error\n"] rc out
+    list $rc [clean_message $out 105] [string match "*Did you mean: char_timing?*" $out] \
+        [string match "*after-the-error*" $out]
+} -result {0 1 1 1}
+
+test usererr-cmd-3 {a mistyped Tcl command and a name near no command: 105, suggestion only when near} -body {
+    lassign [run_script {pust hello}] rc1 out1
+    lassign [run_script {frobnicate_everything}] rc2 out2
+    list $rc1 [clean_message $out1 105] [string match "*Did you mean: puts?*" $out1] \
+         $rc2 [clean_message $out2 105] [string match "*Did you mean*" $out2]
+} -result {1 1 1 1 1 0}
+
+test usererr-cmd-4 {help of a mistyped command suggests the nearest} -body {
+    lassign [run_script {help write_libety}] rc out
+    list $rc [clean_message $out 104] [string match "*Did you mean: write_liberty?*" $out]
+} -result {1 1 1}
+
+# ---- write_liberty -cells of a cell with no table file ----------------------------------------
+
+# A table root with one set holding synthetic DFFHQNx1 and DHLx2 table files.
+proc synthetic_root {} {
+    set root [file join [scathe::env::cache_dir] tables]
+    file delete -force $root
+    return $root
+}
+set ::synth "source [list [file join $::T(root) tests cases synthetic_tables.tcl]]
+make_synthetic_tables [list [synthetic_root]] {DFFHQNx1 DHLx2}"
+
+test usererr-lib-1 {write_liberty -cells FOOx1: not a cell, no table in the set looked at, cells that have one listed} -body {
+    lassign [run_script "$::synth\nwrite_liberty -tables [synthetic_root] -out [file join [scathe::env::cache_dir] lib] -cells FOOx1"] rc out
+    list $rc [clean_message $out 2036] [string match "*no table file for FOOx1 in set(s) R_TT_fresh_dc*" $out] \
+        [string match "*'FOOx1' is not a cell*" $out] [string match "*Cells with tables there: DFFHQNx1, DHLx2.*" $out] \
+        [string match "*run char_timing first*" $out]
+} -result {1 1 1 1 1 0}
+
+test usererr-lib-2 {a real cell without a table among one with: error names char_timing for it; nothing written} -body {
+    set out_dir [file join [scathe::env::cache_dir] lib2]
+    lassign [run_script "load_cells seq\n$::synth\nwrite_liberty -tables [synthetic_root] -out $out_dir -cells {DFFHQNx1 DLLx1}"] rc out
+    list $rc [clean_message $out 2036] [string match "*no table file for DLLx1*" $out] \
+        [string match "*char_timing DLLx1*" $out] [llength [glob -nocomplain $out_dir/*/*.lib]]
+} -result {1 1 1 1 0}
+
+test usererr-lib-3 {-set naming no set: error lists the sets there} -body {
+    lassign [run_script "$::synth\nwrite_liberty -tables [synthetic_root] -set R_TT_dvt41mV_dc"] rc out
+    list $rc [clean_message $out 2032] [string match "*no table set 'R_TT_dvt41mV_dc'*sets there: R_TT_fresh_dc*" $out]
+} -result {1 1 1}
+
+# ---- load_cells takes cell names --------------------------------------------------------------
+
+test usererr-load-1 {load_cells DHLx2 loads the file that defines DHLx2, and its Qcrit set-up} -body {
+    lassign [run_script {puts "cells: [load_cells DHLx2]"; puts "qcrit: [dict get [scathe::qcrit::config DHLx2] data]"}] rc out
+    list $rc [regexp {cells: [^\n]*\mDHLx2\M} $out] [string match "*qcrit: D*" $out] [regexp {cells: [^\n]*INVx1} $out]
+} -result {0 1 1 0}
+
+test usererr-load-2 {a glob on cell names (DFF*) and several names at once} -body {
+    lassign [run_script {puts "cells: [load_cells DFF* INVx1]"}] rc out
+    list $rc [regexp {cells: BUFx2 DFFASRHQNx1 DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 INVx1 INVx2 NAND2x1 NOR2x1 SDFHx1$} $out]
+} -result {0 1}
+
+test usererr-load-3 {an unknown name: error 1410 listing the cells and files that can be loaded} -body {
+    lassign [run_script {load_cells DHLx9}] rc out
+    list $rc [clean_message $out 1410] [string match "*'DHLx9'*" $out] \
+        [string match "*Cells: BUFx2, DFFASRHQNx1, *, DHLx2, *, SDFHx1; files: comb, seq, seq_qcrit.*" $out]
+} -result {1 1 1 1}
+
+# Callers of the file form (scripts, tests, make targets) and load_cells alone keep working.
+test usererr-load-4 {load_cells alone loads every cell; a file name (comb, seq_qcrit) still loads that file} -body {
+    lassign [run_script {puts "all: [load_cells]"}] rc1 out1
+    lassign [run_script {puts "comb: [load_cells comb]"; load_cells seq_qcrit; puts "qcrit: [lsort [array names scathe::qcrit::cfg]]"}] rc2 out2
+    list $rc1 [regexp {all: BUFx2 DFFASRHQNx1 DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 INVx1 INVx2 NAND2x1 NOR2x1 SDFHx1$} $out1] \
+         $rc2 [string match "*comb: BUFx2 INVx1 INVx2 NAND2x1 NOR2x1\n*" $out2] \
+         [string match "*qcrit: DFFASRHQNx1 DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFHx1*" $out2]
+} -result {0 1 0 1 1}
+
+# ---- help texts -------------------------------------------------------------------------------
+
+test usererr-help-1 {calc_path's help says tables are read, never measured, and what to run instead} -body {
+    set out [exec [file join $::T(root) bin scathe] << "help calc_path\n" 2>@1]
+    list [string match "*Tables are read, never measured*" $out] [string match "*char_timing CELL*" $out] \
+        [string match "*make path-tables*" $out]
+} -result {1 1 1}
+
+test usererr-help-2 {...and the body does that: a cell with no table file is an error naming char_timing, no ngspice run} -body {
+    set n [count_ngspice]
+    set empty [file join [scathe::env::cache_dir] no_tables]
+    file mkdir $empty
+    lassign [run_script "load_cells comb\nload_cells seq\ncalc_path [file join $::T(root) tests cases path_inv3.v] -period 500ps -tables [list $empty]"] rc out
+    list $rc [clean_message $out 2201] [string match "*run char_timing*" $out] [ngspice_runs $n]
+} -cleanup { unset -nocomplain ::env(SCATHE_NGSPICE) ::env(SCATHE_NGSPICE_COUNT) } -result {1 1 1 0}
+
+test usererr-help-3 {load_cells' and write_liberty's help say what they take and do} -body {
+    set out [exec [file join $::T(root) bin scathe] << "help load_cells\nhelp write_liberty\n" 2>@1]
+    list [string match "*files that define the named cells*" $out] [string match "*error that names the cells that have one*" $out]
+} -result {1 1}
+
+cleanupTests
