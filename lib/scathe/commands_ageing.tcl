@@ -47,49 +47,133 @@ proc report_ageing {args} {
             if {$dvt <= 0 || $dvt > 0.2} { scathe_error 2603 "report_ageing: age $a outside 0..200 mV." }
             foreach s $stresses { lappend conds [list $dvt $s] }
         }
+        set k 0
         foreach c $conds {
             lassign $c dvt s
+            set label [scathe::ageing_report::age_label $dvt $s]
+            scathe::log::msg "report_ageing $cell: [incr k] of [llength $conds], $label: clk-to-Q and setup"
             if {$dvt == 0} { scathe::age::set_age 0.0 dc p fresh } else { scathe::age::set_age $dvt $s p dVth }
             set v [dict merge [scathe::ageing_report::clk_to_q $cell $slew $load] [scathe::ageing_report::setup $cell $pin $slew]]
-            lappend rows [list [expr {$dvt == 0 ? "fresh" : "[format %g [expr {$dvt*1e3}]]mV $s"}] \
-                [format %.3f [expr {[scathe::age::applied] * 1e3}]] $v]
+            lappend rows [list $label [expr {[scathe::age::applied] * 1e3}] $v]
         }
     } finally {
         array set scathe::age::state $saved
     }
-    set out "report_ageing $cell: [scathe::corner::describe]; NBTI on p-devices via BSIM-CMG DELVTRAND (AC = DC x 0.5^(1/6))\n"
-    append out [format "clk-to-Q at %g ps input slew, %g fF load; setup of %s at %g ps constrained and clock slews, criterion: %s\n" \
-        [expr {$slew*1e12}] [expr {$load*1e15}] $pin [expr {$slew*1e12}] "[scathe::constraint::criterion_text] (this report bisects setup to 0.05 ps)"]
+    set q ""
+    if {[info exists keys(-qcrit_nodes)]} {
+        scathe::log::msg "report_ageing $cell: Qcrit of [join $keys(-qcrit_nodes) {, }] (bisection steps below)"
+        set q [char_qcrit -cells $cell -nodes $keys(-qcrit_nodes) -states {1} -ages $ages -stress $stresses]
+    }
+    return [scathe::ageing_report::text $cell $pin $slew $load $rows $q]
+}
+
+# Row label of an age: "fresh", "22mV DC", "41mV AC".
+proc scathe::ageing_report::age_label {dvt stress} {
+    if {$dvt == 0} { return fresh }
+    return "[format %g [expr {round($dvt * 1e4) / 10.0}]]mV [string toupper $stress]"
+}
+
+# The report as text: aligned columns, a legend for every abbreviation, numbers to their
+# resolution (times 0.01 ps, changes 0.1%, Qcrit 0.01 fC, SERR 0.01). ROWS: {label dVth_mV
+# values} per age, fresh first; Q: a char_qcrit result or "".
+proc scathe::ageing_report::text {cell pin slew load rows q} {
+    set out "report_ageing $cell: [scathe::corner::describe]\n"
+    if {[scathe::corner::get card] eq "107"} {
+        append out "(card_compat 107: the kit's BSIM-CMG 107 model cards, run in BSIM-CMG 111 with their 107 fin widths restored)\n"
+    }
+    set qo [clock_output $cell]
+    set ps [format %g [expr {$slew * 1e12}]]
+    append out [format "\nClock-to-Q (CLK->%s, clock slew %s ps, load %g fF) and setup of %s (%s and CLK slews %s ps), in ps\n" \
+        $qo $ps [expr {$load * 1e15}] $pin $pin $ps]
     set names {clkq_rise clkq_fall setup_rise setup_fall}
-    append out [format "%-12s %8s" age dVth_mV]
-    foreach n $names { append out [format " %22s" "$n ps (d ps, d%)"] }
-    append out "\n"
+    set heads {"clk-to-Q rise" "clk-to-Q fall" "setup rise" "setup fall"}
+    set line [format "%-8s %7s" "" ""]
+    foreach h $heads { append line [format "   %-21s" $h] }
+    append out [string trimright $line] \n
+    set line [format "%-8s %7s" age "dVth mV"]
+    foreach h $heads { append line [format "   %7s %6s %6s" ps "d ps" "d%"] }
+    append out $line \n
     set f [lindex $rows 0 2]
+    set first 1
     foreach r $rows {
-        lassign $r tag applied v
-        append out [format "%-12s %8s" $tag $applied]
+        lassign $r label applied v
+        set line [format "%-8s %7.1f" $label $applied]
         foreach n $names {
             set x [expr {[dict get $v $n] * 1e12}]
             set x0 [expr {[dict get $f $n] * 1e12}]
-            # A change in % of a value under 5 ps (a setup near zero) says nothing: ps only.
-            set pct [expr {abs($x0) >= 5.0 ? [format "%+.1f%%" [expr {100.0 * ($x - $x0) / abs($x0)}]] : "-"}]
-            append out [format " %22s" [format "%.2f (%+.2f, %s)" $x [expr {$x - $x0}] $pct]]
-        }
-        append out "\n"
-    }
-    if {[info exists keys(-qcrit_nodes)]} {
-        set q [char_qcrit -cells $cell -nodes $keys(-qcrit_nodes) -states {1} -ages $ages -stress $stresses]
-        append out "Qcrit (fC), node storing 1, strike [scathe::qcrit::pulse_text]; SERR = exp((Qcrit_fresh - Qcrit_aged)/Qs), [dict get $q meta qs_source]\n"
-        append out [format "%-6s %-6s %-8s %18s %10s %8s\n" node phase age Qcrit_fC change_% SERR]
-        foreach r [dict get $q rows] {
-            if {[dict get $r status] eq "upset"} {
-                set qc [format %.2f [dict get $r qcrit_fC]]
-            } else {
-                set qc "no upset <= [dict get $r ceiling_fC]"
+            if {$first} {
+                append line [format "   %7.2f %6s %6s" $x - -]
+                continue
             }
-            append out [format "%-6s %-6s %-8s %18s %10s %8s\n" [dict get $r node] [dict get $r phase] \
-                [dict get $r age] $qc [dict get $r change_pct] [dict get $r serr]]
+            # A change in % of a value under 5 ps (a setup near zero) says nothing: ps only.
+            set pct -
+            if {abs($x0) >= 5.0} { set pct [format "%+.1f%%" [expr {100.0 * ($x - $x0) / abs($x0)}]] }
+            append line [format "   %7.2f %+6.2f %6s" $x [expr {$x - $x0}] $pct]
+        }
+        set first 0
+        append out $line \n
+    }
+    set pp [format %g [expr {$scathe::constraint::pushout * 100}]]
+    append out "  rise/fall: $qo rising/falling for clk-to-Q (Liberty cell_rise/cell_fall), $pin rising/falling for setup\n"
+    append out "  d ps, d%: change from fresh (no % where fresh is under 5 ps); dVth: the shift applied; DC/AC: stress ratio 1/0.5\n"
+    append out "  setup: least $pin-to-CLK time with clk-to-Q pushed out <= $pp% and $qo settled (to 0.05 ps; full text: table files)\n"
+    if {$q eq ""} { return $out }
+    set m [dict get $q meta]
+    set nodes [lsort -unique [lmap r [dict get $q rows] {dict get $r node}]]
+    append out [format "\nCritical charge Qcrit of %s storing 1: smallest strike charge that flips it, bisected to %s fC up to %g fC\n" \
+        [join $nodes {, }] [dict get $m resolution_fC] [dict get $m ceiling_fC]]
+    append out [format "(double-exponential strike current, time constants tr %s ps, tf %s ps)\n" [dict get $m tr_ps] [dict get $m tf_ps]]
+    append out [format "%-5s %-6s %-8s %9s %8s %6s\n" node clock age "Qcrit fC" change SERR]
+    foreach r [dict get $q rows] {
+        set qc "no upset"
+        if {[dict get $r status] eq "upset"} { set qc [format %.2f [dict get $r qcrit_fC]] }
+        set ch -
+        if {[dict get $r change_pct] ne ""} { set ch [format "%+.1f%%" [dict get $r change_pct]] }
+        set se -
+        if {[dict get $r serr] ne ""} { set se [format "%.2f" [dict get $r serr]] }
+        append out [format "%-5s %-6s %-8s %9s %8s %6s\n" [dict get $r node] [dict get $r phase] \
+            [qcrit_age_label [dict get $r age]] $qc $ch $se]
+    }
+    append out "  [qcrit_legend $nodes]; clock: clock level during the strike[clock_note $cell]\n"
+    append out [format "  no upset: no flip up to %g fC; change: against fresh at the same clock level\n" [dict get $m ceiling_fC]]
+    append out "  SERR: soft-error rate against fresh, exp((Qcrit_fresh - Qcrit_aged)/Qs); Qs = [format %g [dict get $m qs_fC]] fC, the charge scale\n"
+    append out "  of SER ~ exp(-Qcrit/Qs) that the references' formula implies (no measured 7 nm value is published)\n"
+    return $out
+}
+
+# The output of CELL's clock-to-output arc (rising_edge or falling_edge).
+proc scathe::ageing_report::clock_output {cell} {
+    foreach a [scathe::cells::arcs $cell] {
+        if {[dict get $a timing_type] in {rising_edge falling_edge}} { return [dict get $a to] }
+    }
+    return Q
+}
+
+# "dc22mV" (char_qcrit's age tag) -> "22mV DC".
+proc scathe::ageing_report::qcrit_age_label {tag} {
+    if {[regexp {^(dc|ac)([0-9.]+)mV$} $tag -> s mv]} { return "${mv}mV [string toupper $s]" }
+    return $tag
+}
+
+# What the node names mean: the kit schematic's nets of the flops' two latch loops (MH/MS master,
+# SH/SS slave); any other node is named as the schematic names it.
+proc scathe::ageing_report::qcrit_legend {nodes} {
+    set say {SS "slave latch storage node" SH "slave latch storage node" MS "master latch storage node" MH "master latch storage node"}
+    set parts {}
+    foreach n $nodes {
+        lappend parts [expr {[dict exists $say $n] ? "$n: [dict get $say $n]" : "$n: storage net of the kit schematic"}]
+    }
+    return [join $parts {, }]
+}
+
+# For an edge-triggered flop: when its slave latch follows the master (read from the clock arc).
+proc scathe::ageing_report::clock_note {cell} {
+    if {[dict get [scathe::cells::get $cell] kind] ne "flop"} { return "" }
+    foreach a [scathe::cells::arcs $cell] {
+        switch -- [dict get $a timing_type] {
+            rising_edge { return " (high: slave follows master; low: it holds)" }
+            falling_edge { return " (low: slave follows master; high: it holds)" }
         }
     }
-    return $out
+    return ""
 }

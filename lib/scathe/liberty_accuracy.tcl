@@ -11,6 +11,9 @@ namespace eval scathe::accuracy {
     variable abs_below 5.0     ;# ps: a smaller |reference| constraint is compared in ps
     variable abs_bound 2.0     ;# ps
     variable bound {delay 0.05 constraint 0.10}
+    # The specification ("Proof: bounds"): against the kit's shipped timing tables, median error
+    # at most 25% for plain (schematic) netlists, per arc type (tests/ci_schematic.test).
+    variable schematic_bound 0.25
     variable constraint_types {setup hold recovery removal min_pulse_width}
 }
 
@@ -147,6 +150,11 @@ proc scathe::accuracy::compare_table {t} {
 
 proc scathe::accuracy::point {cell pin rel tt tname type ours ref} {
     variable abs_below
+    foreach {what v} [list "our value" $ours "shipped value" $ref] {
+        if {![string is double -strict $v]} {
+            scathe_error 2037 "accuracy: $cell $rel->$pin $tt $tname: $what '$v' is not a number (garbled table?)."
+        }
+    }
     if {[is_constraint $type] && abs($ref) < $abs_below} {
         set mode abs
         set err [expr {$ours - $ref}]
@@ -167,9 +175,11 @@ proc scathe::accuracy::median {xs} {
 }
 
 # Summary per (type, mode): n, median |err|, worst signed err (largest magnitude), bound, pass.
-proc scathe::accuracy::summarise {points} {
+# BOUNDS (default the namespace's bound): dict {delay fraction constraint fraction}.
+proc scathe::accuracy::summarise {points {bounds ""}} {
     variable bound
     variable abs_bound
+    if {$bounds eq ""} { set bounds $bound }
     set groups {}
     foreach p $points { dict lappend groups [list [dict get $p type] [dict get $p mode]] $p }
     set out {}
@@ -188,14 +198,45 @@ proc scathe::accuracy::summarise {points} {
         if {$mode eq "abs"} {
             set b $abs_bound
         } elseif {[is_constraint $type]} {
-            set b [dict get $bound constraint]
+            set b [dict get $bounds constraint]
         } else {
-            set b [dict get $bound delay]
+            set b [dict get $bounds delay]
         }
         lappend out [dict create type $type mode $mode n [llength $ps] median $med worst $worst worst_point $wp \
             bound $b pass [expr {$med <= $b}] abs $abs errs [lmap p $ps {dict get $p err}]]
     }
     return $out
+}
+
+# verdict POINTS TYPES BOUND -> list of failures, empty when the gate passes: every arc type of
+# TYPES has points, every point's error is a finite number, and per (type, mode) the median
+# |error| is at most BOUND (a fraction, delay and constraint types alike), or abs_bound ps where
+# the reference constraint is under abs_below ps. Capacitance is not a timing table: not judged.
+proc scathe::accuracy::verdict {points types bound} {
+    variable abs_bound
+    set bad {}
+    set good {}
+    foreach p $points {
+        set e ""
+        if {[dict exists $p err]} { set e [dict get $p err] }
+        if {![dict exists $p type] || ![string is double -strict $e] || [string is double -strict $e] && ($e != $e || abs($e) > 1e30)} {
+            lappend bad "garbled point (no type or no finite error): $p"
+            continue
+        }
+        if {[dict get $p type] ne "capacitance"} { lappend good $p }
+    }
+    set seen {}
+    foreach s [summarise $good [dict create delay $bound constraint $bound]] {
+        lappend seen [dict get $s type]
+        if {![dict get $s pass]} {
+            set f [expr {[dict get $s mode] eq "abs" ? 1.0 : 100.0}]
+            set u [expr {[dict get $s mode] eq "abs" ? " ps" : "%"}]
+            lappend bad [format "%s (%s, n %d): median |error| %.2f%s > %g%s" [dict get $s type] [dict get $s mode] \
+                [dict get $s n] [expr {$f * [dict get $s median]}] $u [expr {$f * [dict get $s bound]}] $u]
+        }
+    }
+    foreach t $types { if {$t ni $seen} { lappend bad "$t: no points to judge" } }
+    return $bad
 }
 
 # Text histogram of |err|: bins in % (rel) or ps (abs).

@@ -389,7 +389,7 @@ proc scathe::qcrit::run {searches resolution label} {
     }
     set found {}
     if {[llength $upset]} {
-        set found [scathe::search::bisect $upset scathe::qcrit::make_deck scathe::qcrit::judge_checked $resolution $label]
+        set found [scathe::search::bisect $upset scathe::qcrit::make_deck scathe::qcrit::judge_checked $resolution $label 60 1]
     }
     set byname [dict create]
     foreach s $found {

@@ -39,8 +39,8 @@ proc scathe::search::check_brackets {searches make_deck judge label} {
     return $out
 }
 
-proc scathe::search::bisect {searches make_deck judge resolution {label search} {max_iter 60}} {
-    return [interpolate $searches $make_deck $judge "" $resolution $label $max_iter]
+proc scathe::search::bisect {searches make_deck judge resolution {label search} {max_iter 60} {progress 0}} {
+    return [interpolate $searches $make_deck $judge "" $resolution $label $max_iter $progress]
 }
 
 proc scathe::search::finish {searches it} {
@@ -62,7 +62,9 @@ proc scathe::search::finish {searches it} {
 # whatever its outcome: it is placed in [hi - R, lo + R], as near the estimate as that allows.
 # After as many steps as bisection would need for the first bracket (plus 2), it bisects. Every
 # end of the final bracket is a judged deck.
-proc scathe::search::interpolate {searches make_deck judge score resolution {label search} {max_iter 60}} {
+# PROGRESS 1: a line on stderr before each step (step k of n, searches still open), so a long
+# search (Qcrit) shows it is alive; n is the steps bisection needs for the widest first bracket.
+proc scathe::search::interpolate {searches make_deck judge score resolution {label search} {max_iter 60} {progress 0}} {
     set out {}
     foreach s $searches ends [check_brackets $searches $make_deck $judge $label] {
         dict set s slo [usable $score $s [lindex $ends 0] 0]
@@ -85,6 +87,11 @@ proc scathe::search::interpolate {searches make_deck judge score resolution {lab
             incr k
         }
         if {![llength $open]} break
+        if {$progress} {
+            set need [tcl::mathfunc::max {*}[lmap e $searches {expr {[dict get $e budget] - 2}}]]
+            scathe::log::msg [format "%s: step %d of %s, %d of %d searches still open" $label [expr {$it + 1}] \
+                [expr {$score eq "" ? $need : "about $need"}] [expr {[llength $open] / 2}] [llength $searches]]
+        }
         set res [scathe::run::batch $decks "$label (step [expr {$it + 1}])"]
         set r 0
         foreach {k x} $open {

@@ -1,0 +1,130 @@
+# Reference: the specification ("Proof: bounds"): against the kit's shipped timing tables (the Liberate NLDM: SEQ RVT TT 220123 for DFFHQNx1, INVBUF RVT TT 220122 for INVx2), median |error| at most 25% per arc type for plain (schematic) netlists; the bound is scathe::accuracy::schematic_bound, judged by scathe::accuracy::verdict (constraints whose |reference| is under 5 ps in ps, at most 2 ps, as for the extracted view).
+#
+# Sample: INVx2 and DFFHQNx1, R flavour, TT, fresh, `set_corner -view schematic`, `char_timing
+# CELL -points sample` (header grid indices 0 3 6: slews 5/40/320 ps, loads 0.72/5.76/46.08 fF).
+# Not INVx1: on the schematic view with the translated card every INVx1 deck stops with 'Timestep
+# too small' (2026-12-17: ngspice's operating point puts the pmos's internal drain node at -52 kV;
+# with .option noopiter, a nodeset or the card as shipped it is 0.7 V); INVx2, BUFx2, NAND2x1 and
+# NOR2x1 run. That failure is reported, not hidden here.
+# Tables go below this file's cache (scathe::chartiming::out_root); the table file judged is the
+# path char_timing returns, whatever the set folder is called. build/ is never touched.
+# The gate itself is proven on synthetic errors through the same verdict: just inside and just
+# past 25% on each side, the ps mode, one failing arc type among passing ones, and missing or
+# garbled input.
+source [file join [file dirname [info script]] testlib.tcl]
+fresh_cache ci_schematic
+load_cells INVx2 DFFHQNx1
+
+set ::S(cells) {INVx2 DFFHQNx1}
+set ::S(types) {cell_fall cell_rise fall_transition hold min_pulse_width rise_transition setup}
+set ::S(errors) {}
+set ::S(paths) {}
+set scathe::chartiming::out_root [file join [scathe::env::cache_dir] tables]
+reset_scathe
+set_corner -view schematic
+set ::S(t0) [clock milliseconds]
+foreach c $::S(cells) {
+    set t0 [clock milliseconds]
+    if {[catch {char_timing $c -points sample} p]} { lappend ::S(errors) "$c: $p"; continue }
+    lappend ::S(paths) $p
+    set m [dict get [scathe::libwriter::read_table $p] meta]
+    puts [format "stage char %-8s schematic decks run %4d cached %4d %7.1f s" $c [dict get $m decks_run] \
+        [dict get $m decks_cached] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+puts [format "stage characterisation total %.1f s" [expr {([clock milliseconds] - $::S(t0)) / 1000.0}]]
+reset_scathe
+
+proc need_char {} {
+    if {[llength $::S(errors)]} { error "characterisation failed: [join $::S(errors) {; }]" }
+}
+# The judging procedure: every point of the table files against the shipped tables -> failures.
+proc judge {paths} {
+    set pts {}
+    foreach p $paths { lappend pts {*}[scathe::accuracy::compare_table [scathe::libwriter::read_table $p]] }
+    return [scathe::accuracy::verdict $pts $::S(types) $scathe::accuracy::schematic_bound]
+}
+
+test ci-schem-1 {the sample's tables are of the schematic view and hold every arc type judged} -body {
+    need_char
+    set views {}
+    foreach p $::S(paths) { lappend views [string match "*view schematic*" [dict get [scathe::libwriter::read_table $p] meta describe]] }
+    set types {}
+    foreach p $::S(paths) {
+        foreach x [scathe::accuracy::compare_table [scathe::libwriter::read_table $p]] { lappend types [dict get $x type] }
+    }
+    list $views [lsort -unique [lsearch -all -inline -not $types capacitance]]
+} -result [list {1 1} $::S(types)]
+
+test ci-schem-2 {schematic sample: median |error| against the shipped tables at most 25% per arc type (medians printed)} -body {
+    need_char
+    set pts {}
+    foreach p $::S(paths) { lappend pts {*}[scathe::accuracy::compare_table [scathe::libwriter::read_table $p]] }
+    foreach s [scathe::accuracy::summarise $pts] {
+        set f [expr {[dict get $s mode] eq "abs" ? 1.0 : 100.0}]
+        set u [expr {[dict get $s mode] eq "abs" ? "ps" : "%"}]
+        puts [format "schematic accuracy %-16s %-3s n %3d median %6.2f %s worst %+7.2f %s" [dict get $s type] [dict get $s mode] \
+            [dict get $s n] [expr {$f * [dict get $s median]}] $u [expr {$f * [dict get $s worst]}] $u]
+    }
+    set by {}
+    foreach x $pts { dict lappend by "[dict get $x cell] [dict get $x type] [dict get $x mode]" [expr {abs([dict get $x err])}] }
+    dict for {k v} $by { puts [format "schematic accuracy-cell %-32s n %2d median %.4g" $k [llength $v] [scathe::accuracy::median $v]] }
+    judge $::S(paths)
+} -result {}
+
+# ---- the gate, on synthetic errors ------------------------------------------------------------
+# Points of one arc type with errors ERRS (fractions): ours = ref x (1 + e), ref 100 ps.
+proc synth {type errs {ref 100.0}} {
+    set tt [expr {$type in {setup hold} ? "${type}_rising" : "combinational"}]
+    return [lmap e $errs { scathe::accuracy::point X1 A B $tt t $type [expr {$ref * (1.0 + $e)}] $ref }]
+}
+# Every judged type passing comfortably (median 10%), except those given in OVERRIDE.
+proc synth_all {{override {}}} {
+    set pts {}
+    foreach t $::S(types) {
+        lappend pts {*}[expr {[dict exists $override $t] ? [dict get $override $t] : [synth $t {0.05 0.10 0.20}]}]
+    }
+    return $pts
+}
+proc verdict {pts} { scathe::accuracy::verdict $pts $::S(types) $scathe::accuracy::schematic_bound }
+
+test ci-schem-gate-1 {median just inside 25% passes, just past fails, errors above and below the reference} -body {
+    list [verdict [synth_all [list cell_rise [synth cell_rise {0.10 0.249 0.40}]]]] \
+         [llength [verdict [synth_all [list cell_rise [synth cell_rise {0.10 0.251 0.40}]]]]] \
+         [verdict [synth_all [list setup [synth setup {-0.10 -0.249 -0.40}]]]] \
+         [llength [verdict [synth_all [list setup [synth setup {-0.10 -0.251 -0.40}]]]]]
+} -result {{} 1 {} 1}
+
+test ci-schem-gate-2 {a constraint with |reference| under 5 ps is judged in ps: 1.99 ps passes, 2.01 ps fails} -body {
+    set in [synth_all [list hold [synth hold {0.5 0.995 2.0} 2.0]]]
+    set out [synth_all [list hold [synth hold {0.5 1.005 2.0} 2.0]]]
+    list [verdict $in] [string match "hold (abs, n 3): median |error| 2.01 ps > 2 ps" [lindex [verdict $out] 0]]
+} -result {{} 1}
+
+test ci-schem-gate-3 {one arc type just past among six passing: the verdict fails and names only that type} -body {
+    set v [verdict [synth_all [list min_pulse_width [synth min_pulse_width {0.30 0.2501 0.20 0.10 0.40}]]]]
+    list [llength $v] [string match "min_pulse_width (rel, n 5): median |error| 25.01% > 25%" [lindex $v 0]]
+} -result {1 1}
+
+test ci-schem-gate-4 {missing input fails: no points at all, and an arc type with no points} -body {
+    set none [verdict {}]
+    set no_hold [verdict [lmap p [synth_all] { if {[dict get $p type] eq "hold"} continue; set p }]]
+    list [llength $none] [lsort [lmap f $none {lindex $f 0}]] $no_hold
+} -result [list 7 [list {cell_fall:} {cell_rise:} {fall_transition:} {hold:} {min_pulse_width:} {rise_transition:} {setup:}] {{hold: no points to judge}}]
+
+test ci-schem-gate-5 {garbled input fails: a point with no finite error, a table value that is not a number, a missing table file} -body {
+    need_char
+    set bad_point [verdict [concat [synth_all] [list [dict create type cell_rise mode rel err nan]]]]
+    set inv [lsearch -inline $::S(paths) *INVx2.tcl]
+    set t [scathe::libwriter::read_table $inv]
+    set tg [lindex [dict get $t timing] 0]
+    dict set tg tables cell_rise values [lreplace [dict get $tg tables cell_rise values] 0 0 {1.2x 3 4}]
+    dict set t timing [list $tg]
+    set garbled [file join [scathe::env::cache_dir] garbled INVx2.tcl]
+    file mkdir [file dirname $garbled]
+    set h [open $garbled w]; dict for {k v} $t { puts $h [list $k $v] }; close $h
+    list [string match "garbled point*" [lindex $bad_point 0]] \
+         [lindex [scathe_catch { judge [list $garbled] }] 0] \
+         [lindex [scathe_catch { judge [list [file join [scathe::env::cache_dir] nowhere INVx2.tcl]] }] 0]
+} -result {1 2037 2001}
+
+cleanupTests

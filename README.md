@@ -9,6 +9,21 @@ make setup example      # installs what is missing (Debian: tcllib tcllib-critcl
 make test               # installs what is missing and runs the whole test suite (what .ci/run calls)
 ```
 
+One cell from netlist to a Liberty file that OpenSTA reads: save these five lines as `inv.tcl` and run
+`bin/scathe inv.tcl` from the repository root (INVx1 on the header's 3x3 sample grid: 12 ngspice decks,
+1.1 s on 2 cores, 2026-12-17; without `-points sample` the full 7x7 grid):
+```tcl
+load_cells INVx1                     ;# the cell's definition, cells/comb.tcl
+char_timing INVx1 -points sample     ;# -> build/tables/R_TT_fresh_dc/INVx1.tcl
+write_liberty -cells INVx1           ;# -> build/liberty/R_TT_fresh_dc/INVx1.lib
+merge_liberty                        ;# -> build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib
+puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib\nreport_lib_cell INVx1_ASAP7_75t_R"]
+```
+Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
+-slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
+
+EXAMPLE_TIME_AND_OUTPUT
+
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
 `char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
 `fitted_value`, `fit_tables`, `fit_qcrit`, ...) run by `bin/scathe SCRIPT.tcl`;
@@ -68,8 +83,9 @@ Corners: TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C, read from the shipped Li
 A temperature outside -40..125 C is accepted and flagged `extrapolated` everywhere it appears.
 
 ## Ageing (NBTI)
-`set_age -dvt 41mV -stress dc` (or `-dnit 1e12`, mapped by the 14 nm p-FinFET table of
-shared reference 002: 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV). The shift goes on p-devices
+`set_age -dvt 41mV -stress dc` (or `-dnit 1e12`, mapped by the 14 nm p-FinFET table of Sill Torres
+et al., "Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation": 5e11 -> 22 mV,
+1e12 -> 41 mV, 2e12 -> 77 mV). The shift goes on p-devices
 only through BSIM-CMG's instance parameter `DELVTRAND` (negative raises |Vth|). AC stress applies
 the reaction-diffusion law dVth_AC = dVth_DC x alpha^(1/6) with stress ratio alpha = 0.5
 (Bhardwaj et al., CICC 2006), i.e. 0.891 x the DC shift; every output states this.
@@ -82,7 +98,7 @@ ln for positive quantities; lib/scathe/fit.tcl), stored as
 `build/liberty/<flavour>_<corner>_fit/<CELL>.tables.fit`. Then, with no ngspice run:
 ```tcl
 set_age -dvt 30mV
-set_corner -voltage 0.66
+set_corner -voltage 0.66V
 write_liberty -fitted      ;# build/lib/scathe_asap7_SEQ_R_TT_dvt30mV_dc_0p66V_fitted.lib
 ```
 Every output says `fitted` and names the training grid; outside the training box it refuses
@@ -91,7 +107,7 @@ fit-report`) proves the tables against direct `char_timing` runs at held-out poi
 (`reports/fit_R_TT.md`, 2026-12-16, made with the card as shipped and not regenerated since the card translation; DFFHQNx1/DHLx2/ICGx2 on the 3x3 sample grid at the four
 held-out points: clk-to-Q delay worst 0.50%, setup worst 4.82% relative and 0.45 ps where the
 value is under 5 ps, hold 3.42%, Qcrit of every entry 0.46%). The one setup point past the
-report's 0.25 ps mark (issue 4's convention below 5 ps is 2 ps) is DFFHQNx1 fall_constraint at
+report's 0.25 ps mark (the accuracy reports' bound where a value is under 5 ps is 2 ps) is DFFHQNx1 fall_constraint at
 320/320 ps slews, whose value moves 43 ps across the training box, crosses zero between 0 and
 41 mV, and is not monotonic in VDD (41 mV: 8.45, 7.73, 8.37 ps at 0.63, 0.70, 0.77 V; the 0.70 V
 boundary checked by a direct sweep of the deck in 0.25 ps steps: one clean pass/fail edge at
@@ -137,7 +153,7 @@ fully cached rerun.
 | `make path-report` | `reports/paths.md` | calc_path against whole-path ngspice runs and OpenSTA, fresh and aged |
 | `make sample-lib` | `samples/scathe_asap7_SEQ_R_TT_{fresh,dvt41mV}_dc_DFFHQNx1.lib` | a small committed Liberty sample: DFFHQNx1 full 7x7 tables fresh and at 41 mV DC, from runs made by the target, read back by OpenSTA and Yosys with no warning (and mapped by `dfflibmap`) |
 | `make ci-log` | `reports/ci_2core.txt` | the landing check from a clean clone on 2 cores (`taskset -c 0,1`, cold cache): stage times and the summary line |
-| `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). Issue 4's 180 s target is missed by 2-12% |
+| `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). The 180 s aim for a full fresh DFFHQNx1 on 8 processes is missed by 2-12% |
 
 ## Known gaps (measured)
 - Device model: the kit's cards are BSIM-CMG 107 and run in the 111.0.0 model. With the card
@@ -148,7 +164,9 @@ fully cached rerun.
   published 37.85 / 32.88). Neither is a width or geometry term, so no derived card value can
   restore them; Scathe uses the kit's own OSDI library as it is.
 - Accuracy against the shipped Liberate tables (reports/accuracy_R_TT.md, 2026-12-17, 12 cells,
-  full 7x7, every point): every arc type's median now meets issue 4's bounds: cell_fall 3.07%
+  full 7x7, every point): every arc type's median now meets the accuracy bounds (median |error| at
+  most 5% for delay and transition arcs and 10% for constraint arcs, 2 ps where the shipped
+  constraint is under 5 ps; the specification asks 10% for extracted netlists): cell_fall 3.07%
   (5.94% with the card as shipped), cell_rise 2.86% (4.56%), fall_transition 1.82% (3.84%),
   rise_transition 1.82% (2.17%), setup 4.75% (7.26%; 1.63 ps where the reference is under 5 ps),
   hold 8.68% (14.16%; 1.33 ps), recovery 7.21% (10.67%), removal 3.24% (5.70%; 0.08 ps, was
@@ -159,7 +177,7 @@ fully cached rerun.
   where the on-current alone sets the edge: fall_transition 313.38 ps against the shipped 307.85
   ps (+1.8%; +4.0% as shipped), rise_transition 409.93 against 402.70 ps (+1.8%).
 - FF and SS (reports/accuracy_R_{FF,SS}.md, 2026-12-17; BUFx2, INVx1, INVx2, NAND2x1, NOR2x1 and
-  DFFHQNx1, all full 7x7; before, DFFHQNx1 was on the 3x3 sample): every median meets issue 4's
+  DFFHQNx1, all full 7x7; before, DFFHQNx1 was on the 3x3 sample): every median meets the same
   bounds. FF: cell_fall 2.43% (4.75% before), setup 9.33% (14.56%), hold 9.32% (13.22%), so the
   constraint margins are thin (0.7 points); SS: cell_fall 3.68% (8.61%), fall_transition 3.05%
   (5.84%), setup 7.91% (14.55%), hold 4.49% (13.04%).
