@@ -88,6 +88,16 @@ test usererr-load-4 {load_cells alone loads every cell; a file name (comb, seq_q
          [string match "*qcrit: DFFASRHQNx1 DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFHx1*" $out2]
 } -result {0 1 0 1 1}
 
+# ---- check_qcrit / write_qcrit given something that is not a char_qcrit result -----------------
+
+test usererr-qcrit-1 {check_qcrit and write_qcrit of a non-result, check_qcrit -scale of a non-number: user errors} -body {
+    lassign [run_script {check_qcrit {not a result}}] rc1 out1
+    lassign [run_script {write_qcrit foo}] rc2 out2
+    lassign [run_script {check_qcrit {meta {} rows {}} -scale twice}] rc3 out3
+    list $rc1 [clean_message $out1 1412] [string match "*char_qcrit result*" $out1] $rc2 [clean_message $out2 1412] \
+         $rc3 [clean_message $out3 1411]
+} -result {1 1 1 1 1 1 1}
+
 # ---- help texts -------------------------------------------------------------------------------
 
 test usererr-help-1 {calc_path's help says tables are read, never measured, and what to run instead} -body {

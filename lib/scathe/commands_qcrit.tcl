@@ -85,7 +85,18 @@ proc check_qcrit {args} {
     parse_key_args check_qcrit args keys {-scale} flags {}
     check_argc check_qcrit $args 1 1
     set scale [expr {[info exists keys(-scale)] ? $keys(-scale) : 1.0}]
-    return [scathe::qcrit::check [lindex $args 0] $scale]
+    if {![string is double -strict $scale] || $scale <= 0} {
+        scathe_error 1411 "check_qcrit: -scale wants a positive factor such as 1.0, not '$scale'."
+    }
+    return [scathe::qcrit::check [scathe::qcrit::need_result check_qcrit [lindex $args 0]] $scale]
+}
+
+# RESULT if it is what char_qcrit returns (a dict with meta and rows), else error 1412.
+proc scathe::qcrit::need_result {cmd result} {
+    if {[catch {dict size $result}] || ![dict exists $result meta] || ![dict exists $result rows]} {
+        scathe_error 1412 "$cmd: the argument is not a char_qcrit result (a dict with meta and rows); pass what char_qcrit returned, e.g. set r \[char_qcrit ...\]; $cmd \$r."
+    }
+    return $result
 }
 
 define_cmd_args write_qcrit {result [-dir folder] [-qs charge] | -fitted [-cells {CELL ...}] [-fit_dir dir] [-dir folder] [-qs charge] [-extrapolate]} \
@@ -114,7 +125,7 @@ proc write_qcrit {args} {
         return $f
     }
     set dir [expr {[info exists keys(-dir)] ? $keys(-dir) : [file join $scathe::home reports]}]
-    set r [lindex $args 0]
+    set r [scathe::qcrit::need_result write_qcrit [lindex $args 0]]
     if {[info exists keys(-qs)]} { set r [scathe::qcrit::with_qs $r $qs $qs_source] }
     return [scathe::qcrit::write $r $dir]
 }

@@ -22,7 +22,52 @@ puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBU
 Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
 -slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
 
-EXAMPLE_TIME_AND_OUTPUT
+`make example` takes 1 min 59 s with an empty cache on 2 cores (2026-12-17, `taskset -c 4,5`,
+`SCATHE_JOBS=2`, 311 ngspice decks) and 3 s when rerun (every deck read from the cache). Progress
+goes to stderr (a line per age, a line per Qcrit bisection step); the answer goes to stdout (below).
+`make test` took 45.4 min on 2 cores from a clean clone (`make ci-log`, reports/ci_2core.txt, 2026-12-17).
+```
+Scathe default example (ngspice-45)
+Cells: the kit's asynchronous flop is DFFASRHQNx1 (there is no ASYNC_DFFHx1 netlist).
+report_ageing DFFHQNx1: corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107
+(card_compat 107: the kit's BSIM-CMG 107 model cards, run in BSIM-CMG 111 with their 107 fin widths restored)
+
+Clock-to-Q (CLK->QN, clock slew 20 ps, load 1.44 fF) and setup of D (D and CLK slews 20 ps), in ps
+                   clk-to-Q rise           clk-to-Q fall           setup rise              setup fall
+age      dVth mV        ps   d ps     d%        ps   d ps     d%        ps   d ps     d%        ps   d ps     d%
+fresh        0.0     58.40      -      -     57.80      -      -      9.51      -      -      0.93      -      -
+22mV DC     22.0     61.32  +2.92  +5.0%     59.96  +2.16  +3.7%      9.83  +0.33  +3.4%      1.55  +0.62      -
+22mV AC     19.6     60.99  +2.59  +4.4%     59.71  +1.91  +3.3%      9.82  +0.31  +3.2%      1.51  +0.58      -
+41mV DC     41.0     64.07  +5.67  +9.7%     62.11  +4.31  +7.5%     10.17  +0.66  +6.9%      2.22  +1.29      -
+41mV AC     36.5     63.40  +5.00  +8.6%     61.58  +3.78  +6.5%     10.08  +0.58  +6.1%      2.06  +1.12      -
+77mV DC     77.0     70.05 +11.65 +20.0%     67.04  +9.24 +16.0%     10.98  +1.47 +15.5%      3.79  +2.86      -
+77mV AC     68.6     68.55 +10.15 +17.4%     65.77  +7.97 +13.8%     10.79  +1.29 +13.5%      3.40  +2.47      -
+  rise/fall: QN rising/falling for clk-to-Q (Liberty cell_rise/cell_fall), D rising/falling for setup
+  d ps, d%: change from fresh (no % where fresh is under 5 ps); dVth: the shift applied; DC/AC: stress ratio 1/0.5
+  setup: least D-to-CLK time with clk-to-Q pushed out <= 10% and QN settled (to 0.05 ps; full text: table files)
+
+Critical charge Qcrit of SS storing 1: smallest strike charge that flips it, bisected to 0.01 fC up to 80 fC
+(double-exponential strike current, time constants tr 1 ps, tf 50 ps)
+node  clock  age       Qcrit fC   change   SERR
+SS    high   fresh     no upset        -      -
+SS    high   22mV DC   no upset        -      -
+SS    high   22mV AC   no upset        -      -
+SS    high   41mV DC   no upset        -      -
+SS    high   41mV AC   no upset        -      -
+SS    high   77mV DC   no upset        -      -
+SS    high   77mV AC   no upset        -      -
+SS    low    fresh         2.10        -      -
+SS    low    22mV DC       2.05    -2.3%   1.05
+SS    low    22mV AC       2.05    -2.3%   1.05
+SS    low    41mV DC       2.00    -4.7%   1.10
+SS    low    41mV AC       2.01    -4.2%   1.09
+SS    low    77mV DC       1.90    -9.3%   1.22
+SS    low    77mV AC       1.92    -8.4%   1.19
+  SS: slave latch storage node; clock: clock level during the strike (high: slave follows master; low: it holds)
+  no upset: no flip up to 80 fC; change: against fresh at the same clock level
+  SERR: soft-error rate against fresh, exp((Qcrit_fresh - Qcrit_aged)/Qs); Qs = 1 fC, the charge scale
+  of SER ~ exp(-Qcrit/Qs) that the references' formula implies (no measured 7 nm value is published)
+```
 
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
 `char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
@@ -156,6 +201,16 @@ fully cached rerun.
 | `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). The 180 s aim for a full fresh DFFHQNx1 on 8 processes is missed by 2-12% |
 
 ## Known gaps (measured)
+- Schematic view (`set_corner -view schematic`: the kit's .cdl netlists, no parasitics) against the
+  shipped tables (tests/ci_schematic.test, 2026-12-17, 2 cores, cold: INVx2 and DFFHQNx1 on the
+  3x3 sample, 170 s): the delay and transition medians meet the specification's 25% (cell_fall
+  16.96%, cell_rise 13.97%, fall_transition 4.68%, rise_transition 5.69%, min_pulse_width 0.70%);
+  setup (51.62%) and hold (70.20%; 4.37 ps where the shipped value is under 5 ps) do not. DFFHQNx1
+  alone: clk-to-Q 38.4% (rise) and 38.1% (fall) below the shipped tables and pin capacitance 48.8%
+  low (INVx2: 45.0%), as netlists without parasitic capacitance would be. INVx1 does not run on
+  the schematic view with the translated card: every deck stops with 'Timestep too small' after
+  an operating point that puts the pmos's internal drain node at -52 kV (with `.option noopiter`,
+  a nodeset on the output or the card as shipped it is 0.7 V).
 - Device model: the kit's cards are BSIM-CMG 107 and run in the 111.0.0 model. With the card
   translation (above; docs/CARD_TRANSLATION.md) the thresholds match the ASAP7 paper within
   3.2 mV, but per-fin Idsat stays 2.3% (n) and 2.2% (p) below it: two 111 core changes (the `q0`

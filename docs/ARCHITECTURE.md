@@ -5,7 +5,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | file (lib/scathe/) | concern |
 |---|---|
 | errors.tcl | `scathe_error ID msg` / `scathe_warn`: messages with stable IDs; bin/scathe prints them without traceback |
-| cmdargs.tcl | `define_cmd_args`, `parse_key_args`, `check_argc`, `help` (OpenSTA style) |
+| cmdargs.tcl | `define_cmd_args`, `parse_key_args`, `check_argc`, `help` (OpenSTA style); a mistyped command in a script or the shell is error 105 naming the nearest commands (bin/scathe installs the handler) |
 | units.tcl | `scathe::units::parse_quantity "41mV" V cmd` -> SI value |
 | log.tcl | `scathe::log::msg`, `scathe::log::progress` |
 | env.tcl | `$PDK_ROOT`/`$FLOW_HOME` lookups, cache folder (`$SCATHE_CACHE`, default build/cache), ngspice version, cores |
@@ -14,14 +14,14 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | corners.tcl | corner TT/FF/SS, flavour R/L/SL, view, VDD, temp (defaults from the shipped header), card mode (`model_card`, `card_tag`: sets of `none` end `_rawcard`), `describe`, `temp_flag` |
 | netlist.tcl | `scathe::netlist::prepare CELL` -> dict path ports subckt ...: generated copy of the kit netlist (M->N, W dropped, 1e-5 ohm clamp, delvtrand={scathe_dvtp}/{scathe_dvtn}) |
 | ageing.tcl | `set_age` state, stress law, `scathe::age::params` (the two .param values), `tag`, `describe` |
-| cells.tcl | registry of `define_cell` / `define_arc` |
+| cells.tcl | registry of `define_cell` / `define_arc`; `catalogue`: which cells/*.tcl file names which cells (read as text), for `load_cells CELL` |
 | stimulus.tcl | `scathe::stim::pwl start_level {t50 dir ...} slew vdd`: normalized_driver_waveform PWL, edges placed by their 50% crossing |
 | deck.tcl | `scathe::deck::fill TEMPLATE values`, `scathe::deck::common title netlists` (TITLE MODEL_CARD OSDI NETLISTS TEMP VDD AGE_PARAMS) |
 | cache.tcl | deck-hash key, atomic entries with checksums |
 | runner.tcl | `scathe::run::batch decks label` -> list of measure dicts (bounded pool, cache first, longest decks started first) |
 | lockstep.tcl | `scathe::lockstep::run scripts`: several measurements advance together; each script's `run::batch` calls join one merged batch per step (coroutines), so the pool is filled by all of them; each script sees the values it would see alone |
 | measure.tcl | parse .measure output (and `meas` commands of a .control section); failures raise error 1001 naming the deck; `* scathe-optional: name` lets a measure fail as the word `failed` |
-| search.tcl | `scathe::search::bisect searches make_deck judge resolution label` (lockstep batch bisection: min_pulse_width, Qcrit) and `interpolate ... score ...` (same contract; probes placed by regula falsi/Illinois on a continuous score of the same decks, the judge alone decides, the result is still the upper end of a judged bracket no wider than the resolution: constraints) |
+| search.tcl | `scathe::search::bisect searches make_deck judge resolution label ?max_iter? ?progress?` (lockstep batch bisection: min_pulse_width, Qcrit; progress 1 logs each step, as Qcrit does) and `interpolate ... score ...` (same contract; probes placed by regula falsi/Illinois on a continuous score of the same decks, the judge alone decides, the result is still the upper end of a judged bracket no wider than the resolution: constraints) |
 | comb.tcl | combinational arc measurement (templates/comb_delay.sp) |
 | device.tcl | single-device threshold (templates/vth_device.sp); per-fin Idsat, Vtsat, Vtlin (templates/device_iv.sp) and their gate against the ASAP7 paper's table (`published`, `bounds`, `compare`) |
 | fit.tcl | quadratic response surface of a quantity over threshold shift and VDD (form and source in its header), sweep/fit/verify (`sweep_on`: the shift on the p- or, as planted fault, n-devices), training grid and held-out points, `file_lines` of a stored fit file |
@@ -33,13 +33,13 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | area.tcl | cell area from the kit's LEF SIZE |
 | char_timing.tcl | `char_timing`: every arc of a cell on the header's grids -> table file (below); the arcs and the pin capacitances are measured in one lockstep (lockstep.tcl) |
 | liberty_writer.tcl, commands_liberty.tcl | `write_liberty`, `merge_liberty` (per-cell files, merged libraries named with the age) |
-| liberty_accuracy.tcl, accuracy_report.tcl | errors of our tables against the shipped NLDM (bilinear lookup), `report_accuracy` -> reports/accuracy_<flavour>_<corner>.md |
+| liberty_accuracy.tcl, accuracy_report.tcl | errors of our tables against the shipped NLDM (bilinear lookup), `verdict` (median per arc type against a bound; missing or garbled input fails; the specification's 25% for schematic netlists is `schematic_bound`), `report_accuracy` -> reports/accuracy_<flavour>_<corner>.md |
 | commands_fit.tcl | `verify_fit` and fitted answers between training points -> reports/fit_<flavour>_<corner>.md (`-tables` adds the whole-table proof below, `-qcrit` the per-entry Qcrit proof) |
 | fit_tables.tcl | whole tables from the fit: a table file as a skeleton (every measured number replaced by `@k`) plus one fit per number; training by char_timing at fit::training_grid, `<CELL>.tables.fit` read/write, evaluation at any shift and supply (no ngspice), comparison with direct tables per cell and arc type |
 | commands_fit_tables.tcl | `fit_tables` (train, fit, write build/liberty/<flavour>_<corner>_fit/<CELL>.tables.fit), `write_liberty -fitted` (table files under build/fit/tables/<set>_fitted/, Liberty named with age and supply, marked fitted or extrapolated), the held-out proof of `verify_fit -tables` |
 | fit_qcrit.tcl | Qcrit of every storage-node entry (cell, node, stored value, clock phase) from the fit: char_qcrit's searches (qcrit::plan/run on fitseq::qcrit_refs) at fit::training_grid, one ln fit per entry (no upset at every point: recorded, no fit; at some points only: error 1903), `<CELL>.qcrit.fit` read/write, evaluation at any shift and supply (no ngspice), direct searches of the fitted entries at held-out points |
 | commands_fit_qcrit.tcl | `fit_qcrit` (train, fit, write build/liberty/<flavour>_<corner>_fit/<CELL>.qcrit.fit), the fitted result `write_qcrit -fitted` writes (build/qcrit/qcrit_<set>_fitted.{csv,md}, marked fitted or extrapolated), the held-out section of `verify_fit -qcrit` |
-| commands_ageing.tcl | `report_ageing`: the morning answer (clk-to-Q, setup and Qcrit at each age against fresh) |
+| commands_ageing.tcl | `report_ageing`: the morning answer (clk-to-Q, setup and Qcrit at each age against fresh): aligned columns, a legend for every abbreviation, numbers to their resolution, progress on stderr |
 | commands.tcl | user commands of the core |
 | storage_nodes.tcl | storage nodes from the .cdl (two-net drive loops), mapped to extracted PM nets by colour refinement of the device graph; n-/p-drain strike nodes |
 | qcrit.tcl | Qcrit decks (templates/qcrit_cell.sp + qcrit_strike.sp), reference states with the 5%-of-VDD mapping check, searches, judge, direct checks |
@@ -47,7 +47,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | qcrit_report.tcl | `write_qcrit`: reports/qcrit_<flavour>_<corner>.{csv,md}; a fitted result (its meta names the set and says fitted) is written as qcrit_<set>_fitted.{csv,md} |
 | commands_qcrit.tcl | define_qcrit, report_storage_nodes, char_qcrit, check_qcrit, write_qcrit (`-fitted`: from commands_fit_qcrit.tcl, no ngspice) (cells/seq_qcrit.tcl holds the set-up of the seven cells) |
 | path_netlist.tcl | `scathe::pathnl::load_spec` (structural Verilog of our cells, or a Tcl list), `trace` -> launch flop, combinational stages, capture flop, clock stages (ICG) |
-| path_tables.tcl | table files for calc_path missing from build/tables, measured with char_timing's code into build/path/tables (arc subset allowed) |
+| path_tables.tcl | table files for calc_path missing from build/tables, measured with char_timing's code into build/path/tables (arc subset allowed) by `make path-tables`; calc_path itself never measures a missing table |
 | path_calc.tcl | `scathe::pathcalc::calc`: OpenSTA-style bilinear lookup, slew propagation, pin-cap + wire loads, arrival/required/slack (setup or hold) |
 | set_prop.tcl | struck-gate SET table (templates/set_gate.sp + qcrit_strike.sp), stage-by-stage width propagation, masking, latching window |
 | sdf_writer.tcl | SDF 3.0 of a calc_path result (IOPATH, SETUP/HOLD) |
