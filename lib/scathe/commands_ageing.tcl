@@ -4,10 +4,13 @@
 # (templates/seq_delay.sp), setup from constraint.tcl's bisection (templates/seq_check.sp),
 # Qcrit from char_qcrit (templates/qcrit_cell.sp + qcrit_strike.sp).
 
-namespace eval scathe::ageing_report {}
+namespace eval scathe::ageing_report {
+    # Setup bisection resolution (s): finer than char_timing's 0.25 ps, for changes of a few ps.
+    variable setup_resolution 0.05e-12
+}
 
 # Setup (s) of CELL's setup arc on PIN at one constrained/related slew, both data directions.
-# The search is bracketed over the whole window; resolution 0.05 ps.
+# The search is bracketed over the whole window, to setup_resolution.
 proc scathe::ageing_report::setup {cell pin slew} {
     set arc ""
     foreach a [scathe::cells::arcs $cell] {
@@ -16,7 +19,7 @@ proc scathe::ageing_report::setup {cell pin slew} {
     if {$arc eq ""} { scathe_error 2601 "report_ageing: $cell has no setup arc on pin '$pin'." }
     set plans {}
     foreach dir {rise fall} { lappend plans [scathe::constraint::plan $cell $arc $dir $slew $slew] }
-    set r [scathe::constraint::solve $plans "setup $cell [scathe::age::tag]" 0.05e-12]
+    set r [scathe::constraint::solve $plans "setup $cell [scathe::age::tag]" $scathe::ageing_report::setup_resolution]
     return [dict create setup_rise [dict get [lindex $r 0] x] setup_fall [dict get [lindex $r 1] x]]
 }
 
@@ -116,7 +119,8 @@ proc scathe::ageing_report::text {cell pin slew load rows q} {
     set pp [format %g [expr {$scathe::constraint::pushout * 100}]]
     append out "  rise/fall: $qo rising/falling for clk-to-Q (Liberty cell_rise/cell_fall), $pin rising/falling for setup\n"
     append out "  d ps, d%: change from fresh (no % where fresh is under 5 ps); dVth: the shift applied; DC/AC: stress ratio 1/0.5\n"
-    append out "  setup: least $pin-to-CLK time with clk-to-Q pushed out <= $pp% and $qo settled (to 0.05 ps; full text: table files)\n"
+    set res [format %g [expr {$scathe::ageing_report::setup_resolution * 1e12}]]
+    append out "  setup: least $pin-to-CLK time with clk-to-Q pushed out <= $pp% and $qo settled (to $res ps; full text: table files)\n"
     if {$q eq ""} { return $out }
     set m [dict get $q meta]
     set nodes [lsort -unique [lmap r [dict get $q rows] {dict get $r node}]]
@@ -161,7 +165,9 @@ proc scathe::ageing_report::qcrit_legend {nodes} {
     set say {SS "slave latch storage node" SH "slave latch storage node" MS "master latch storage node" MH "master latch storage node"}
     set parts {}
     foreach n $nodes {
-        lappend parts [expr {[dict exists $say $n] ? "$n: [dict get $say $n]" : "$n: storage net of the kit schematic"}]
+        set what "storage net of the kit schematic"
+        if {[dict exists $say $n]} { set what [dict get $say $n] }
+        lappend parts "$n: $what"
     }
     return [join $parts {, }]
 }
