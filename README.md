@@ -9,10 +9,72 @@ make setup example      # installs what is missing (Debian: tcllib tcllib-critcl
 make test               # installs what is missing and runs the whole test suite (what .ci/run calls)
 ```
 
+One cell from netlist to a Liberty file that OpenSTA reads: save these five lines as `inv.tcl` and run
+`bin/scathe inv.tcl` from the repository root (INVx1 on the header's 3x3 sample grid: 12 ngspice decks,
+1.1 s on 2 cores, 2026-12-17; without `-points sample` the full 7x7 grid):
+```tcl
+load_cells INVx1                     ;# the cell's definition, cells/comb.tcl
+char_timing INVx1 -points sample     ;# -> build/tables/R_TT_fresh_dc/INVx1.tcl
+write_liberty -cells INVx1           ;# -> build/liberty/R_TT_fresh_dc/INVx1.lib
+merge_liberty                        ;# -> build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib
+puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib\nreport_lib_cell INVx1_ASAP7_75t_R"]
+```
+Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
+-slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
+
+`make example` takes 1 min 59 s with an empty cache on 2 cores (2026-12-17, `taskset -c 4,5`,
+`SCATHE_JOBS=2`, 311 ngspice decks) and 3 s when rerun (every deck read from the cache). Progress
+goes to stderr (a line per age, a line per Qcrit bisection step); the answer goes to stdout (below).
+`make test` took 45.4 min on 2 cores from a clean clone (`make ci-log`, reports/ci_2core.txt, 2026-12-17).
+```
+Scathe default example (ngspice-45)
+Cells: the kit's asynchronous flop is DFFASRHQNx1 (there is no ASYNC_DFFHx1 netlist).
+report_ageing DFFHQNx1: corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107
+(card_compat 107: the kit's BSIM-CMG 107 model cards, run in BSIM-CMG 111 with their 107 fin widths restored)
+
+Clock-to-Q (CLK->QN, clock slew 20 ps, load 1.44 fF) and setup of D (D and CLK slews 20 ps), in ps
+                   clk-to-Q rise           clk-to-Q fall           setup rise              setup fall
+age      dVth mV        ps   d ps     d%        ps   d ps     d%        ps   d ps     d%        ps   d ps     d%
+fresh        0.0     58.40      -      -     57.80      -      -      9.51      -      -      0.93      -      -
+22mV DC     22.0     61.32  +2.92  +5.0%     59.96  +2.16  +3.7%      9.83  +0.33  +3.4%      1.55  +0.62      -
+22mV AC     19.6     60.99  +2.59  +4.4%     59.71  +1.91  +3.3%      9.82  +0.31  +3.2%      1.51  +0.58      -
+41mV DC     41.0     64.07  +5.67  +9.7%     62.11  +4.31  +7.5%     10.17  +0.66  +6.9%      2.22  +1.29      -
+41mV AC     36.5     63.40  +5.00  +8.6%     61.58  +3.78  +6.5%     10.08  +0.58  +6.1%      2.06  +1.12      -
+77mV DC     77.0     70.05 +11.65 +20.0%     67.04  +9.24 +16.0%     10.98  +1.47 +15.5%      3.79  +2.86      -
+77mV AC     68.6     68.55 +10.15 +17.4%     65.77  +7.97 +13.8%     10.79  +1.29 +13.5%      3.40  +2.47      -
+  rise/fall: QN rising/falling for clk-to-Q (Liberty cell_rise/cell_fall), D rising/falling for setup
+  d ps, d%: change from fresh (no % where fresh is under 5 ps); dVth: the shift applied; DC/AC: stress ratio 1/0.5
+  setup: least D-to-CLK time with clk-to-Q pushed out <= 10% and QN settled (to 0.05 ps; full text: table files)
+
+Critical charge Qcrit of SS storing 1: smallest strike charge that flips it, bisected to 0.01 fC up to 80 fC
+(double-exponential strike current, time constants tr 1 ps, tf 50 ps)
+node  clock  age       Qcrit fC   change   SERR
+SS    high   fresh     no upset        -      -
+SS    high   22mV DC   no upset        -      -
+SS    high   22mV AC   no upset        -      -
+SS    high   41mV DC   no upset        -      -
+SS    high   41mV AC   no upset        -      -
+SS    high   77mV DC   no upset        -      -
+SS    high   77mV AC   no upset        -      -
+SS    low    fresh         2.10        -      -
+SS    low    22mV DC       2.05    -2.3%   1.05
+SS    low    22mV AC       2.05    -2.3%   1.05
+SS    low    41mV DC       2.00    -4.7%   1.10
+SS    low    41mV AC       2.01    -4.2%   1.09
+SS    low    77mV DC       1.90    -9.3%   1.22
+SS    low    77mV AC       1.92    -8.4%   1.19
+  SS: slave latch storage node; clock: clock level during the strike (high: slave follows master; low: it holds)
+  no upset: no flip up to 80 fC; change: against fresh at the same clock level
+  SERR: soft-error rate against fresh, exp((Qcrit_fresh - Qcrit_aged)/Qs); Qs = 1 fC, the charge scale
+  of SER ~ exp(-Qcrit/Qs) that the references' formula implies (no measured 7 nm value is published)
+```
+
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
 `char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
 `fitted_value`, `fit_tables`, `fit_qcrit`, ...) run by `bin/scathe SCRIPT.tcl`;
-`bin/scathe` alone opens a shell where `help` lists the commands and `help CMD` explains one.
+`bin/scathe` alone opens a shell where `help` lists the commands and `help CMD` explains one (a
+mistyped command is answered with the nearest ones). `load_cells CELL ...` loads the definitions of
+the named cells from cells/*.tcl (globs such as `DFF*` work), `load_cells` alone all twelve.
 It writes SPICE decks from templates, runs `ngspice -b` in a bounded pool of processes (one per core,
 `set_jobs N` or `$SCATHE_JOBS` to change), caches results by deck hash, and writes Liberty that
 OpenSTA and Yosys read.
@@ -68,8 +130,9 @@ Corners: TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C, read from the shipped Li
 A temperature outside -40..125 C is accepted and flagged `extrapolated` everywhere it appears.
 
 ## Ageing (NBTI)
-`set_age -dvt 41mV -stress dc` (or `-dnit 1e12/cm2`, mapped by the 14 nm p-FinFET table of
-shared reference 002: 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV). The shift goes on p-devices
+`set_age -dvt 41mV -stress dc` (or `-dnit 1e12/cm2`, mapped by the 14 nm p-FinFET table of Sill Torres
+et al., "Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation": 5e11 -> 22 mV,
+1e12 -> 41 mV, 2e12 -> 77 mV). The shift goes on p-devices
 only through BSIM-CMG's instance parameter `DELVTRAND` (negative raises |Vth|). AC stress applies
 the reaction-diffusion law dVth_AC = dVth_DC x alpha^(1/6) with stress ratio alpha = 0.5
 (Bhardwaj et al., CICC 2006), i.e. 0.891 x the DC shift; every output states this.
@@ -91,7 +154,7 @@ fit-report`) proves the tables against direct `char_timing` runs at held-out poi
 (`reports/fit_R_TT.md`, 2026-12-16, made with the card as shipped and not regenerated since the card translation; DFFHQNx1/DHLx2/ICGx2 on the 3x3 sample grid at the four
 held-out points: clk-to-Q delay worst 0.50%, setup worst 4.82% relative and 0.45 ps where the
 value is under 5 ps, hold 3.42%, Qcrit of every entry 0.46%). The one setup point past the
-report's 0.25 ps mark (issue 4's convention below 5 ps is 2 ps) is DFFHQNx1 fall_constraint at
+report's 0.25 ps mark (the accuracy reports' bound where a value is under 5 ps is 2 ps) is DFFHQNx1 fall_constraint at
 320/320 ps slews, whose value moves 43 ps across the training box, crosses zero between 0 and
 41 mV, and is not monotonic in VDD (41 mV: 8.45, 7.73, 8.37 ps at 0.63, 0.70, 0.77 V; the 0.70 V
 boundary checked by a direct sweep of the deck in 0.25 ps steps: one clean pass/fail edge at
@@ -137,9 +200,19 @@ fully cached rerun.
 | `make path-report` | `reports/paths.md` | calc_path against whole-path ngspice runs and OpenSTA, fresh and aged |
 | `make sample-lib` | `samples/scathe_asap7_SEQ_R_TT_{fresh,dvt41mV}_dc_DFFHQNx1.lib` | a small committed Liberty sample: DFFHQNx1 full 7x7 tables fresh and at 41 mV DC, from runs made by the target, read back by OpenSTA and Yosys with no warning (and mapped by `dfflibmap`) |
 | `make ci-log` | `reports/ci_2core.txt` | the landing check from a clean clone on 2 cores (`taskset -c 0,1`, cold cache): stage times and the summary line |
-| `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). Issue 4's 180 s target is missed by 2-12% |
+| `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). The 180 s aim for a full fresh DFFHQNx1 on 8 processes is missed by 2-12% |
 
 ## Known gaps (measured)
+- Schematic view (`set_corner -view schematic`: the kit's .cdl netlists, no parasitics) against the
+  shipped tables (tests/ci_schematic.test, 2026-12-17, 2 cores, cold: INVx2 and DFFHQNx1 on the
+  3x3 sample, 170 s): the delay and transition medians meet the specification's 25% (cell_fall
+  16.96%, cell_rise 13.97%, fall_transition 4.68%, rise_transition 5.69%, min_pulse_width 0.70%);
+  setup (51.62%) and hold (70.20%; 4.37 ps where the shipped value is under 5 ps) do not. DFFHQNx1
+  alone: clk-to-Q 38.4% (rise) and 38.1% (fall) below the shipped tables and pin capacitance 48.8%
+  low (INVx2: 45.0%), as netlists without parasitic capacitance would be. INVx1 does not run on
+  the schematic view with the translated card: every deck stops with 'Timestep too small' after
+  an operating point that puts the pmos's internal drain node at -52 kV (with `.option noopiter`,
+  a nodeset on the output or the card as shipped it is 0.7 V).
 - Device model: the kit's cards are BSIM-CMG 107 and run in the 111.0.0 model. With the card
   translation (above; docs/CARD_TRANSLATION.md) the thresholds match the ASAP7 paper within
   3.2 mV, but per-fin Idsat stays 2.3% (n) and 2.2% (p) below it: two 111 core changes (the `q0`
@@ -148,7 +221,9 @@ fully cached rerun.
   published 37.85 / 32.88). Neither is a width or geometry term, so no derived card value can
   restore them; Scathe uses the kit's own OSDI library as it is.
 - Accuracy against the shipped Liberate tables (reports/accuracy_R_TT.md, 2026-12-17, 12 cells,
-  full 7x7, every point): every arc type's median now meets issue 4's bounds: cell_fall 3.07%
+  full 7x7, every point): every arc type's median now meets the accuracy bounds (median |error| at
+  most 5% for delay and transition arcs and 10% for constraint arcs, 2 ps where the shipped
+  constraint is under 5 ps; the specification asks 10% for extracted netlists): cell_fall 3.07%
   (5.94% with the card as shipped), cell_rise 2.86% (4.56%), fall_transition 1.82% (3.84%),
   rise_transition 1.82% (2.17%), setup 4.75% (7.26%; 1.63 ps where the reference is under 5 ps),
   hold 8.68% (14.16%; 1.33 ps), recovery 7.21% (10.67%), removal 3.24% (5.70%; 0.08 ps, was
@@ -159,7 +234,7 @@ fully cached rerun.
   where the on-current alone sets the edge: fall_transition 313.38 ps against the shipped 307.85
   ps (+1.8%; +4.0% as shipped), rise_transition 409.93 against 402.70 ps (+1.8%).
 - FF and SS (reports/accuracy_R_{FF,SS}.md, 2026-12-17; BUFx2, INVx1, INVx2, NAND2x1, NOR2x1 and
-  DFFHQNx1, all full 7x7; before, DFFHQNx1 was on the 3x3 sample): every median meets issue 4's
+  DFFHQNx1, all full 7x7; before, DFFHQNx1 was on the 3x3 sample): every median meets the same
   bounds. FF: cell_fall 2.43% (4.75% before), setup 9.33% (14.56%), hold 9.32% (13.22%), so the
   constraint margins are thin (0.7 points); SS: cell_fall 3.68% (8.61%), fall_transition 3.05%
   (5.84%), setup 7.91% (14.55%), hold 4.49% (13.04%).
