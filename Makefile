@@ -39,11 +39,13 @@ CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.tes
 test: setup
 	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)"
 
-# Known, measured gap against the shipped tables (issue 4's bounds per DFFHQNx1 constraint table:
-# setup fall_constraint and hold rise_constraint; README "Known gaps"): run, and expected to fail,
-# here only.
+# Known, measured gaps against the shipped tables (README "Known gaps"): run, and expected to
+# fail, here only. timing_dffhqn: the per-table bounds of DFFHQNx1's constraint tables (setup
+# fall_constraint, hold rise_constraint). timing_schematic: the specification's 25% median for
+# schematic netlists (INVx2 + DFFHQNx1 3x3 on the schematic view, 2026-12-17: setup 51.62%, hold
+# 70.20%; 170 s on 2 cores); its gate is proven in CI by liberty_verdict.test.
 test-gaps: setup
-	$(TCLSH) tests/all.tcl -file "timing_dffhqn.test"
+	$(TCLSH) tests/all.tcl -file "timing_dffhqn.test timing_schematic.test"
 
 test-full: setup
 	$(TCLSH) tests/all.tcl

@@ -25,7 +25,7 @@ test ageing-ac-1 {AC stress gives a smaller applied shift than DC, by the stated
     list [expr {$ac < $dc}] [expr {abs($ac / $dc - pow(0.5, 1.0/6)) < 0.01}]
 } -result {1 1}
 
-test ageing-dnit-1 {-dnit maps by reference 002: 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV} -setup reset_scathe -body {
+test ageing-dnit-1 {-dnit maps by the p-FinFET table of Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation (Section III-B): 5e11 -> 22 mV, 1e12 -> 41 mV, 2e12 -> 77 mV} -setup reset_scathe -body {
     set out {}
     foreach {d mv} {5e11/cm2 22 1e12cm^-2 41 2e12cm-2 77} {
         set_age -dnit $d

@@ -1,5 +1,6 @@
 # Reference: direct ngspice runs of the same strike decks (issue 3, "What must be shown"); sanity
-# range 0.1..10 fC and ageing direction from issue 3 and references 000 (Fig. 5) and 002.
+# range 0.1..10 fC and ageing direction from issue 3, "Soft error hardening enhancement analysis of NBTI tolerant Schmitt trigger circuit" (Fig. 5)
+# and "Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation".
 # CI sample: DFFHQNx1 slave node SS, DHLx2 and ICGx2 latch node MH; both states, both clock
 # phases; fresh and 41 mV DC.
 source [file join [file dirname [info script]] testlib.tcl]
@@ -35,7 +36,8 @@ test qcrit-sanity-1 {DFFHQNx1 SS held high (clock low, slave stores), fresh: 0.1
     expr {$q > 0.1 && $q < 10}
 } -result 1
 
-# Reference: references 000 (Fig. 5) and 002 (Sec. IV): NBTI on the p-devices lowers Qcrit of the
+# Reference: "Soft error hardening enhancement analysis of NBTI tolerant Schmitt trigger circuit" (Fig. 5) and "Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation"
+# (Section IV): NBTI on the p-devices lowers Qcrit of the
 # node held high by its p-device; issue 3.
 test qcrit-ageing-1 {41 mV DC on the p-devices lowers Qcrit of DFFHQNx1 SS held high; SERR > 1} -setup reset_scathe -body {
     set r [sample]

@@ -3,14 +3,15 @@
 # on p-devices and delvtrand={scathe_dvtn} on n-devices; a deck sets both with .param lines.
 #
 # Ages: -dvt is the DC-stress shift. -dnit maps interface-trap density to shift by the 14 nm
-# p-FinFET table of shared/references/002 (Fig. 3): 0 -> 0, 5e11 -> 22 mV, 1e12 -> 41 mV,
+# p-FinFET table of Sill Torres et al., "Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation", Section III-B, Fig. 3: 0 -> 0, 5e11 -> 22 mV, 1e12 -> 41 mV,
 # 2e12 cm^-2 -> 77 mV (piecewise linear between those points, refused outside).
 #
 # Stress law: the reaction-diffusion long-term model, dVth ~ (alpha * t)^n with n = 1/6
 # (Bhardwaj, Wang, Vattikonda, Cao, Vrudhula, "Predictive modeling of the NBTI effect for
 # reliable design", CICC 2006). At equal time, dVth_AC = dVth_DC * alpha^(1/6) with stress
 # ratio alpha = 1 for DC and 0.5 for AC (0.891 x). The paper is not in shared/references;
-# reference 000 (Fig. 4, Fig. 5) confirms only the order, AC below DC.
+# "Soft error hardening enhancement analysis of NBTI tolerant Schmitt trigger circuit",
+# Section 4, Fig. 4 and Fig. 5, confirms only the order, AC below DC.
 
 namespace eval scathe::age {
     variable state
@@ -24,7 +25,7 @@ proc scathe::age::dnit_to_dvt {dnit} {
     variable dnit_table
     set pts $dnit_table
     if {$dnit < 0 || $dnit > [lindex $pts end-1]} {
-        scathe_error 601 "set_age: -dnit $dnit is outside the reference table 0..2e12 cm^-2 (shared/references/002)."
+        scathe_error 601 "set_age: -dnit $dnit is outside the table 0..2e12 cm^-2 it is mapped by (\"Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation\", Section III-B)."
     }
     for {set i 0} {$i < [llength $pts] - 2} {incr i 2} {
         lassign [lrange $pts $i [expr {$i + 3}]] x0 y0 x1 y1

@@ -55,7 +55,7 @@ proc set_corner {args} {
 }
 
 define_cmd_args set_age {[-dvt 0|22mV|41mV|77mV] [-dnit 0..2e12/cm2] [-stress ac|dc] [-devices p|n]} \
-    "Set the NBTI age: a DC-stress threshold shift on p-devices (BSIM-CMG DELVTRAND, 0..200mV), or an interface-trap density (per cm^2, e.g. 1e12/cm2 or 1e12cm^-2) mapped by reference 002. AC stress applies dVth_DC * 0.5^(1/6). -devices n is for planted-fault tests only."
+    "Set the NBTI age: a DC-stress threshold shift on p-devices (BSIM-CMG DELVTRAND, 0..200mV), or an interface-trap density (per cm^2, e.g. 1e12/cm2 or 1e12cm^-2) mapped by the p-FinFET table of \"Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation\" (Section III-B, Fig. 3). AC stress applies dVth_DC * 0.5^(1/6). -devices n is for planted-fault tests only."
 proc set_age {args} {
     parse_key_args set_age args keys {-dvt -dnit -stress -devices} flags {}
     check_argc set_age $args 0 0
@@ -67,7 +67,7 @@ proc set_age {args} {
     if {[info exists keys(-dnit)]} {
         set dnit [scathe::units::value set_age -dnit $keys(-dnit) density]
         set dvt [scathe::age::dnit_to_dvt $dnit]
-        set src "dNit [string map {e+ e} [format %g $dnit]] cm^-2 (ref 002)"
+        set src "dNit [string map {e+ e} [format %g $dnit]] cm^-2 (p-FinFET table of Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation, Section III-B)"
     } elseif {[info exists keys(-dvt)]} {
         set dvt [scathe::units::value set_age -dvt $keys(-dvt) shift]
         set src "dVth"
@@ -80,7 +80,7 @@ proc set_age {args} {
 }
 
 define_cmd_args set_pulse {[-tr 1ps] [-tf 50ps]} \
-    "Time constants of the double-exponential strike current I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)); defaults tr = 1ps, tf = 50ps (reference 000)."
+    "Time constants of the double-exponential strike current I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)); defaults tr = 1ps, tf = 50ps (\"Soft error hardening enhancement analysis of NBTI tolerant Schmitt trigger circuit\", Section 3.1)."
 proc set_pulse {args} {
     parse_key_args set_pulse args keys {-tr -tf} flags {}
     check_argc set_pulse $args 0 0

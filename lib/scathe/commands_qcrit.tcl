@@ -7,7 +7,7 @@ namespace eval scathe::qcrit {
     # antilog_e of the Qcrit difference in fC, i.e. Qs = 1 fC; no reference gives a measured Qs
     # for a 7 nm FinFET process, so the value is a command option.
     variable qs 1e-15
-    variable qs_source "Qs = 1 fC: references 000 (Eq. 6) and 001 (Eq. 2) write SERR = exp(Qcrit_fresh - Qcrit_aged) with Qcrit in fC, i.e. Qs = 1 fC implied; no 7 nm value is given"
+    variable qs_source "Qs = 1 fC: Soft error hardening enhancement analysis of NBTI tolerant Schmitt trigger circuit (Section 3.3, Eq. 6) and Impact of Aging on Soft Error Susceptibility in CMOS Circuits (Eq. 2) write SERR = exp(Qcrit_fresh - Qcrit_aged) with Qcrit in fC, i.e. Qs = 1 fC implied; no 7 nm value is given"
 }
 
 define_cmd_args define_qcrit {cell -clock pin -data pin -output pin [-tie {pin 0|1 ...}]} \

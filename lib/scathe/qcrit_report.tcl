@@ -29,7 +29,7 @@ proc scathe::qcrit::header_lines {meta} {
     return [list \
         "Scathe critical charge, [dict get $m describe]; ngspice [dict get $m ngspice]" \
         {*}[expr {[dict exists $m fitted] ? [list "FITTED ([dict get $m fitted])"] : {}}] \
-        "Strike: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = [dict get $m tr_ps] ps, tf = [dict get $m tf_ps] ps (reference 000); n-drain strike removes charge from a node held high, p-drain strike adds charge to a node held low" \
+        "Strike: I(t) = Q/(tf-tr) (exp(-t/tf) - exp(-t/tr)), tr = [dict get $m tr_ps] ps, tf = [dict get $m tf_ps] ps (Soft error hardening enhancement analysis of NBTI tolerant Schmitt trigger circuit, Section 3.1); n-drain strike removes charge from a node held high, p-drain strike adds charge to a node held low" \
         "Criterion: [dict get $m criterion]; resolution [dict get $m resolution_fC] fC, ceiling [dict get $m ceiling_fC] fC" \
         "State: [dict get $m stimulus]" \
         "SERR = exp((Qcrit_fresh - Qcrit_aged)/Qs) with [dict get $m qs_source]; reported, not a pass mark" \

@@ -75,8 +75,9 @@ Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age
 `bin/scathe` alone opens a shell where `help` lists the commands and `help CMD` explains one (a
 mistyped command is answered with the nearest ones). `load_cells CELL ...` loads the definitions of
 the named cells from cells/*.tcl (globs such as `DFF*` work), `load_cells` alone all twelve.
-It writes SPICE decks from templates, runs `ngspice -b` in a bounded pool of processes (one per core,
-`set_jobs N` or `$SCATHE_JOBS` to change), caches results by deck hash, and writes Liberty that
+It writes SPICE decks from templates, runs `ngspice -b -n` in a bounded pool of processes (one per
+core, `set_jobs N` or `$SCATHE_JOBS` to change; no user or system init file and a clean environment,
+so a `~/.spiceinit` cannot move a result), caches results by deck hash, and writes Liberty that
 OpenSTA and Yosys read.
 
 ## What it reads from the machine
@@ -102,7 +103,7 @@ Scathe uses wherever an asynchronous flop is asked for. Combinational: INVx1, IN
 NAND2x1, NOR2x1. R flavour by default; L and SL by `set_corner -flavour`.
 
 ## How a number is made
-`command -> deck (templates/*.sp) -> ngspice -b -> .measure parsing -> table -> Liberty`.
+`command -> deck (templates/*.sp) -> ngspice -b -n -> .measure parsing -> table -> Liberty`.
 Read one template and its measurement procedure to see where a number comes from, e.g.
 `templates/comb_delay.sp` with `lib/scathe/comb.tcl`. See `docs/ARCHITECTURE.md` for the files.
 
@@ -128,6 +129,17 @@ core charge), no width term, so no derived card value can restore it.
 
 Corners: TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C, read from the shipped Liberty headers.
 A temperature outside -40..125 C is accepted and flagged `extrapolated` everywhere it appears.
+A run under any condition other than the corner's nominal writes a set of its own, named by that
+condition: supply `R_TT_fresh_dc_0p63V`, temperature `R_TT_fresh_dc_150C` or `_m60C`, view
+`_schematic`, card `_rawcard` (also the fit folders, `R_TT_150C_fit`, and the Qcrit reports,
+`qcrit_R_TT_150C`), so no run overwrites another's tables. Every table file states its conditions;
+its Liberty states the real supply and temperature in `nom_voltage`, `nom_temperature` and the
+operating condition (`PVT_0P7V_150C`), with `extrapolated` in the library comment outside
+-40..125 C. calc_path reads the set of the current conditions only and refuses a table made under
+others (error 2211, naming each difference); a fit is refused under another temperature, view,
+card, flavour or corner (error 1715). calc_path also lists every lookup outside a table's index
+range (an input slew of 8.28 ps against a lowest index of 10 ps) as extrapolated in its result
+and report (tests/core_conditions.test: 150 C and -60 C end to end).
 
 ## Ageing (NBTI)
 `set_age -dvt 41mV -stress dc` (or `-dnit 1e12/cm2`, mapped by the 14 nm p-FinFET table of Sill Torres
@@ -142,7 +154,8 @@ the reaction-diffusion law dVth_AC = dVth_DC x alpha^(1/6) with stress ratio alp
 point (shift 0/22/41/77 mV DC x VDD 0.9/1.0/1.1 x nominal; constraints bisected to 0.02 ps) and
 fits every table value and pin capacitance over shift and supply (quadratic response surface,
 ln for positive quantities; lib/scathe/fit.tcl), stored as
-`build/liberty/<flavour>_<corner>_fit/<CELL>.tables.fit`. Then, with no ngspice run:
+`build/liberty/<flavour>_<corner>_fit/<CELL>.tables.fit` (with `_150C` etc. before `_fit` at a
+non-nominal temperature, view or card). Then, with no ngspice run:
 ```tcl
 set_age -dvt 30mV
 set_corner -voltage 0.66V
@@ -159,7 +172,8 @@ report's 0.25 ps mark (the accuracy reports' bound where a value is under 5 ps i
 41 mV, and is not monotonic in VDD (41 mV: 8.45, 7.73, 8.37 ps at 0.63, 0.70, 0.77 V; the 0.70 V
 boundary checked by a direct sweep of the deck in 0.25 ps steps: one clean pass/fail edge at
 7.75 ps). A cubic term in the shift does not help (0.36-0.62 ps), so the fit form stays.
-A `char_timing` run at a supply other than the nominal writes to `..._<stress>_0p63V/`.
+A `char_timing` run at a supply other than the nominal writes to `..._<stress>_0p63V/`, as every
+other non-nominal condition writes its own set (above).
 
 Qcrit of every storage-node entry (node, stored value, clock phase) is fitted the same way:
 `fit_qcrit -cells {DFFHQNx1} [-nodes ..] [-states ..] [-phases ..]` runs char_qcrit's searches at
@@ -174,11 +188,21 @@ fitted, 12 with no upset up to 80 fC, worst 0.46%, median 0.10-0.15% per cell; 1
 `tests/fit_qcrit.test` holds DFFHQNx1 SS (both stored values, clock low) to 5% (measured worst
 0.34%) and catches a fit trained on the n-devices (10.1%).
 
-## Cache
+## Cache and runs
 Key: SHA-256 of the filled deck, of every file it includes (model card, prepared netlist, OSDI
-library) and of the ngspice version. Entries carry their own checksum and are written atomically,
-so a killed run leaves no corrupt entry and a rerun resumes; a corrupt entry is detected and rerun.
-A failed run raises an error naming the deck and quoting ngspice; it is never cached.
+library), of the ngspice version and of how ngspice is invoked (`-b -n`, the environment it gets
+and Scathe's own empty spinit, `templates/ngspice/spinit`). Every run is `env -i ... ngspice -b -n`
+with a fixed environment (PATH, HOME, SPICE_SCRIPTS, OMP_NUM_THREADS=1, LC_ALL=C), so neither a
+`~/.spiceinit`, a `.spiceinit` in the working folder, the system spinit nor a `SPICE_*`/`NGSPICE_*`
+variable of the user reaches it (tests/core_runner.test plants each one). Each pool worker runs in
+its own folder (`<cache>/run/<host>-<pid>/w<slot>`); decks and logs stay in `<cache>/decks/` to
+rerun by hand. Two Scathe processes on one cache never run the same deck at once: a per-key lock
+file makes the second wait for the first's entry (a bounded number of polls, then error 1102), and
+a lock left by a killed process is taken over. Entries carry their own checksum and are written
+atomically, so a killed run leaves no corrupt entry and a rerun resumes; a corrupt entry is
+detected and rerun. A failed run raises an error naming the deck and quoting ngspice; it is never
+cached. A read-only cache serves every result it holds; a miss there stops with error 904 naming
+the file (set `SCATHE_CACHE` to a writable folder); a cache path too long for Linux is error 903.
 
 ## Layout
 `bin/scathe` entry point, `lib/scathe/` package (one concern per file), `templates/` deck
@@ -204,8 +228,10 @@ fully cached rerun.
 
 ## Known gaps (measured)
 - Schematic view (`set_corner -view schematic`: the kit's .cdl netlists, no parasitics) against the
-  shipped tables (tests/ci_schematic.test, 2026-12-17, 2 cores, cold: INVx2 and DFFHQNx1 on the
-  3x3 sample, 170 s): the delay and transition medians meet the specification's 25% (cell_fall
+  shipped tables misses the specification's 25% median for plain netlists
+  (tests/timing_schematic.test, in `make test-gaps`, not in the landing suite, which proves its
+  gate on synthetic errors in tests/liberty_verdict.test; 2026-12-17, 2 cores, cold: INVx2 and
+  DFFHQNx1 on the 3x3 sample, 170 s): the delay and transition medians meet it (cell_fall
   16.96%, cell_rise 13.97%, fall_transition 4.68%, rise_transition 5.69%, min_pulse_width 0.70%);
   setup (51.62%) and hold (70.20%; 4.37 ps where the shipped value is under 5 ps) do not. DFFHQNx1
   alone: clk-to-Q 38.4% (rise) and 38.1% (fall) below the shipped tables and pin capacitance 48.8%
