@@ -22,8 +22,9 @@ puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBU
 Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
 -slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
 
-`make example` takes 1 min 59 s with an empty cache on 2 cores (2026-12-17, `taskset -c 4,5`,
-`SCATHE_JOBS=2`, 311 ngspice decks) and 3 s when rerun (every deck read from the cache). Progress
+`make example` takes 2 min 16 s with an empty cache on 2 cores (`bin/scathe examples/default.tcl`,
+`taskset -c 6,7`, `SCATHE_JOBS=2`, 2026-12-17, while another 2-core run used the machine; 311
+ngspice decks) and 5 s when rerun (every deck read from the cache). Progress
 goes to stderr (a line per age, a line per Qcrit bisection step); the answer goes to stdout (below).
 `make test` took 45.4 min on 2 cores from a clean clone (`make ci-log`, reports/ci_2core.txt, 2026-12-17).
 ```
