@@ -199,6 +199,10 @@ test cond-extrap-1 {calc_path flags a lookup outside the table's index range: a 
         [string match "*extrapolated*DFFHQNx1 CLK->QN: input_net_transition 8.28 ps outside 10..160 ps*" $rep]
 } -cleanup reset_scathe -result {{{8.28 10 160}} {{200 10 160}} {} {{100.616 0.72 46.08} {100.617 0.72 46.08}} 1 1}
 
+test cond-extrap-2 {the flag's edges: a clock slew on the lowest (10 ps) or highest (160 ps) index is not flagged, one 0.01 ps outside either is} -setup reset_scathe -body {
+    lmap cs {10ps 9.99ps 160ps 160.01ps} { flagged [path_at -clock_slew $cs] DFFHQNx1 input_net_transition }
+} -cleanup reset_scathe -result {{} {{9.99 10 160}} {} {{160.01 10 160}}}
+
 test cond-fit-1 {a stored fit answers only at the flavour, corner, view, temperature and card it was trained at (1715); a file that does not state them is refused (1716); fits of another temperature have their own folder} -setup reset_scathe -body {
     set f [file join $::C(root) fit X.tables.fit]
     write_text $f "# Scathe table fits: X, corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107; ngspice x\nmeta {}\n"
