@@ -215,8 +215,9 @@ test runner-lockwait-3 {the holder's entry, stored while this process waits, is 
 
 # bin/scathe on a script with SCATHE_CACHE set; with AS other, as a user who cannot write the
 # cache (root writes anyway: then as nobody). Returns {exit_code output}.
-proc run_scathe {cache script {as self}} {
-    set cmd [list env SCATHE_CACHE=$cache [file join $::T(root) bin scathe] $script]
+proc run_scathe {cache script {as self} {root ""}} {
+    if {$root eq ""} { set root $::T(root) }
+    set cmd [list env SCATHE_CACHE=$cache [file join $root bin scathe] $script]
     if {$as eq "other" && [exec id -u] == 0} { set cmd [list setpriv --reuid=65534 --regid=65534 --clear-groups {*}$cmd] }
     set rc [catch {exec {*}$cmd 2>@1} out]
     return [list $rc [string trim $out]]
@@ -230,20 +231,42 @@ proc one_deck_script {dir load} {
     return $s
 }
 
+# As root a read-only folder is still writable, so the read-only runs drop to user nobody; nobody
+# must reach Scathe, the scripts and the caches, which a checkout in a private folder (a clean
+# clone under mktemp -d, mode 700) does not allow: they run from a copy in a world-readable
+# folder below $TMPDIR.
+proc readonly_sandbox {} {
+    set sb [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] scathe-readonly-[pid]]
+    file delete -force $sb
+    file mkdir [file join $sb repo]
+    foreach d {bin lib templates cells} { file copy [file join $::T(root) $d] [file join $sb repo $d] }
+    exec chmod -R a+rX $sb
+    return $sb
+}
+proc sandbox_script {sb load} {
+    set s [file join $sb one_deck_[string map {. p} $load].tcl]
+    put_file $s "load_cells comb\nputs \[scathe::run::one \[scathe::comb::deck INVx1 A Y negative_unate {} 20e-12 ${load}e-15\]\]\n"
+    file attributes $s -permissions 0644
+    return $s
+}
+
 test runner-readonly-1 {a read-only cache: a run it holds every result of reads them and passes; a miss is a clean error 904 through bin/scathe naming the file and SCATHE_CACHE, as is any run on an empty read-only cache} -setup {
-    reset_scathe; set dir [fresh_cache readonly]
-    set full [file join $dir full]
-    set empty [file join $dir empty]
+    reset_scathe
+    set sb [readonly_sandbox]
+    set repo [file join $sb repo]
+    set full [file join $sb full]
+    set empty [file join $sb empty]
     file mkdir $empty
 } -body {
-    lassign [run_scathe $full [one_deck_script $dir 1.44]] rc0 out0
+    lassign [run_scathe $full [sandbox_script $sb 1.44] self $repo] rc0 out0
     exec chmod -R a-w,a+rX $full $empty
-    lassign [run_scathe $full [one_deck_script $dir 1.44] other] rc1 out1
-    lassign [run_scathe $full [one_deck_script $dir 2.88] other] rc2 out2
-    lassign [run_scathe $empty [one_deck_script $dir 2.88] other] rc3 out3
+    lassign [run_scathe $full [sandbox_script $sb 1.44] other $repo] rc1 out1
+    lassign [run_scathe $full [sandbox_script $sb 2.88] other $repo] rc2 out2
+    lassign [run_scathe $empty [sandbox_script $sb 2.88] other $repo] rc3 out3
     list $rc0 $rc1 [expr {$out1 eq $out0}] $rc2 [is_clean_error $out2 904] [string match "*$full*SCATHE_CACHE*" $out2] $rc3 [is_clean_error $out3 904]
 } -cleanup {
-    exec chmod -R u+w $full $empty
+    exec chmod -R u+w $sb
+    file delete -force $sb
 } -result {0 0 1 1 1 1 1 1}
 
 # A folder path of exactly N bytes below BASE, in names of 200 bytes.
