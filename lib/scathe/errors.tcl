@@ -3,7 +3,12 @@
 # alone (no Tcl traceback) and tests can match on the ID.
 
 proc scathe_error {id msg} {
-    return -code error -errorcode [list SCATHE $id] "Error $id: $msg"
+    return -code error -errorcode [list SCATHE $id] [scathe_error_text $id $msg]
+}
+
+# The text of error ID, for a failure recorded now and raised later (the runner's batch).
+proc scathe_error_text {id msg} {
+    return "Error $id: $msg"
 }
 
 proc scathe_warn {id msg} {

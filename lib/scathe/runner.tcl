@@ -190,7 +190,7 @@ proc scathe::run::batch {decks {label "ngspice"}} {
                             dict set waiting $i $polls
                             continue
                         }
-                        catch {scathe_error 1102 "ngspice: deck [file join $dir $k.sp] was not run: its lock [scathe::cache::lock_path $k] is held by [holder_text [scathe::cache::lock_holder $k]] and no result came after $lock_polls polls, one every $poll_ms ms. If that process is gone (stopped, or on another host), delete the lock file and run again; else wait for it to finish."} m
+                        set m [scathe_error_text 1102 "ngspice: deck [file join $dir $k.sp] was not run: its lock [scathe::cache::lock_path $k] is held by [holder_text [scathe::cache::lock_holder $k]] and no result came after $lock_polls polls, one every $poll_ms ms. If that process is gone (stopped, or on another host), delete the lock file and run again; else wait for it to finish."]
                         lappend errors [list 1102 $m]
                         dict unset waiting $i
                         incr done
