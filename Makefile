@@ -23,21 +23,26 @@ example: setup
 # The landing suite (.ci/run): core, faults, fit proofs (single quantities, whole tables, Qcrit of
 # every entry), Liberty writer + OpenSTA/Yosys reading, table contract, storage nodes, Qcrit (CI
 # sample, playback, faults), path calculator against OpenSTA and whole-path ngspice, aged DFFHQNx1
-# ordering. Measured from a clean clone on 2 cores (make ci-log: taskset -c 0,1, SCATHE_JOBS=2,
-# cold cache, empty HOME, 2026-12-17, card_compat 107, the other cores idle): 46.2 min in all;
-# ci_sample 1234 s, fit_seq 786 s, fit_qcrit 263 s, timing_aged 124 s, qcrit 119 s, fit_tables
-# 108 s, path_spice 70 s, the rest 65 s; 156 passed, 0 failed, 2 skipped (the two that need
-# full tables in build/tables; they pass on make tables' full R TT set). The translated card
-# costs about 10% per deck (DFFHQNx1 3x3 on 2 idle cores: 1.44 against 1.30 ngspice s a deck).
-# timing_dffhqn (issue 4's bounds per table of DFFHQNx1 against the
-# shipped tables) is in `make test-gaps` only: with the card translation its clk-to-Q medians meet
-# 5%, but two constraint tables miss (2026-12-17: setup fall_constraint median normalised error
-# 1.10, hold rise_constraint 1.41, where 1 is 10% or 2 ps); the landing check's bounds (5% delay,
-# 10% constraint per arc type over the sample) are asserted by ci_sample.test.
+# ordering. Two files run side by side (TEST_LANES, tests/all.tcl -lanes: longest first, each
+# with half the ngspice processes), so one file's idle pool slots run the other's decks.
+# Measured from a clean clone on 2 cores (make ci-log: taskset -c 0,1, SCATHE_JOBS=2, cold cache,
+# empty HOME, 2026-12-17, commit d84a42f) in one lane: 56.5 min, user 100.0 min (the 2 cores
+# 88% busy); ci_sample 1496 s, fit_seq 948 s, fit_qcrit 324 s, qcrit 150 s, timing_aged 140 s,
+# fit_tables 131 s, path_spice 80 s, the rest 120 s. The log before (45.4 min) came from a faster
+# host: deck for deck the code is as fast as before (faults_timing.test on the same 2 idle cores:
+# 26.6 s on the code before, 26.3 s on this). The two-lane time is in reports/ci_2core.txt.
+# The translated card costs about 10% per deck (DFFHQNx1 3x3 on 2 idle cores: 1.44 against 1.30
+# ngspice s a deck).
+# timing_dffhqn (the per-table bounds of DFFHQNx1 against the shipped tables) is in `make
+# test-gaps` only: with the card translation its clk-to-Q medians meet 5%, but two constraint
+# tables miss (2026-12-17: setup fall_constraint median normalised error 1.10, hold
+# rise_constraint 1.41, where 1 is 10% or 2 ps); the landing check's bounds (5% delay, 10%
+# constraint per arc type over the sample) are asserted by ci_sample.test.
 CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.test timing_aged.test \
 	qcrit_nodes.test qcrit.test path_calc.test path_spice.test ci_*.test
+TEST_LANES ?= 2
 test: setup
-	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)"
+	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)" -lanes $(TEST_LANES)
 
 # Known, measured gaps against the shipped tables (README "Known gaps"): run, and expected to
 # fail, here only. timing_dffhqn: the per-table bounds of DFFHQNx1's constraint tables (setup
