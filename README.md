@@ -26,7 +26,8 @@ Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INV
 `taskset -c 6,7`, `SCATHE_JOBS=2`, 2026-12-17, while another 2-core run used the machine; 311
 ngspice decks) and 5 s when rerun (every deck read from the cache). Progress
 goes to stderr (a line per age, a line per Qcrit bisection step); the answer goes to stdout (below).
-`make test` took 45.4 min on 2 cores from a clean clone (`make ci-log`, reports/ci_2core.txt, 2026-12-17).
+`make test` took 47.1 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
+reports/ci_2core.txt, 2026-12-17: two test files side by side; 56.5 min one after another).
 ```
 Scathe default example (ngspice-45)
 Cells: the kit's asynchronous flop is DFFASRHQNx1 (there is no ASYNC_DFFHx1 netlist).
