@@ -8,7 +8,7 @@
 # NOR2x1 run. That failure is reported, not hidden here.
 # Tables go below this file's cache (scathe::chartiming::out_root); the table file judged is the
 # path char_timing returns, whatever the set folder is called. build/ is never touched.
-# Measured 2026-12-17 (tclsh tests/all.tcl -file ci_schematic.test, taskset -c 4,5, SCATHE_JOBS=2,
+# Measured 2026-12-17 (tclsh tests/all.tcl -file ci_schematic.test, as this file was first named; taskset -c 4,5, SCATHE_JOBS=2,
 # cold cache): 170 s (INVx2 12 decks 0.7 s, DFFHQNx1 501 decks 167 s). Medians: cell_fall 16.96%,
 # cell_rise 13.97%, fall_transition 4.68%, rise_transition 5.69%, min_pulse_width 0.70% (pass);
 # setup 51.62%, hold 70.20% and 4.37 ps where |reference| < 5 ps (fail: ci-schem-2 fails on

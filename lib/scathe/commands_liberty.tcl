@@ -67,7 +67,7 @@ proc scathe::libwriter::check_cells_have_tables {cells dirs} {
 }
 
 define_cmd_args merge_liberty {[-in dir] [-out dir]} \
-    "Merge the per-cell files of each set folder under -in (default build/liberty; folders without .lib files are skipped) into one library per cell group (SEQ, INVBUF, SIMPLE, ...: the shipped library that holds the cell): -out (default build/lib)/scathe_asap7_<GROUP>_<set>.lib, e.g. scathe_asap7_SEQ_R_TT_fresh_dc.lib. A set that mixes supplies is an error. Returns the libraries written."
+    "Merge the per-cell files of each set folder under -in (default build/liberty; folders without .lib files are skipped) into one library per cell group (SEQ, INVBUF, SIMPLE, ...: the shipped library that holds the cell): -out (default build/lib)/scathe_asap7_<GROUP>_<set>.lib, e.g. scathe_asap7_SEQ_R_TT_fresh_dc.lib. A set whose files differ in corner or conditions (supply, temperature, view, card) is an error. Returns the libraries written."
 proc merge_liberty {args} {
     parse_key_args merge_liberty args keys {-in -out} flags {}
     check_argc merge_liberty $args 0 0

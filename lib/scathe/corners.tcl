@@ -113,13 +113,15 @@ proc scathe::corner::condition_text {cond} {
     return "view [dict get $cond view], VDD [dict get $cond vdd] V, $t C[expr {[temp_flag $t] ne "" ? " (extrapolated)" : ""}], card_compat [dict get $cond card_compat]"
 }
 
-# Differences between two condition dicts: "" when equal, else "temp 150 C (expected 25 C), ...".
+# Differences of HAVE against WANT, key by key over WANT's keys (a condition dict, with any of
+# flavour, corner, age, stress, devices beside): "" when equal, else "temp 150 C (expected 25 C),
+# ..."; numbers are equal within 1e-9, a key HAVE lacks is "(not stated)".
 proc scathe::corner::condition_diff {have want} {
-    set units {vdd " V" temp " C" view "" card_compat ""}
+    set units {vdd " V" temp " C"}
     set out {}
-    dict for {k u} $units {
+    dict for {k b} $want {
+        set u [expr {[dict exists $units $k] ? [dict get $units $k] : ""}]
         set a [expr {[dict exists $have $k] ? [dict get $have $k] : "(not stated)"}]
-        set b [expr {[dict exists $want $k] ? [dict get $want $k] : "(not stated)"}]
         set same [expr {[string is double -strict $a] && [string is double -strict $b] ? abs($a - $b) < 1e-9 : $a eq $b}]
         if {!$same} { lappend out "$k $a$u (expected $b$u)" }
     }

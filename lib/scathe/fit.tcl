@@ -101,10 +101,8 @@ proc scathe::fit::file_lines {path id msg} {
     try { set lines [split [read $h] \n] } finally { close $h }
     set d [scathe::corner::parse_describe [lindex $lines 0]]
     if {$d eq ""} { scathe_error 1716 "$path does not state the corner and conditions it was trained at (first line); train it again." }
-    set diff [scathe::corner::condition_diff [dict remove [dict get $d conditions] vdd] [dict remove [scathe::corner::conditions] vdd]]
-    foreach k {flavour corner} {
-        if {[dict get $d $k] ne [scathe::corner::get $k]} { set diff [string trimleft "$diff, $k [dict get $d $k] (expected [scathe::corner::get $k])" ", "] }
-    }
+    set want [dict create flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] {*}[dict remove [scathe::corner::conditions] vdd]]
+    set diff [scathe::corner::condition_diff [dict merge [dict remove $d conditions] [dict get $d conditions]] $want]
     if {$diff ne ""} {
         scathe_error 1715 "$path was trained under other conditions: $diff; a fit answers only at the flavour, corner, view, temperature and card it was trained at. Train it under these conditions (its default folder is [file tail [scathe::fittab::default_fit_dir]])."
     }

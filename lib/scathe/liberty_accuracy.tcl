@@ -12,7 +12,7 @@ namespace eval scathe::accuracy {
     variable abs_bound 2.0     ;# ps
     variable bound {delay 0.05 constraint 0.10}
     # The specification ("Proof: bounds"): against the kit's shipped timing tables, median error
-    # at most 25% for plain (schematic) netlists, per arc type (tests/ci_schematic.test).
+    # at most 25% for plain (schematic) netlists, per arc type (tests/timing_schematic.test; its gate: tests/liberty_verdict.test).
     variable schematic_bound 0.25
     variable constraint_types {setup hold recovery removal min_pulse_width}
 }

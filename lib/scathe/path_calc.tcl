@@ -58,17 +58,14 @@ proc scathe::pathcalc::table {cell {roots ""}} {
 
 # Refuse a table made under other conditions than the current ones (error 2211, naming each).
 proc scathe::pathcalc::check_conditions {t} {
-    set diff {}
-    set cur [dict create flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
-        age [scathe::age::tag] stress [scathe::age::get stress] devices [scathe::age::get devices]]
-    dict for {k v} $cur {
-        set have [expr {[dict exists $t $k] ? [dict get $t $k] : ($k eq "devices" ? "p" : "(not stated)")}]
-        if {$have ne $v} { lappend diff "$k $have (expected $v)" }
-    }
-    set c [scathe::corner::condition_diff [scathe::libwriter::conditions $t] [scathe::corner::conditions]]
-    if {$c ne ""} { lappend diff $c }
-    if {[llength $diff]} {
-        scathe_error 2211 "calc_path: the table of [dict get $t cell] ([dict get $t source]) was made under other conditions: [join $diff {, }]; calc_path runs at [scathe::corner::describe], [scathe::age::describe] and does not mix tables of different conditions. Run char_timing [dict get $t cell] under these conditions."
+    set keys {flavour corner age stress devices}
+    set want [dict merge [dict create flavour [scathe::corner::get flavour] corner [scathe::corner::get corner] \
+        age [scathe::age::tag] stress [scathe::age::get stress] devices [scathe::age::get devices]] [scathe::corner::conditions]]
+    # A table without `devices` is of the p-devices (char_timing writes the key for n only).
+    set have [dict merge {devices p} [dict filter $t key {*}$keys] [scathe::libwriter::conditions $t]]
+    set diff [scathe::corner::condition_diff $have $want]
+    if {$diff ne ""} {
+        scathe_error 2211 "calc_path: the table of [dict get $t cell] ([dict get $t source]) was made under other conditions: $diff; calc_path runs at [scathe::corner::describe], [scathe::age::describe] and does not mix tables of different conditions. Run char_timing [dict get $t cell] under these conditions."
     }
 }
 
