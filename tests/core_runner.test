@@ -301,4 +301,57 @@ test runner-longpath-2 {the longest cache path accepted runs a deck and stores a
     env_restore $saved; unset ::env(SCATHE_NGSPICE)
 } -result {3935 1 1}
 
+# ---- the pool size: $SCATHE_JOBS and set_jobs -------------------------------------------------
+
+# A deck of one resistor and one capacitor (no kit, milliseconds in ngspice); STOP makes it unique.
+proc rc_deck_script {stop} {
+    return "puts \[scathe::run::one \"* RC step\\nV1 in 0 PWL(0 0 1n 1)\\nR1 in out 1k\\nC1 out 0 1p\\n.tran 10p ${stop}n\\n.meas tran vout find v(out) at=4n\\n.end\\n\"\]"
+}
+# bin/scathe on TEXT with a fresh cache NAME and extra `env` arguments ENV, in a child limited to
+# a count of Tcl commands (tests/cases/bounded_scathe.tcl): a batch whose pool starts no ngspice
+# spins or waits without end, and ends there in "command count limit exceeded" (exit 3), a failure
+# of the test, never a pass. The limit: one such run takes about 80 thousand commands here; 10
+# million stopped the spinning batch in 0.7 s.
+proc bounded_run {name text env} {
+    set dir [fresh_cache $name]
+    set f [file join $dir script.tcl]
+    put_file $f $text
+    set cmd [list env SCATHE_CACHE=$dir {*}$env [info nameofexecutable] [file join $::T(root) tests cases bounded_scathe.tcl] 10000000 $f]
+    set rc [catch {exec {*}$cmd 2>@1} out opts]
+    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : "?"}] }
+    return [list $rc [string trim $out]]
+}
+
+# Reference: the runner's stated range (runner.tcl check_jobs: a whole number 1..1024) and the
+# counting wrapper (tests/cases/count_ngspice.sh); each value in a child bounded by a count.
+test runner-jobs-1 {SCATHE_JOBS 0, -2, abc, 1.5, empty or 1025: error 1104 through bin/scathe naming the variable, the value and the range, no ngspice run, no hang; 1 runs the deck} -setup {
+    reset_scathe; fresh_cache jobs_env; set cnt [count_ngspice]
+    set saved [env_save SCATHE_JOBS]
+} -body {
+    set out {}
+    foreach v {0 -2 abc 1.5 {} 1025} {
+        lassign [bounded_run jobs_env_[lsearch {0 -2 abc 1.5 {} 1025} $v] [rc_deck_script 5] [list SCATHE_JOBS=$v]] rc msg
+        set shown [expr {$v eq "" ? "empty" : "'$v'"}]
+        lappend out [list $v $rc [clean_message $msg 1104] [string match "*SCATHE_JOBS is $shown:*whole number from 1 to 1024*" $msg]]
+    }
+    lassign [bounded_run jobs_env_ok [rc_deck_script 5] {SCATHE_JOBS=1}] rc msg
+    lappend out [list 1 $rc [regexp {^vout [0-9.e+-]+$} $msg]] [ngspice_runs $cnt]
+} -cleanup { env_restore $saved; unset ::env(SCATHE_NGSPICE) } -result {{0 1 1 1} {-2 1 1 1} {abc 1 1 1} {1.5 1 1 1} {{} 1 1 1} {1025 1 1 1} {1 0 1} 1}
+
+# Reference: the same range through the command (runner.tcl check_jobs, set_jobs) and wrapper.
+test runner-jobs-2 {set_jobs 0, -2, abc, 1.5, empty or 1025: error 1101 naming set_jobs, the value and the range, no ngspice run, no hang; set_jobs 1 runs the deck} -setup {
+    reset_scathe; fresh_cache jobs_cmd; set cnt [count_ngspice]
+    set saved [env_save SCATHE_JOBS]
+    unset -nocomplain ::env(SCATHE_JOBS)
+} -body {
+    set out {}
+    foreach v {0 -2 abc 1.5 {} 1025} {
+        lassign [bounded_run jobs_cmd_[lsearch {0 -2 abc 1.5 {} 1025} $v] "set_jobs [list $v]\n[rc_deck_script 6]" {}] rc msg
+        set shown [expr {$v eq "" ? "empty" : "'$v'"}]
+        lappend out [list $v $rc [clean_message $msg 1101] [string match "*set_jobs: the count is $shown:*whole number from 1 to 1024*" $msg]]
+    }
+    lassign [bounded_run jobs_cmd_ok "set_jobs 1\n[rc_deck_script 6]" {}] rc msg
+    lappend out [list 1 $rc [regexp {^vout [0-9.e+-]+$} $msg]] [ngspice_runs $cnt]
+} -cleanup { env_restore $saved; unset ::env(SCATHE_NGSPICE) } -result {{0 1 1 1} {-2 1 1 1} {abc 1 1 1} {1.5 1 1 1} {{} 1 1 1} {1025 1 1 1} {1 0 1} 1}
+
 cleanupTests

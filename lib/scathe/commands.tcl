@@ -93,7 +93,7 @@ proc set_pulse {args} {
     return [list $tr $tf]
 }
 
-define_cmd_args set_jobs {count} "Number of ngspice processes run at once, a positive integer (default: \$SCATHE_JOBS, else the cores this process may use, as nproc counts them under taskset)."
+define_cmd_args set_jobs {count} "Number of ngspice processes run at once, a whole number from 1 to 1024 (default: \$SCATHE_JOBS, which must be such a number when set, else the cores this process may use, as nproc counts them under taskset)."
 proc set_jobs {args} {
     check_argc set_jobs $args 1 1
     scathe::run::set_jobs [lindex $args 0]

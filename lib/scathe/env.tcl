@@ -125,10 +125,9 @@ proc scathe::env::ngspice_version {} {
     return $ngv
 }
 
+# Cores this process may use (the runner's default pool; $SCATHE_JOBS and set_jobs are read and
+# checked by the runner, run::pool_size).
 proc scathe::env::ncores {} {
-    if {[info exists ::env(SCATHE_JOBS)] && [string is integer -strict $::env(SCATHE_JOBS)]} {
-        return $::env(SCATHE_JOBS)
-    }
     # nproc honours CPU affinity (taskset) but also OMP_NUM_THREADS, which a user may have set.
     set n 1
     catch {set n [exec env -u OMP_NUM_THREADS nproc]}

@@ -1,6 +1,7 @@
 # The one place that runs ngspice: a bounded pool of ngspice processes (default: number of cores,
-# $SCATHE_JOBS or set_jobs to change), cache first. Each finished deck is cached at once, so a
-# killed batch loses only the decks that were running, and a rerun resumes.
+# $SCATHE_JOBS or set_jobs to change, a whole number 1..max_jobs), cache first. Each finished
+# deck is cached at once, so a killed batch loses only the decks that were running, and a rerun
+# resumes.
 # Every run is `ngspice -b -n <deck>` in a clean environment (environment below) with Scathe's
 # own start-up file, so no user or system init file and no user variable can change a result.
 # Each pool slot runs in its own folder <cache>/run/<host>-<pid>/w<slot> (emptied before each run,
@@ -33,17 +34,39 @@ namespace eval scathe::run {
     variable poll_ms 200
     variable lock_polls 18000
     variable run_root ""
+    # Largest pool: Linux's default soft limit of open files per process (RLIMIT_NOFILE, ulimit -n)
+    # is 1024, and each running deck holds one pipe in this process, so a larger pool would fail
+    # opening decks part-way through a batch on such a system.
+    variable max_jobs 1024
+}
+
+# A pool size as given (set_jobs's argument or $SCATHE_JOBS) -> the count, or error ID naming WHAT
+# and the accepted range: 0 or a negative count starts no ngspice and the batch waits forever, a
+# fraction or a word has no meaning.
+proc scathe::run::check_jobs {what n id fix} {
+    variable max_jobs
+    # Decimal digits only (Tcl would read 010 as octal 8 and 0x10 as 16); leading zeros dropped.
+    if {![regexp {^\s*0*([1-9][0-9]{0,5})\s*$} $n -> v] || $v > $max_jobs} {
+        set shown [expr {$n eq "" ? "empty" : "'$n'"}]
+        scathe_error $id "$what is $shown: the number of ngspice processes run at once must be a whole number from 1 to $max_jobs$fix."
+    }
+    return $v
 }
 
 proc scathe::run::set_jobs {n} {
     variable jobs
-    if {![string is integer -strict $n] || $n < 1} { scathe_error 1101 "set_jobs: need a positive integer, not '$n'." }
-    set jobs $n
+    set jobs [check_jobs "set_jobs: the count" $n 1101 ""]
 }
 
+# The pool: set_jobs's count, else $SCATHE_JOBS (checked on every batch; a wrong value is an error,
+# never ignored), else the cores this process may use.
 proc scathe::run::pool_size {} {
     variable jobs
     if {$jobs ne ""} { return $jobs }
+    if {[info exists ::env(SCATHE_JOBS)]} {
+        return [check_jobs "the environment variable SCATHE_JOBS" $::env(SCATHE_JOBS) 1104 \
+            " (unset it to use every core this process may use)"]
+    }
     return [scathe::env::ncores]
 }
 
@@ -107,6 +130,8 @@ proc scathe::run::batch {decks {label "ngspice"}} {
     variable poll_ms
     variable lock_polls
     if {[scathe::lockstep::inside]} { return [scathe::lockstep::batch $decks $label] }
+    # Checked first, so a wrong $SCATHE_JOBS is an error on every batch, cached or not.
+    set pool [pool_size]
     scathe::cache::forget
     set n [llength $decks]
     set results [lrepeat $n ""]
@@ -137,7 +162,6 @@ proc scathe::run::batch {decks {label "ngspice"}} {
     set done 0
     set total [llength $todo]
     set errors {}
-    set pool [pool_size]
     set free {}
     for {set s 0} {$s < $pool} {incr s} { lappend free $s }
     array unset running

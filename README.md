@@ -78,7 +78,8 @@ Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age
 mistyped command is answered with the nearest ones). `load_cells CELL ...` loads the definitions of
 the named cells from cells/*.tcl (globs such as `DFF*` work), `load_cells` alone all twelve.
 It writes SPICE decks from templates, runs `ngspice -b -n` in a bounded pool of processes (one per
-core, `set_jobs N` or `$SCATHE_JOBS` to change; no user or system init file and a clean environment,
+core, `set_jobs N` or `$SCATHE_JOBS` to change, a whole number from 1 to 1024: any other value is
+error 1101 or 1104 naming it; no user or system init file and a clean environment,
 so a `~/.spiceinit` cannot move a result), caches results by deck hash, and writes Liberty that
 OpenSTA and Yosys read.
 
