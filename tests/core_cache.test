@@ -44,11 +44,55 @@ test cache-miss-model-1 {a different model card (a kit copy with one byte change
 } -body {
     set d1 [lindex [inv_decks] 0]
     scathe::run::one $d1
+    # Keys taken when each deck runs: both include the one prepared card below the cache, which
+    # the second kit's card rewrites.
+    set k1 [scathe::cache::key $d1]
     set ::env(PDK_ROOT) $kit
     set d2 [lindex [inv_decks] 0]
     scathe::run::one $d2
-    list [ngspice_runs $cnt] [expr {[scathe::cache::key $d1] ne [scathe::cache::key $d2]}]
+    list [ngspice_runs $cnt] [expr {$k1 ne [scathe::cache::key $d2]}]
 } -cleanup { set ::env(PDK_ROOT) $real; unset ::env(SCATHE_NGSPICE) } -result {2 1}
+
+# Reference: the counting wrapper; values from the copy must equal the original runs exactly.
+test cache-copy-1 {a cache folder copied to a new path (the original removed), read with the kit under another $PDK_ROOT, runs no ngspice and returns the same values} -setup {
+    reset_scathe; set a [fresh_cache copy_a]; set cnt [count_ngspice]
+    set real $::env(PDK_ROOT)
+    set b [file join $::T(cache_base) copy_b]
+    set kit [file join $::T(cache_base) copy_kit]
+    file delete -force $b $kit
+    file mkdir $kit
+    file link -symbolic $kit/asap7 $real/asap7
+} -body {
+    set v1 [scathe::run::batch [inv_decks]]
+    set n1 [ngspice_runs $cnt]
+    file copy $a $b
+    file delete -force $a
+    set ::env(SCATHE_CACHE) $b
+    set ::env(PDK_ROOT) $kit
+    set cnt [count_ngspice]
+    set decks [inv_decks]
+    set v2 [scathe::run::batch $decks]
+    list $n1 [ngspice_runs $cnt] [expr {$v1 eq $v2}] [string match "*$kit/*" [lindex $decks 0]] [string match "*$b/*" [lindex $decks 0]]
+} -cleanup { set ::env(PDK_ROOT) $real; unset ::env(SCATHE_NGSPICE); file delete -force $b $kit } -result {4 0 1 1 1}
+
+# Reference: the key's definition (cache.tcl: the included files' content, not their path); no ngspice.
+test cache-key-content-1 {the same included content at another path gives the same key; one changed byte of it (same path, same size) another key; for .include and pre_osdi lines} -setup {
+    reset_scathe; set dir [fresh_cache keycontent]
+} -body {
+    foreach f {p1/card.pm p2/card.pm p1/lib.osdi p2/lib.osdi} { file mkdir [file dirname $dir/$f]; scathe::cache::write_atomic $dir/$f "* $f content\n" }
+    foreach f {p2/card.pm p2/lib.osdi} { scathe::cache::write_atomic $dir/$f [scathe::cache::read_file [string map {p2 p1} $dir/$f]] }
+    proc deck_at {p q} { return "* t\n.include $p\nR1 a 0 1k\n.control\npre_osdi $q\n.endc\n.end\n" }
+    set k1 [scathe::cache::key [deck_at $dir/p1/card.pm $dir/p1/lib.osdi]]
+    set k2 [scathe::cache::key [deck_at $dir/p2/card.pm $dir/p2/lib.osdi]]
+    scathe::cache::forget
+    scathe::cache::write_atomic $dir/p1/card.pm [string map {content contenT} [scathe::cache::read_file $dir/p1/card.pm]]
+    set k3 [scathe::cache::key [deck_at $dir/p1/card.pm $dir/p1/lib.osdi]]
+    scathe::cache::forget
+    scathe::cache::write_atomic $dir/p2/lib.osdi [string map {content contenT} [scathe::cache::read_file $dir/p2/lib.osdi]]
+    set k4 [scathe::cache::key [deck_at $dir/p2/card.pm $dir/p2/lib.osdi]]
+    scathe::cache::forget
+    list [expr {$k1 eq $k2}] [expr {$k3 ne $k1}] [expr {$k4 ne $k1}] [expr {$k4 ne $k3}]
+} -result {1 1 1 1}
 
 test cache-corrupt-1 {a corrupted cache entry is detected, removed and rerun, not trusted} -setup {
     reset_scathe; fresh_cache corrupt; set cnt [count_ngspice]

@@ -1,11 +1,13 @@
 # Result cache keyed by deck hash, shared by every Scathe process that uses the same folder.
 # key = SHA-256 of: the entry format tag, the ngspice version, how ngspice is invoked (flags,
-# environment and the SHA-256 of Scathe's start-up file: runner.tcl invocation), the filled deck
-# text, and the SHA-256 of every file the deck includes (model card, prepared netlist, OSDI
-# library: found from .include / .lib / pre_osdi lines). An entry holds the parsed .measure
-# values and a SHA-256 of its own body, so a corrupted (truncated, edited) entry is detected and
-# rerun, never trusted. Entries are written atomically (temporary file in the same folder, then
-# rename).
+# environment and the SHA-256 of Scathe's start-up file: runner.tcl invocation), and the filled
+# deck text with the path of every file it includes (model card, prepared netlist, OSDI library:
+# .include / .lib / pre_osdi lines) replaced by the SHA-256 of the file's content. The key covers
+# what the included files hold, not where they are: a cache folder copied or moved (the prepared
+# netlists and cards below it come along) or a kit under another $PDK_ROOT finds its entries.
+# An entry holds the parsed .measure values and a SHA-256 of its own body, so a corrupted
+# (truncated, edited) entry is detected and rerun, never trusted. Entries are written atomically
+# (temporary file in the same folder, then rename).
 # A per-key lock file (locks/<key>.lock, created whole and exclusively, holding host, pid and the
 # process's start time) is held around run and store, so two processes never run one deck at the
 # same moment: the runner waits for the holder's entry, or takes the lock over from a holder that
@@ -17,6 +19,8 @@ namespace eval scathe::cache {
     # v2: ngspice runs with -n, Scathe's own spinit and a clean environment; v1 entries were made
     # by runs that read the user's ~/.spiceinit and the system spinit, and are never reused.
     variable format_tag "scathe-result-v2"
+    # A line that includes a file, the file's path as its first submatch.
+    variable include_re {^\s*(?:\.(?:include|inc|lib)|pre_osdi)\s+"?([^"\s]+)"?}
 }
 
 proc scathe::cache::read_file {path} {
@@ -66,18 +70,30 @@ proc scathe::cache::file_sha {path} {
 }
 
 proc scathe::cache::included_files {deck} {
+    variable include_re
     set files {}
     foreach line [split $deck \n] {
-        if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> p]} { lappend files $p }
-        if {[regexp -nocase {^\s*pre_osdi\s+"?([^"\s]+)"?} $line -> p]} { lappend files $p }
+        if {[regexp -nocase $include_re $line -> p]} { lappend files $p }
     }
     return $files
 }
 
+# The deck as its key sees it: each included file's path replaced by sha256:<its content's SHA-256>.
+proc scathe::cache::normalised {deck} {
+    variable include_re
+    set out {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase -indices $include_re $line -> r]} {
+            set line [string replace $line {*}$r "sha256:[file_sha [string range $line {*}$r]]"]
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
 proc scathe::cache::key {deck} {
     variable format_tag
-    set parts [list $format_tag [scathe::env::ngspice_version] [scathe::run::invocation] [sha2::sha256 -hex $deck]]
-    foreach p [included_files $deck] { lappend parts "$p=[file_sha $p]" }
+    set parts [list $format_tag [scathe::env::ngspice_version] [scathe::run::invocation] [sha2::sha256 -hex [normalised $deck]]]
     return [sha2::sha256 -hex [join $parts \n]]
 }
 

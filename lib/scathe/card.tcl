@@ -132,7 +132,7 @@ proc scathe::card::path {corner mode} {
     lassign [translate $text [file tail $src] $only] body notes
     set hdr [list \
         "* Scathe model card (generated copy; the kit is never edited), format $format" \
-        "* from $src (sha256 [sha2::sha256 -hex $text])" \
+        "* from [scathe::env::kit_shown $src] (sha256 [sha2::sha256 -hex $text])" \
         "* card_compat $mode: BSIM-CMG 107 fin widths restored in the 111 model (docs/CARD_TRANSLATION.md)" \
         {*}$notes]
     set out "[join $hdr \n]\n$body"

@@ -19,6 +19,15 @@ proc scathe::env::kit_file {what path} {
 
 proc scathe::env::asap7 {} { return [file join [var PDK_ROOT] asap7] }
 
+# A kit path as generated files name it: $PDK_ROOT/... when below $PDK_ROOT, so a prepared netlist
+# or card holds the same text whichever folder the kit is installed in (cache keys cover the
+# content of included files, cache.tcl).
+proc scathe::env::kit_shown {path} {
+    set root [file join [var PDK_ROOT]]
+    if {[string first $root/ $path] == 0} { return "\$PDK_ROOT[string range $path [string length $root] end]" }
+    return $path
+}
+
 # Extracted (.sp) or schematic (.cdl) netlist of a flavour (R, L, SL).
 proc scathe::env::netlist {flavour view} {
     set ext [expr {$view eq "schematic" ? "cdl" : "sp"}]

@@ -174,7 +174,7 @@ proc scathe::netlist::prepare {base args} {
     }
     set hdr [list \
         "* Scathe prepared netlist (generated copy; the kit is never edited), format $prep_version" \
-        "* cell $cell, $view view, from $src" \
+        "* cell $cell, $view view, from [scathe::env::kit_shown $src]" \
         "* ports: $ports" \
         "* M->N renamed, W= dropped, resistors below 1 mOhm: $o(-clamp) ($total of them)" \
         "* NBTI: p-devices delvtrand=\{scathe_dvtp\}, n-devices delvtrand=\{scathe_dvtn\}"]

@@ -192,8 +192,11 @@ fitted, 12 with no upset up to 80 fC, worst 0.46%, median 0.10-0.15% per cell; 1
 0.34%) and catches a fit trained on the n-devices (10.1%).
 
 ## Cache and runs
-Key: SHA-256 of the filled deck, of every file it includes (model card, prepared netlist, OSDI
-library), of the ngspice version and of how ngspice is invoked (`-b -n`, the environment it gets
+Key: SHA-256 of the filled deck with the path of every file it includes (model card, prepared
+netlist, OSDI library) replaced by that file's content hash, so a cache folder copied, moved or
+shared between clones (or a kit under another `$PDK_ROOT`) finds its entries (2026-12-17: INVx1 and
+NAND2x1 on the 3x3 sample grid, 42 decks, reran all 42 from a copied cache before, none now), of
+the ngspice version and of how ngspice is invoked (`-b -n`, the environment it gets
 and Scathe's own empty spinit, `templates/ngspice/spinit`). Every run is `env -i ... ngspice -b -n`
 with a fixed environment (PATH, HOME, SPICE_SCRIPTS, OMP_NUM_THREADS=1, LC_ALL=C), so neither a
 `~/.spiceinit`, a `.spiceinit` in the working folder, the system spinit nor a `SPICE_*`/`NGSPICE_*`
