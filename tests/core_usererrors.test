@@ -119,4 +119,42 @@ test usererr-help-3 {load_cells' and write_liberty's help say what they take and
     list [string match "*files that define the named cells*" $out] [string match "*error that names the cells that have one*" $out]
 } -result {1 1}
 
+# ---- a table file replaced by char_timing ------------------------------------------------------
+
+# Reference: the table file's own text; INVx1 on the 3x3 sample grid (12 decks, run once): a rerun
+# measures the same tables (only the run record, date, wall time and deck counts, differs); a
+# file edited on disk stands for an earlier run that measured otherwise.
+test usererr-overwrite-1 {char_timing over its own table file says "unchanged" when it measures the same tables, else the file and both content hashes; a first write says neither} -setup {
+    reset_scathe
+    load_cells comb
+    set root [file join [scathe::env::cache_dir] overwrite_tables]
+    file delete -force $root
+    set saved [list $scathe::chartiming::out_root $scathe::log::logfile]
+    set scathe::chartiming::out_root $root
+    set log [file join [scathe::env::cache_dir] overwrite.log]
+    set scathe::log::logfile $log
+    proc said {log} {
+        set t [expr {[file exists $log] ? [scathe::cache::read_file $log] : ""}]
+        file delete -force $log
+        return [lsearch -all -inline [split $t \n] "*table file *"]
+    }
+} -body {
+    set p [char_timing INVx1 -points sample]
+    set said1 [said $log]
+    set text1 [scathe::cache::read_file $p]
+    char_timing INVx1 -points sample
+    set said2 [said $log]
+    set unchanged [regexp "table file [string map {. \\.} $p] rewritten: unchanged \\(content sha256 (\[0-9a-f\]{12});" [lindex $said2 0] -> sha]
+    regsub {(cell_rise .*? values \{\{)(\S+)} [scathe::cache::read_file $p] {\1999} edited
+    scathe::cache::write_atomic $p $edited
+    char_timing INVx1 -points sample
+    set said3 [said $log]
+    set replaced [regexp "table file [string map {. \\.} $p] replaced: .*\\(content sha256 (\[0-9a-f\]{12}) before, (\[0-9a-f\]{12}) now;" [lindex $said3 0] -> old new]
+    set text3 [scathe::cache::read_file $p]
+    list [llength $said1] [llength $said2] $unchanged [expr {$edited ne $text1}] [llength $said3] $replaced \
+        [expr {$replaced && $old ne $new && $new eq $sha}] [expr {[string first "values \{\{999 " $text3] < 0}]
+} -cleanup {
+    lassign $saved scathe::chartiming::out_root scathe::log::logfile
+} -result {0 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -9,6 +9,10 @@ namespace eval scathe::chartiming {
     variable sample_idx {0 3 6}
     # Root of the table folders; "" = <repo>/build/tables (the benchmark writes elsewhere).
     variable out_root ""
+    # Meta entries that record the run itself (when, how long, how many decks came from the
+    # cache), not what was measured: left out of the content hash that tells whether a rewrite
+    # changes a table file.
+    variable run_record {date wall_s decks_run decks_cached}
 }
 
 # Grids in library units (ps, fF) and the scale to SI.
@@ -49,9 +53,26 @@ proc scathe::chartiming::table {template i1 i2 flat scale} {
     return $d
 }
 
+# Content hash of a table file's text: the first 12 hex digits of the SHA-256 of its lines without
+# the meta lines of the run record, so a rerun that measures the same tables hashes the same.
+proc scathe::chartiming::content_sha {text} {
+    variable run_record
+    set keep {}
+    set in_meta 0
+    foreach l [split $text \n] {
+        if {$l eq "meta \{"} { set in_meta 1 } elseif {$in_meta && $l eq "\}"} { set in_meta 0 }
+        if {$in_meta && [regexp {^  (\S+) } $l -> k] && $k in $run_record} continue
+        lappend keep $l
+    }
+    return [string range [sha2::sha256 -hex [join $keep \n]] 0 11]
+}
+
 # Write a table file (docs/ARCHITECTURE.md): a comment header, then one key per line, the pins,
-# timing and meta groups one entry per line. Written atomically.
+# timing and meta groups one entry per line. Written atomically. Replacing a file that exists is
+# said on the log: "unchanged" when only the run record differs, else both content hashes.
+# Returns new, unchanged or {replaced OLD NEW}.
 proc scathe::chartiming::write_table_file {path d title writer {origin "Every number from ngspice runs."}} {
+    variable run_record
     set text "# Scathe table file: $title\n"
     append text "# $writer Units: ps, fF. $origin\n"
     dict for {k v} $d {
@@ -67,7 +88,19 @@ proc scathe::chartiming::write_table_file {path d title writer {origin "Every nu
             append text "[list $k $v]\n"
         }
     }
+    set status new
+    if {[file exists $path]} {
+        set new [content_sha $text]
+        set old [expr {[catch {scathe::cache::read_file $path} was] ? "unreadable" : [content_sha $was]}]
+        set status [expr {$old eq $new ? "unchanged" : [list replaced $old $new]}]
+    }
     scathe::cache::write_atomic $path $text
+    if {$status eq "unchanged"} {
+        scathe::log::msg "table file $path rewritten: unchanged (content sha256 $new; only the run record differs: [join $run_record {, }])"
+    } elseif {$status ne "new"} {
+        scathe::log::msg "table file $path replaced: its tables or meta changed (content sha256 $old before, $new now; run record left out)"
+    }
+    return $status
 }
 
 # Set name of the current corner, age and conditions: <flavour>_<corner>_<age>_<stress>, with

@@ -209,6 +209,9 @@ atomically, so a killed run leaves no corrupt entry and a rerun resumes; a corru
 detected and rerun. A failed run raises an error naming the deck and quoting ngspice; it is never
 cached. A read-only cache serves every result it holds; a miss there stops with error 904 naming
 the file (set `SCATHE_CACHE` to a writable folder); a cache path too long for Linux is error 903.
+A table file written over an earlier one of the same set (`char_timing`, `write_liberty -fitted`,
+the fit's training runs) is said on the log: `unchanged` when only its run record (date, wall time,
+deck counts) differs, else both content hashes.
 
 ## Layout
 `bin/scathe` entry point, `lib/scathe/` package (one concern per file), `templates/` deck
