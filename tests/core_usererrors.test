@@ -1,5 +1,6 @@
 # Reference: the user mistakes seen when Scathe was tried as a new user would (a mistyped command,
-# write_liberty -cells of a cell with no table, load_cells of a cell name, calc_path's help): each
+# write_liberty -cells of a cell with no table, load_cells of a cell name, calc_path's help,
+# bin/scathe --help, a missing netlist file or input folder, a table file silently replaced): each
 # must end in a Scathe error with its ID, what is wrong and the fix, printed by bin/scathe with no
 # Tcl traceback and no "internal error"; a command's help must say what its body does.
 source [file join [file dirname [info script]] testlib.tcl]
@@ -156,5 +157,93 @@ test usererr-overwrite-1 {char_timing over its own table file says "unchanged" w
 } -cleanup {
     lassign $saved scathe::chartiming::out_root scathe::log::logfile
 } -result {0 1 1 1 1 1 1 1}
+
+# ---- bin/scathe's own options -----------------------------------------------------------------
+
+# bin/scathe with ARGS; returns {exit_code output} (stdout and stderr together).
+proc run_scathe_args {args} {
+    set rc [catch {exec [file join $::T(root) bin scathe] {*}$args 2>@1} out opts]
+    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : "?"}] }
+    return [list $rc [string trim $out]]
+}
+
+# Reference: the usage bin/scathe states (what it does, its two forms, help in the shell); a new
+# user's first try was `bin/scathe --help`, answered "cannot read script --help".
+test usererr-usage-1 {bin/scathe --help and -h print the usage (what Scathe does, scathe SCRIPT.tcl [args], scathe alone opens the shell where help lists the commands) and exit 0} -body {
+    set out {}
+    foreach o {--help -h} {
+        lassign [run_scathe_args $o] rc text
+        lappend out $rc [string match "*Scathe: ageing-aware cell characterisation*" $text] \
+            [string match "*scathe SCRIPT.tcl \\\[args\\\]*" $text] [string match "*open the interactive shell; type 'help' there for the commands*" $text] \
+            [string match "*cannot read script*" $text]
+    }
+    set out
+} -result {0 1 1 1 0 0 1 1 1 0}
+
+# Reference: the usual exit code of a command-line usage error (2), as bin/scathe gives for a
+# script it cannot read.
+test usererr-usage-2 {an unknown option (-x, --verbose) is a usage error: exit 2, the option named, not "cannot read script"} -body {
+    set out {}
+    foreach o {-x --verbose} {
+        lassign [run_scathe_args $o] rc text
+        lappend out $rc [string match "scathe: unknown option '$o'. Usage: scathe SCRIPT.tcl*--help*" $text] [string match "*cannot read script*" $text]
+    }
+    set out
+} -result {2 1 0 2 1 0}
+
+# ---- a file or folder argument that is not there ----------------------------------------------
+
+# Reference: the file named by the user; a missing Verilog file was answered "path list wants
+# {module ...}" (the argument taken for a malformed Tcl list).
+test usererr-pathfile-1 {calc_path and sim_path on a missing Verilog file (also one whose name holds a space): error 2102 naming the file, not "path list wants"} -body {
+    set out {}
+    foreach {cmd f} [list calc_path /nonexistent/path_x.v sim_path /nonexistent/path_x.v calc_path "/nonexistent/my path.v"] {
+        lassign [run_script "load_cells comb\n$cmd [list $f] -period 500ps"] rc msg
+        lappend out $rc [clean_message $msg 2102] [string match "*path netlist file not found: $f *" $msg] [string match "*path list wants*" $msg]
+    }
+    set out
+} -result {1 1 1 0 1 1 1 0 1 1 1 0}
+
+# Reference: the operating system's answer to opening the file (permission denied) and to a folder.
+# An unreadable file: chmod 000 stops a user other than root; root reads any mode, so as root the
+# kernel's write-only control file stands for one (open for reading fails with permission denied).
+testConstraint unreadable [expr {[exec id -u] != 0 || ([file exists /proc/sys/vm/drop_caches] && [catch {close [open /proc/sys/vm/drop_caches r]}])}]
+test usererr-pathfile-2 {calc_path on a netlist that cannot be read, or on a folder: error 2119 naming it} -constraints unreadable -setup {
+    set f [file join [scathe::env::cache_dir] unreadable.v]
+    scathe::cache::write_atomic $f "module p(); endmodule\n"
+    file attributes $f -permissions 0000
+    if {[exec id -u] == 0} { set f /proc/sys/vm/drop_caches }
+    set d [file join [scathe::env::cache_dir] a_folder]
+    file mkdir $d
+} -body {
+    lassign [run_script "calc_path [list $f] -period 500ps"] rc1 msg1
+    lassign [run_script "calc_path [list $d] -period 500ps"] rc2 msg2
+    list $rc1 [clean_message $msg1 2119] [string match "*path netlist file $f cannot be read (permission denied)*" $msg1] \
+         $rc2 [clean_message $msg2 2119] [string match "*path netlist $d is a folder*" $msg2]
+} -result {1 1 1 1 1 1}
+
+# Reference: the folder named by the user; a mistyped input folder was answered as an empty one
+# ("no table sets under it; run char_timing first").
+test usererr-folder-1 {a folder named by an option that reads it and is not there: error 106 naming the command, the option and the folder; a file where a folder is wanted, too} -setup {
+    reset_scathe; load_cells comb
+    set no [file join [scathe::env::cache_dir] no_such_folder]
+    set file [file join [scathe::env::cache_dir] a_file]
+    scathe::cache::write_atomic $file "x\n"
+} -body {
+    set out {}
+    foreach {cmd opt} {write_liberty -tables merge_liberty -in report_accuracy -tables write_liberty_fitted -fit_dir
+                       fitted_value -dir write_qcrit -fit_dir calc_path -tables sim_path -tables} {
+        set call [dict get {
+            write_liberty {write_liberty -tables $no} merge_liberty {merge_liberty -in $no}
+            report_accuracy {report_accuracy -tables $no} write_liberty_fitted {write_liberty -fitted -fit_dir $no}
+            fitted_value {fitted_value INVx1 cell_rise -dir $no} write_qcrit {write_qcrit -fitted -fit_dir $no}
+            calc_path {calc_path [file join $::T(root) tests cases path_inv3.v] -period 500ps -tables [list $no]}
+            sim_path {sim_path [file join $::T(root) tests cases path_inv3.v] -period 500ps -tables [list $no]}} $cmd]
+        lassign [scathe_catch $call] id msg
+        lappend out [list $cmd $id [string match "*[lindex $call 0]: the $opt folder $no does not exist.*" $msg]]
+    }
+    lassign [scathe_catch {write_liberty -tables $file}] id msg
+    lappend out [list file $id [string match "*-tables wants a folder; $file is a file.*" $msg]]
+} -result {{write_liberty 106 1} {merge_liberty 106 1} {report_accuracy 106 1} {write_liberty_fitted 106 1} {fitted_value 106 1} {write_qcrit 106 1} {calc_path 106 1} {sim_path 106 1} {file 106 1}}
 
 cleanupTests

@@ -42,6 +42,14 @@ proc parse_key_args {cmd args_var key_var keys flag_var flags} {
     set argl $rest
 }
 
+# An input folder the user named with OPTION of CMD must be there: a mistyped path is said as
+# such, not as "no tables under it" (the defaults under build/ keep their own "run ... first").
+proc scathe::cmd::need_dir {cmd option path} {
+    if {![file exists $path]} { scathe_error 106 "$cmd: the $option folder $path does not exist." }
+    if {![file isdirectory $path]} { scathe_error 106 "$cmd: $option wants a folder; $path is a file." }
+    return $path
+}
+
 proc check_argc {cmd argl min max} {
     set n [llength $argl]
     if {$n < $min || ($max >= 0 && $n > $max)} {

@@ -464,6 +464,7 @@ define_cmd_args fitted_value {cell quantity [-dir dir] [-extrapolate]} \
 proc fitted_value {args} {
     parse_key_args fitted_value args keys {-dir} flags {-extrapolate}
     check_argc fitted_value $args 2 2
+    if {[info exists keys(-dir)]} { scathe::cmd::need_dir fitted_value -dir $keys(-dir) }
     lassign $args cell q
     if {[scathe::age::get devices] ne "p"} { scathe_error 1712 "fitted_value: the fits are of p-device NBTI; -devices n has no fit." }
     set dir [expr {[info exists keys(-dir)] ? $keys(-dir) : [scathe::fittab::default_fit_dir]}]

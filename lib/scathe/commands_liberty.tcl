@@ -6,6 +6,9 @@ define_cmd_args write_liberty {[-tables dir] [-out dir] [-set flavour_corner_age
 proc write_liberty {args} {
     parse_key_args write_liberty args keys {-tables -out -set -cells -fit_dir -lib} flags {-fitted -extrapolate}
     check_argc write_liberty $args 0 0
+    # Folders read: -tables without -fitted (with it, -tables is written), -fit_dir with it.
+    set read [expr {$flags(-fitted) ? "-fit_dir" : "-tables"}]
+    if {[info exists keys($read)]} { scathe::cmd::need_dir write_liberty $read $keys($read) }
     if {$flags(-fitted)} {
         if {[info exists keys(-set)]} { scathe_error 2034 "write_liberty: -set names measured table sets; -fitted writes the set of the current age and supply." }
         set fdir [expr {[info exists keys(-fit_dir)] ? $keys(-fit_dir) : [scathe::fittab::default_fit_dir]}]
@@ -71,6 +74,7 @@ define_cmd_args merge_liberty {[-in dir] [-out dir]} \
 proc merge_liberty {args} {
     parse_key_args merge_liberty args keys {-in -out} flags {}
     check_argc merge_liberty $args 0 0
+    if {[info exists keys(-in)]} { scathe::cmd::need_dir merge_liberty -in $keys(-in) }
     set in [expr {[info exists keys(-in)] ? $keys(-in) : [file join $scathe::home build liberty]}]
     set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $scathe::home build lib]}]
     set libs {}
@@ -88,6 +92,7 @@ define_cmd_args report_accuracy {[-tables dir] [-flavour R|L|SL] [-corner TT|FF|
 proc report_accuracy {args} {
     parse_key_args report_accuracy args keys {-tables -flavour -corner -out -before} flags {}
     check_argc report_accuracy $args 0 0
+    if {[info exists keys(-tables)]} { scathe::cmd::need_dir report_accuracy -tables $keys(-tables) }
     set tables [expr {[info exists keys(-tables)] ? $keys(-tables) : [file join $scathe::home build tables]}]
     set fl [expr {[info exists keys(-flavour)] ? $keys(-flavour) : [scathe::corner::get flavour]}]
     set co [expr {[info exists keys(-corner)] ? $keys(-corner) : [scathe::corner::get corner]}]

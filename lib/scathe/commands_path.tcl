@@ -53,6 +53,7 @@ define_cmd_args calc_path {netlist -period 500ps [-clock_slew 20ps] [-check setu
 proc calc_path {args} {
     parse_key_args calc_path args keys {-period -clock_slew -check -wire -from -to -tables -strike -charge -level -strike_time -charges -loads -sdf} flags {-report}
     check_argc calc_path $args 1 1
+    if {[info exists keys(-tables)]} { foreach d $keys(-tables) { scathe::cmd::need_dir calc_path -tables $d } }
     set o [scathe::pathcalc::parse_opts calc_path keys]
     set sopt [scathe::pathcalc::strike_opts calc_path keys]
     set nl [scathe::pathnl::load_spec [lindex $args 0]]
@@ -87,6 +88,7 @@ define_cmd_args sim_path {netlist -period 500ps [-clock_slew 20ps] [-wire {net 1
 proc sim_path {args} {
     parse_key_args sim_path args keys {-period -clock_slew -wire -from -to -tables -strike -charge -level -strike_time} flags {}
     check_argc sim_path $args 1 1
+    if {[info exists keys(-tables)]} { foreach d $keys(-tables) { scathe::cmd::need_dir sim_path -tables $d } }
     set o [scathe::pathcalc::parse_opts sim_path keys]
     set sopt [scathe::pathcalc::strike_opts sim_path keys]
     set nl [scathe::pathnl::load_spec [lindex $args 0]]

@@ -114,6 +114,7 @@ proc write_qcrit {args} {
     }
     if {$flags(-fitted)} {
         set dir [expr {[info exists keys(-dir)] ? $keys(-dir) : [file join $scathe::home build qcrit]}]
+        if {[info exists keys(-fit_dir)]} { scathe::cmd::need_dir write_qcrit -fit_dir $keys(-fit_dir) }
         set fdir [expr {[info exists keys(-fit_dir)] ? $keys(-fit_dir) : [scathe::fittab::default_fit_dir]}]
         set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : {}}]
         set f [scathe::fitq::fitted_result $fdir $cells $flags(-extrapolate) $qs $qs_source]

@@ -81,9 +81,20 @@ proc scathe::pathnl::from_list {l} {
     return [dict create module $mod inputs $ins outputs $outs instances $insts source list]
 }
 
-# load_spec FILE_OR_LIST: a readable .v file, else a Tcl list.
+# load_spec FILE_OR_LIST: a Verilog file, else a Tcl list {module .. instances ..}. A single word,
+# a string that is not a Tcl list, or a name ending in .v is a file name: a missing or unreadable
+# file is an error naming it, not a list that is malformed.
 proc scathe::pathnl::load_spec {spec} {
-    if {[llength $spec] == 1 && [file readable $spec]} { return [read_verilog $spec] }
+    if {[file exists $spec] || [catch {llength $spec} n] || $n == 1 || [regexp {\.s?v$} [string trim $spec]]} {
+        if {![file exists $spec]} {
+            scathe_error 2102 "path netlist file not found: $spec (the netlist is a Verilog file, or a Tcl list {module NAME inputs {..} outputs {..} instances {..}})."
+        }
+        if {![file isfile $spec]} { scathe_error 2119 "path netlist $spec is a folder, not a Verilog file." }
+        if {[catch {close [open $spec r]} err opts]} {
+            scathe_error 2119 "path netlist file $spec cannot be read ([scathe::cache::os_reason $opts])."
+        }
+        return [read_verilog $spec]
+    }
     return [from_list $spec]
 }
 

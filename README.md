@@ -73,9 +73,10 @@ SS    low    77mV AC       1.92    -8.4%   1.19
 
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
 `char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
-`fitted_value`, `fit_tables`, `fit_qcrit`, ...) run by `bin/scathe SCRIPT.tcl`;
+`fitted_value`, `fit_tables`, `fit_qcrit`, ...) run by `bin/scathe SCRIPT.tcl [args]`;
 `bin/scathe` alone opens a shell where `help` lists the commands and `help CMD` explains one (a
-mistyped command is answered with the nearest ones). `load_cells CELL ...` loads the definitions of
+mistyped command is answered with the nearest ones); `bin/scathe --help` (or `-h`) prints the usage,
+and any other option is a usage error (exit 2). `load_cells CELL ...` loads the definitions of
 the named cells from cells/*.tcl (globs such as `DFF*` work), `load_cells` alone all twelve.
 It writes SPICE decks from templates, runs `ngspice -b -n` in a bounded pool of processes (one per
 core, `set_jobs N` or `$SCATHE_JOBS` to change, a whole number from 1 to 1024: any other value is
