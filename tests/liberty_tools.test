@@ -108,7 +108,7 @@ test tools-planted-1 {a planted undefined template is reported by OpenSTA} -cons
     set text [scathe::liberty::read_text [dict get $::B inv_lib]]
     set bad [file join [scathe::env::cache_dir] planted.lib]
     set f [open $bad w]
-    puts -nonewline $f [regsub {cell_rise \(delay_template_7x7_x1\)} $text {cell_rise (no_such_template)}]
+    puts -nonewline $f [regsub {cell_rise \([^)]*\)} $text {cell_rise (no_such_template)}]
     close $f
     expr {[llength [dict get [lt::sta_read $bad] problems]] > 0}
 } -result 1

@@ -114,7 +114,7 @@ proc scathe::libwriter::library_name {group setname} {
 # is not the header's nominal, the operating-point attributes state the real one (op_lines),
 # and the library comment says so, and says "extrapolated" for a temperature outside the kit's
 # range.
-proc scathe::libwriter::header_body {group flavour corner libname date cond {fitted 0}} {
+proc scathe::libwriter::header_body {group flavour corner libname date cond {fitted 0} {extra {}}} {
     set text [scathe::liberty::header_text [shipped_path $group $flavour $corner]]
     regsub -all {/\*.*?\*/} $text "" text
     if {![regexp -indices {library\s*\([^)]*\)\s*\{} $text m]} {
@@ -132,12 +132,32 @@ proc scathe::libwriter::header_body {group flavour corner libname date cond {fit
     }
     set h [scathe::corner::header $group $flavour $corner]
     set out [op_lines $out $cond $h]
+    set out [with_templates $out $extra]
     set what [expr {$fitted ? {fitted from a response surface over its own ngspice runs (see the file comment for the training grid)} : {from its own ngspice runs}}]
     set lead [list \
         "  comment : \"Scathe [set scathe::version] NLDM model $what at [op_text $cond $h]; header of $group copied from the shipped library\";" \
         "  date : \"$date\";" \
         "  revision : \"scathe-[set scathe::version]\";"]
     return "library ($libname) \{\n[join [concat $lead $out] \n]\n"
+}
+
+# Header LINES with the templates EXTRA (templates_text) after the last of the shipped ones, so
+# each is defined before a table names it and beside the templates it stands for.
+proc scathe::libwriter::with_templates {lines extra} {
+    if {![dict size $extra]} { return $lines }
+    set at -1
+    set depth 0
+    set in_tpl 0
+    set i 0
+    foreach l $lines {
+        if {$depth == 0 && [regexp {^\s*(lu_table_template|power_lut_template)\s*\(} $l]} { set in_tpl 1 }
+        incr depth [regexp -all {\{} $l]
+        incr depth [expr {-[regexp -all {\}} $l]}]
+        if {$in_tpl && $depth == 0} { set at $i; set in_tpl 0 }
+        incr i
+    }
+    if {$at < 0} { set at [expr {[llength $lines] - 1}] }
+    return [linsert $lines [expr {$at + 1}] {*}[templates_text $extra]]
 }
 
 # The operating point of COND in words, against the header H's nominal values: "VDD 0.7 V, 150 C
@@ -207,6 +227,96 @@ proc scathe::libwriter::resolve_template {name tpls flavour corner} {
     scathe_error 2006 "template '$name' is not in the header (templates: [dict keys $tpls])."
 }
 
+# ---- templates of the grids written -------------------------------------------------------
+# A table whose grid is not its header template's (the 3x3 sample grid, a custom -slews/-loads
+# grid) names a template of its own grid: Yosys ABC's Liberty reader asserts that a table's
+# index sizes equal its template's, where OpenSTA and read_liberty take the table's own indices.
+
+# The index lists of a template or table, as written (num: %.6g), so that equal text is equal.
+proc scathe::libwriter::grid_of {d twod} {
+    set g [list [lmap x [dict get $d index_1] {num $x}]]
+    if {$twod} { lappend g [lmap x [dict get $d index_2] {num $x}] }
+    return $g
+}
+
+# Name of the template for a grid GRID ({index_1 ?index_2?}) that stands for the header template
+# HNAME (definition TP): the header name without its size (delay_template_7x7_x1 ->
+# delay_template), the grid's size (3x3; 3x1 for a 1-D table) and the first 8 hex digits of
+# the sha256 of the definition's text (template_def_text), e.g. delay_template_3x3_1a2b3c4d.
+# The same grid and variables give the same name in every file and every library.
+proc scathe::libwriter::grid_template_name {hname tp grid} {
+    set base [regsub {_[0-9]+x[0-9]+.*$} $hname ""]
+    set size [llength [lindex $grid 0]]x[expr {[llength $grid] > 1 ? [llength [lindex $grid 1]] : 1}]
+    set def [grid_template_def $tp $grid]
+    return ${base}_${size}_[string range [sha2::sha256 -hex [template_def_text $def]] 0 7]
+}
+
+# Definition of the template of GRID: the header template TP's kind and variables, GRID's indices.
+proc scathe::libwriter::grid_template_def {tp grid} {
+    set d [dict create kind [dict get $tp kind]]
+    foreach k {variable_1 variable_2 variable_3} { if {[dict exists $tp $k]} { dict set d $k [dict get $tp $k] } }
+    foreach k {index_1 index_2} g $grid { if {$g ne ""} { dict set d $k $g } }
+    return $d
+}
+
+# Canonical text of a template definition (kind, variables, indices as written), one line.
+proc scathe::libwriter::template_def_text {d} {
+    set o [dict get $d kind]
+    foreach k {variable_1 variable_2 variable_3} { if {[dict exists $d $k]} { append o " $k=[dict get $d $k]" } }
+    foreach k {index_1 index_2 index_3} { if {[dict exists $d $k]} { append o " $k=[join [lmap x [dict get $d $k] {num $x}] ,]" } }
+    return $o
+}
+
+# Template of one table: {name def}. The header template the table names (resolve_template) when
+# its grid is that template's (the full 7x7 grid: the shipped name); else another header
+# template of the same kind and variables with the table's grid; else the grid's own template
+# (grid_template_name), whose definition DEF the library header must carry.
+proc scathe::libwriter::table_template {tb tpls flavour corner} {
+    set hname [resolve_template [dict get $tb template] $tpls $flavour $corner]
+    set tp [dict get $tpls $hname]
+    set twod [dict exists $tp variable_2]
+    set ix {}
+    foreach k {index_1 index_2} {
+        dict set ix $k [expr {[dict exists $tb $k] ? [dict get $tb $k] : ([dict exists $tp $k] ? [dict get $tp $k] : {})}]
+    }
+    set grid [grid_of $ix $twod]
+    if {$grid eq [grid_of $tp $twod]} { return [list $hname $tp] }
+    set want [grid_template_def $tp $grid]
+    dict for {n d} $tpls {
+        if {[dict exists $d index_1] && [template_def_text $d] eq [template_def_text $want]} { return [list $n $d] }
+    }
+    return [list [grid_template_name $hname $tp $grid] $want]
+}
+
+# Templates a cell's tables need beyond the header TPLS: dict name -> definition.
+proc scathe::libwriter::cell_templates {t tpls} {
+    set out {}
+    foreach tg [dict get $t timing] {
+        if {![dict exists $tg tables]} continue
+        dict for {k tb} [dict get $tg tables] {
+            if {![dict exists $tb template]} continue
+            lassign [table_template $tb $tpls [dict get $t flavour] [dict get $t corner]] n d
+            if {![dict exists $tpls $n]} { dict set out $n $d }
+        }
+    }
+    return $out
+}
+
+# Liberty text of the templates EXTRA (dict name -> definition), between the markers the merge
+# reads them back by.
+proc scathe::libwriter::templates_text {extra} {
+    if {![dict size $extra]} { return {} }
+    set o [list "  /* scathe-templates-begin */"]
+    dict for {n d} $extra {
+        lappend o "  [dict get $d kind] ($n) \{"
+        foreach k {variable_1 variable_2 variable_3} { if {[dict exists $d $k]} { lappend o "    $k : [dict get $d $k];" } }
+        foreach k {index_1 index_2 index_3} { if {[dict exists $d $k]} { lappend o "    $k ([numlist [dict get $d $k]]);" } }
+        lappend o "  \}"
+    }
+    lappend o "  /* scathe-templates-end */"
+    return $o
+}
+
 # ---- cell group ---------------------------------------------------------------------------
 
 proc scathe::libwriter::num {x} {
@@ -238,8 +348,7 @@ proc scathe::libwriter::table_text {ind kind tb tpls flavour corner where} {
     foreach k {template values} {
         if {![dict exists $tb $k]} { scathe_error 2008 "$where $kind: no '$k'." }
     }
-    set tname [resolve_template [dict get $tb template] $tpls $flavour $corner]
-    set tp [dict get $tpls $tname]
+    lassign [table_template $tb $tpls $flavour $corner] tname tp
     set twod [dict exists $tp variable_2]
     set idx {}
     foreach k {index_1 index_2} {
@@ -483,10 +592,11 @@ proc scathe::libwriter::write_cell {t outroot} {
     set setname [set_name $t]
     set date [now]
     set libname [library_name $group $setname]
-    set body [cell_text $t [templates $group $flavour $corner]]
+    set tpls [templates $group $flavour $corner]
+    set body [cell_text $t $tpls]
     set p [provenance $t]
     dict set p group $group
-    set text "[comment_block [list $p] $date $libname][header_body $group $flavour $corner $libname $date [dict get $p conditions] [dict exists $p fitted]]"
+    set text "[comment_block [list $p] $date $libname][header_body $group $flavour $corner $libname $date [dict get $p conditions] [dict exists $p fitted] [cell_templates $t $tpls]]"
     append text "  /* scathe-cell-begin [dict get $t cell] */\n$body  /* scathe-cell-end */\n\}\n"
     return [write_atomic [file join $outroot $setname [dict get $t cell].lib] $text]
 }
@@ -506,20 +616,31 @@ proc scathe::libwriter::merge {dir outdir} {
         if {![regexp {/\* scathe-cell-begin \S+ \*/\n(.*)  /\* scathe-cell-end \*/} $text -> body]} {
             scathe_error 2022 "merge: $f has no cell block."
         }
-        dict lappend by_group [dict get $p group] [list $p $body]
+        dict lappend by_group [dict get $p group] [list $p $body [file_templates $f $text]]
     }
     set out {}
     set date [now]
     dict for {group items} $by_group {
         set provs {}
         set bodies ""
+        set extra {}
+        set from {}
         foreach it $items {
-            lassign $it p body
+            lassign $it p body tp
             lappend provs $p
             append bodies $body
+            # One definition per template name: the same grid from several cells is written once.
+            dict for {n d} $tp {
+                if {[dict exists $extra $n] && [template_def_text [dict get $extra $n]] ne [template_def_text $d]} {
+                    scathe_error 2025 "merge: template $n is defined differently in the files of [dict get $from $n] ([template_def_text [dict get $extra $n]]) and [dict get $p cell] ([template_def_text $d]) in $dir; write_liberty them again."
+                }
+                dict set extra $n $d
+                if {![dict exists $from $n]} { dict set from $n [dict get $p cell] }
+            }
         }
         set p0 [lindex $provs 0]
         lassign [dict get $p0 corner] flavour corner
+        check_tables $bodies [templates $group $flavour $corner] $extra $dir
         foreach p $provs {
             foreach k {conditions corner} {
                 if {![dict exists $p $k]} { scathe_error 2021 "merge: the per-cell file of [dict get $p cell] in $dir does not state its $k; write_liberty it again." }
@@ -530,8 +651,50 @@ proc scathe::libwriter::merge {dir outdir} {
             }
         }
         set libname [library_name $group $setname]
-        set text "[comment_block $provs $date $libname][header_body $group $flavour $corner $libname $date [dict get $p0 conditions] [dict exists $p0 fitted]]$bodies\}\n"
+        set text "[comment_block $provs $date $libname][header_body $group $flavour $corner $libname $date [dict get $p0 conditions] [dict exists $p0 fitted] $extra]$bodies\}\n"
         lappend out [write_atomic [file join $outdir $libname.lib] $text]
     }
     return $out
+}
+
+# Templates a per-cell file PATH (text TEXT) defines beyond its header's (templates_text's block):
+# dict name -> definition.
+proc scathe::libwriter::file_templates {path text} {
+    if {![regexp {/\* scathe-templates-begin \*/(.*?)/\* scathe-templates-end \*/} $text -> block]} { return {} }
+    set out {}
+    foreach g [dict get [scathe::liberty::parse $block] groups] {
+        set a [dict get $g attrs]
+        set d [dict create kind [dict get $g type]]
+        foreach k {variable_1 variable_2 variable_3} { if {[dict exists $a $k]} { dict set d $k [dict get $a $k] } }
+        foreach k {index_1 index_2 index_3} { if {[dict exists $a $k]} { dict set d $k [scathe::liberty::numbers [lindex [dict get $a $k] 0]] } }
+        if {[dict exists $out [dict get $g args]]} { scathe_error 2025 "merge: $path defines template [dict get $g args] twice." }
+        dict set out [dict get $g args] $d
+    }
+    return $out
+}
+
+# Every table in the cell groups BODIES names a template of the header TPLS or of EXTRA whose
+# indices are the table's own; a per-cell file written without its grid's template (an older
+# writer: a 3x3 table under delay_template_7x7) is refused, as Yosys ABC would abort on it.
+proc scathe::libwriter::check_tables {bodies tpls extra dir} {
+    variable table_order
+    set all [dict merge $tpls $extra]
+    set re {\m(TABLES)\s*\(([^)]*)\)\s*\{\s*index_1\s*\("([^"]*)"\);(?:\s*index_2\s*\("([^"]*)"\);)?}
+    set re [string map [list TABLES [join $table_order |]] $re]
+    set seen {}
+    foreach {- kind name i1 i2} [regexp -all -inline $re $bodies] {
+        set key $name|$i1|$i2
+        if {[dict exists $seen $key]} continue
+        dict set seen $key 1
+        set name [string trim $name]
+        set grid [list [lmap x [scathe::liberty::numbers $i1] {num $x}]]
+        if {$i2 ne ""} { lappend grid [lmap x [scathe::liberty::numbers $i2] {num $x}] }
+        if {![dict exists $all $name]} {
+            scathe_error 2026 "merge: a $kind table in $dir names template $name, which neither the header nor any per-cell file defines; write_liberty again."
+        }
+        set d [dict get $all $name]
+        if {$grid ne [grid_of $d [dict exists $d index_2]]} {
+            scathe_error 2026 "merge: a $kind table in $dir has index_1 ($i1)[expr {$i2 ne "" ? " index_2 ($i2)" : ""}] but names template $name ([template_def_text $d]); write_liberty again (a table names the template of its own grid)."
+        }
+    }
 }

@@ -14,14 +14,27 @@ proc synth_values {n1 n2 base} {
     return $rows
 }
 
+# Grid of the synthetic tables: "" (default) a 3x3 subset of the template's grid, points 2, 4, 6
+# (1-based), as a table file carries it; "full" the template's whole grid (7x7); or a dict
+# {slews {..} loads {..}} (ps, fF) used as char_timing -slews/-loads use theirs (delay: slews x
+# loads; constraint: slews x slews; min_pulse_width: slews).
+set ::synth_grid ""
+
 proc synth_table {template base {twod 1}} {
     set tp [dict get [scathe::liberty::header [scathe::env::shipped_lib SEQ [scathe::corner::vt [scathe::corner::get flavour]] [scathe::corner::get corner]]] templates $template]
-    # 3x3 subset of the template's grid: points 2, 4, 6 (1-based), as a table file carries it.
-    set i1 [lmap k {1 3 5} {lindex [dict get $tp index_1] $k}]
+    if {$::synth_grid eq "full"} {
+        set i1 [dict get $tp index_1]
+        set i2 [expr {$twod ? [dict get $tp index_2] : {}}]
+    } elseif {$::synth_grid ne ""} {
+        set i1 [dict get $::synth_grid slews]
+        set i2 [dict get $::synth_grid [expr {[string match delay* $template] ? "loads" : "slews"}]]
+    } else {
+        set i1 [lmap k {1 3 5} {lindex [dict get $tp index_1] $k}]
+        set i2 [expr {$twod ? [lmap k {1 3 5} {lindex [dict get $tp index_2] $k}] : {}}]
+    }
     # 1-D (min_pulse_width): one value per row, as char_timing writes it.
-    if {!$twod} { return [dict create template $template index_1 $i1 values [synth_values 3 1 $base]] }
-    set i2 [lmap k {1 3 5} {lindex [dict get $tp index_2] $k}]
-    return [dict create template $template index_1 $i1 index_2 $i2 values [synth_values 3 3 $base]]
+    if {!$twod} { return [dict create template $template index_1 $i1 values [synth_values [llength $i1] 1 $base]] }
+    return [dict create template $template index_1 $i1 index_2 $i2 values [synth_values [llength $i1] [llength $i2] $base]]
 }
 
 # One timing entry from a registry arc (pin = -to, related_pin = -from).
@@ -48,8 +61,10 @@ proc synth_timing {a} {
     return $e
 }
 
-# make_synthetic_tables ROOT ?CELLS? -> list of table files under ROOT/<set>/
-proc make_synthetic_tables {root {cells {DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFHx1 DFFASRHQNx1}}} {
+# make_synthetic_tables ROOT ?CELLS? ?GRID? -> list of table files under ROOT/<set>/ (GRID: as
+# ::synth_grid above).
+proc make_synthetic_tables {root {cells {DFFHQNx1 DFFLQx4 DHLx2 DLLx1 ICGx2 SDFHx1 DFFASRHQNx1}} {grid ""}} {
+    set ::synth_grid $grid
     if {[catch {scathe::cells::get DFFHQNx1}]} { load_cells seq }
     set setname [scathe::chartiming::set_tag]
     set out {}
