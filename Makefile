@@ -21,7 +21,7 @@ example: setup
 	bin/scathe examples/default.tcl
 
 # The landing suite (.ci/run): core, faults, fit proofs (single quantities, whole tables, Qcrit of
-# every entry), Liberty writer + OpenSTA/Yosys reading, table contract, storage nodes, Qcrit (CI
+# every entry), Liberty writer + OpenSTA/Yosys reading and ABC mapping, table contract, storage nodes, Qcrit (CI
 # sample, playback, faults), path calculator against OpenSTA and whole-path ngspice, aged DFFHQNx1
 # ordering. Two files run side by side (TEST_LANES, tests/all.tcl -lanes: longest first, each
 # with half the ngspice processes), so one file's idle pool slots run the other's decks.

@@ -84,3 +84,30 @@ proc lt::yosys_map {lib design top} {
     regexp {Selected rising edge ICG \\?(\S+)} $out -> icg
     return [dict create rc $rc problems [problems $out] cells $cells icg $icg]
 }
+
+# Yosys mapping of DESIGN (top module TOP) with ABC: synth -noabc, dfflibmap -liberty SEQLIB, then
+# abc -liberty with every library of LIBS in that order, then stat. ABC's read_lib refuses a first
+# library of fewer than three cell classes and merges the others into it, so the first of LIBS
+# must hold three functions itself (README, "Mapping with Yosys ABC"). Yosys keeps ABC's merged
+# library in $TMPDIR/yosys-liberty-scl-cache keyed by the files' paths and times, so each run gets
+# a TMPDIR of its own: a conversion left by an earlier run cannot stand in for this one's.
+# Returns dict rc errors (ERROR, assertion and refused-library lines) cells (type -> count from
+# the last stat) abc (type -> count from ABC RESULTS) log.
+proc lt::yosys_abc {libs seqlib design top} {
+    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] scathe-abc-[pid]-[clock microseconds]]
+    file mkdir $tmp
+    set l [join [lmap x $libs {string cat "-liberty " [file normalize $x]}] " "]
+    set cmd "read_verilog [file normalize $design]; synth -top $top -noabc; dfflibmap -liberty [file normalize $seqlib]; abc $l; stat"
+    lassign [run env TMPDIR=$tmp yosys -p $cmd] rc out
+    file delete -force $tmp
+    set errors {}
+    foreach x [split $out \n] {
+        if {[regexp {ERROR|Assertion|cannot be used|cannot detect|failed} $x] && ![regexp {^\s*--|Running command} $x]} { lappend errors [string trim $x] }
+    }
+    set cells {}
+    set stat [string range $out [string last "Printing statistics" $out] end]
+    foreach {- n c} [regexp -all -inline -line {^\s+(\d+)\s{2,}(\S+)\s*$} $stat] { dict set cells $c $n }
+    set abc {}
+    foreach {- c n} [regexp -all -inline -line {^ABC RESULTS:\s+(\S+) cells:\s+(\d+)} $out] { dict set abc $c $n }
+    return [dict create rc $rc errors $errors cells $cells abc $abc log $out]
+}

@@ -19,6 +19,22 @@ write_liberty -cells INVx1           ;# -> build/liberty/R_TT_fresh_dc/INVx1.lib
 merge_liberty                        ;# -> build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib
 puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib\nreport_lib_cell INVx1_ASAP7_75t_R"]
 ```
+**Mapping with Yosys ABC.** Each table names a template of its own grid (the full 7x7 grid keeps
+the shipped names; a 3x3 sample or custom grid gets e.g. `delay_template_3x3_1ea59384`, defined in
+the header), so `abc -liberty` reads Scathe's libraries. ABC maps only when the first library it is
+given holds three cell classes (functions) itself, the others being merged into it, and the whole
+holds an inverter and a buffer. The registry's combinational cells give INVBUF two classes
+(INVx1/INVx2, BUFx2) and SIMPLE two (NAND2x1, NOR2x1), so add a third SIMPLE function (the test
+defines AND2x2 with `define_cell`, tests/liberty_abc.test) and give SIMPLE first, the flops to
+`dfflibmap`:
+`yosys -p "read_verilog tests/cases/counter_en.v; synth -top counter_en -noabc; dfflibmap -liberty build/lib/scathe_asap7_SEQ_R_TT_fresh_dc.lib; abc -liberty build/lib/scathe_asap7_SIMPLE_R_TT_fresh_dc.lib -liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib; stat"`.
+Tried on 2026-12-17 (Yosys 0.69, 3x3 sample grid, fresh `TMPDIR` each run, as Yosys caches ABC's
+merged library there by file path and date): that command maps counter_en to 8 DFFHQNx1, 11
+INVx1, 8 NAND2x1, 12 NOR2x1, 5 AND2x2; with INVBUF first ABC crashes ("ABC failed with status B"),
+as it does for one library without BUFx2 (INVx1, INVx2, NAND2x1, NOR2x1) or without an inverter
+(BUFx2, NAND2x1, NOR2x1); INVBUF or SIMPLE of the registry alone, or both in either order, stop with
+"Library with only 2 cell classes cannot be used"; one library of INVx1, BUFx2 and NAND2x1 maps.
+
 Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
 -slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
 
