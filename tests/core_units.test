@@ -31,7 +31,7 @@ proc clean_message {out id} {
 set ::STUBS {
     scathe::comb::measure scathe::chartiming::run scathe::fittab::train scathe::pathnl::load_spec
     scathe::qcrit::references scathe::fitq::with_search scathe::qcrit::with_qs scathe::fitq::fitted_result
-    scathe::ageing_report::clk_to_q
+    scathe::ageing_report::shipped
 }
 proc stub_hit {name args} { return -code error -errorcode STUB [list $name $args] }
 

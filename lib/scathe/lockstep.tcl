@@ -7,7 +7,9 @@
 # An error in one script (including a failed deck: the runner raises after the whole merged
 # batch) ends the lockstep and is raised to the caller with its own message and code.
 #
-# run SCRIPTS -> list of the scripts' results (each script evaluated at global level).
+# run SCRIPTS ?PROGRESS? -> list of the scripts' results (each script evaluated at global level);
+# with PROGRESS (a label) a line on stderr before each merged batch, so a long lockstep shows it
+# is alive between its first and last batch.
 
 namespace eval scathe::lockstep {
     variable seq 0
@@ -31,13 +33,14 @@ proc scathe::lockstep::body {script} {
     return [list done [uplevel #0 $script]]
 }
 
-proc scathe::lockstep::run {scripts} {
+proc scathe::lockstep::run {scripts {progress ""}} {
     variable seq
     variable members
     set names {}
     set req [dict create]
     set out [lrepeat [llength $scripts] {}]
     set k 0
+    set nb 0
     try {
         # Start every script up to its first batch request (or its end).
         foreach s $scripts {
@@ -63,6 +66,9 @@ proc scathe::lockstep::run {scripts} {
                 if {$label ni $labels} { lappend labels $label }
             }
             if {![dict size $req]} break
+            if {$progress ne ""} {
+                scathe::log::msg [format "%s: batch %d, %d decks (%s)" $progress [incr nb] [llength $decks] [merged_label $labels]]
+            }
             set res [scathe::run::batch $decks [merged_label $labels]]
             set i 0
             foreach {k n} $parts {

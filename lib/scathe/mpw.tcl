@@ -146,8 +146,22 @@ proc scathe::mpw::pulses {cell {arc ""}} {
 proc scathe::mpw::tables {cell arc slews g} {
     set ts [dict get $g ts]
     set pulses [pulses $cell $arc]
+    set x [solve $cell $arc $pulses [lmap s $slews {expr {$s * $ts}}] $scathe::constraint::resolution]
+    set out {}
+    set k 0
+    foreach p $pulses {
+        set flat [lrange $x $k [expr {$k + [llength $slews] - 1}]]
+        incr k [llength $slews]
+        dict set out ${p}_constraint [scathe::chartiming::table [dict get $g mpw_template] $slews {} $flat $ts]
+    }
+    return $out
+}
+
+# solve CELL ARC PULSES SLEWS RESOLUTION -> the narrowest passing pulse (s) for each pulse
+# (rise: high, fall: low) and each clock slew (s), pulses outer, to RESOLUTION.
+proc scathe::mpw::solve {cell arc pulses slews resolution} {
     set searches {}
-    foreach p $pulses { foreach s $slews { lappend searches [plan $cell $arc $p [expr {$s * $ts}]] } }
+    foreach p $pulses { foreach s $slews { lappend searches [plan $cell $arc $p $s] } }
     set label "min_pulse_width $cell [dict get $arc to]"
     # Relaxed delay (widest pulse) and the floor check in one batch.
     set decks {}
@@ -171,15 +185,8 @@ proc scathe::mpw::tables {cell arc slews g} {
         incr k 2
     }
     if {[llength $open]} {
-        set found [scathe::search::bisect [dict values $open] scathe::mpw::deck scathe::constraint::judge $scathe::constraint::resolution $label]
+        set found [scathe::search::bisect [dict values $open] scathe::mpw::deck scathe::constraint::judge $resolution $label]
         foreach {i -} $open r $found { lset x $i [dict get $r x] }
     }
-    set out {}
-    set k 0
-    foreach p $pulses {
-        set flat [lrange $x $k [expr {$k + [llength $slews] - 1}]]
-        incr k [llength $slews]
-        dict set out ${p}_constraint [scathe::chartiming::table [dict get $g mpw_template] $slews {} $flat $ts]
-    }
-    return $out
+    return $x
 }

@@ -26,7 +26,7 @@ foreach f {
     commands_fit.tcl
     fit_tables.tcl commands_fit_tables.tcl
     fit_qcrit.tcl commands_fit_qcrit.tcl
-    commands_ageing.tcl
+    ageing_report.tcl commands_ageing.tcl
 } {
     source [file join [file dirname [info script]] $f]
 }

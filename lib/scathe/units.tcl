@@ -170,3 +170,12 @@ proc scathe::units::help_text {} {
     }
     return $out
 }
+
+# A change in %, "%+.Nf%", to the resolution it was found with: RES (the search step or shown
+# resolution) and BASE (the value it changes from) in one unit. One decimal where a step is under
+# 0.1% of BASE (clock-to-output: 0.01 ps on 50 ps is 0.02%), none where it is coarser (a 0.05 ps
+# step on a 9.5 ps setup is 0.5%; a 0.01 fC step on a 2 fC Qcrit is 0.5%).
+proc scathe::units::pct {change_pct res base} {
+    set d [expr {100.0 * $res / abs($base) < 0.1 ? 1 : 0}]
+    return [format "%+.${d}f%%" $change_pct]
+}

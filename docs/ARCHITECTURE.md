@@ -19,7 +19,7 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | deck.tcl | `scathe::deck::fill TEMPLATE values`, `scathe::deck::common title netlists` (TITLE MODEL_CARD OSDI NETLISTS TEMP VDD AGE_PARAMS) |
 | cache.tcl | deck-hash key (deck, included files, ngspice version and invocation: flags, environment, Scathe's spinit), atomic entries with checksums (a failed write is error 904), per-key lock files `<cache>/locks/<key>.lock` (host, pid, start time; created whole by a hard link) |
 | runner.tcl | `scathe::run::batch decks label` -> list of measure dicts (bounded pool, cache first, longest decks started first, equal decks run once). Every run is `ngspice -b -n <cache>/decks/<key>.sp` under `env -i` (PATH, HOME = run folder, SPICE_SCRIPTS = templates/ngspice with Scathe's empty spinit, OMP_NUM_THREADS=1, LC_ALL=C, SCATHE_*), each pool slot in its own folder `<cache>/run/<host>-<pid>/w<slot>`; a deck runs under its key's lock: a deck locked by another process waits aside (polled, `lock_polls` polls, then error 1102) while the pool runs the rest, and a lock left by a process that is gone is taken over |
-| lockstep.tcl | `scathe::lockstep::run scripts`: several measurements advance together; each script's `run::batch` calls join one merged batch per step (coroutines), so the pool is filled by all of them; each script sees the values it would see alone |
+| lockstep.tcl | `scathe::lockstep::run scripts`: several measurements advance together; each script's `run::batch` calls join one merged batch per step (coroutines), so the pool is filled by all of them; each script sees the values it would see alone; with a label, a progress line per merged batch |
 | measure.tcl | parse .measure output (and `meas` commands of a .control section); failures raise error 1001 naming the deck; `* scathe-optional: name` lets a measure fail as the word `failed` |
 | search.tcl | `scathe::search::bisect searches make_deck judge resolution label ?max_iter? ?progress?` (lockstep batch bisection: min_pulse_width, Qcrit; progress 1 logs each step, as Qcrit does) and `interpolate ... score ...` (same contract; probes placed by regula falsi/Illinois on a continuous score of the same decks, the judge alone decides, the result is still the upper end of a judged bracket no wider than the resolution: constraints) |
 | comb.tcl | combinational arc measurement (templates/comb_delay.sp) |
@@ -39,7 +39,8 @@ Data flows one way: command -> plan -> deck -> run -> measure -> table -> writer
 | commands_fit_tables.tcl | `fit_tables` (train, fit, write build/liberty/<flavour>_<corner>_fit/<CELL>.tables.fit), `write_liberty -fitted` (table files under build/fit/tables/<set>_fitted/, Liberty named with age and supply, marked fitted or extrapolated), the held-out proof of `verify_fit -tables` |
 | fit_qcrit.tcl | Qcrit of every storage-node entry (cell, node, stored value, clock phase) from the fit: char_qcrit's searches (qcrit::plan/run on fitseq::qcrit_refs) at fit::training_grid, one ln fit per entry (no upset at every point: recorded, no fit; at some points only: error 1903), `<CELL>.qcrit.fit` read/write, evaluation at any shift and supply (no ngspice), direct searches of the fitted entries at held-out points |
 | commands_fit_qcrit.tcl | `fit_qcrit` (train, fit, write build/liberty/<flavour>_<corner>_fit/<CELL>.qcrit.fit), the fitted result `write_qcrit -fitted` writes (build/qcrit/qcrit_<set>_fitted.{csv,md}, marked fitted or extrapolated), the held-out section of `verify_fit -qcrit` |
-| commands_ageing.tcl | `report_ageing`: the morning answer (clk-to-Q, setup and Qcrit at each age against fresh): aligned columns, a legend for every abbreviation, numbers to their resolution, progress on stderr |
+| ageing_report.tcl | the morning answer's measurements and text: for any sequential cell, its clock arc (an ICG's CLK->GCLK), setup and hold of its data pin and min_pulse_width of its clock, each arc with its own -side levels held (stated), at each age against fresh and beside the shipped value at the same point; aligned columns, a legend for every abbreviation and `-`, numbers to the resolution they were found with |
+| commands_ageing.tcl | `report_ageing`: arguments, one progress line per batch on stderr, the answer returned and written to build/reports/morning_<cell>_<flavour>_<corner>.md |
 | commands.tcl | user commands of the core |
 | storage_nodes.tcl | storage nodes from the .cdl (two-net drive loops), mapped to extracted PM nets by colour refinement of the device graph; n-/p-drain strike nodes |
 | qcrit.tcl | Qcrit decks (templates/qcrit_cell.sp + qcrit_strike.sp), reference states with the 5%-of-VDD mapping check, searches, judge, direct checks |
