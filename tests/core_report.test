@@ -189,7 +189,7 @@ test report-icg-1 {an ICG's answer: CLK->GCLK with ENA=1, SE=0 held, setup and h
 
 # report_ageing itself with its measurements stood in for (no ngspice): what it prints before the
 # first deck, the file it writes and the line naming it.
-test report-file-1 {report_ageing says what it measures before the first deck, writes the answer to a file and names it last} -setup {
+test report-file-1 {report_ageing says what it measures before the first deck, writes the answer to a file and names it last, from the working folder} -setup {
     reset_scathe
     rename scathe::ageing_report::measure saved_measure
     proc scathe::ageing_report::measure {cell arcs slew load {progress ""}} {
@@ -201,20 +201,28 @@ test report-file-1 {report_ageing says what it measures before the first deck, w
     set log [file join [scathe::env::cache_dir] morning.log]
     file delete $log
     set scathe::log::logfile $log
+    # One file below the working folder (named from it), one outside it (named in full).
     set out [file join [scathe::env::cache_dir] morning_SDFHx1.md]
-    file delete $out
+    set rel [string range $out [string length [pwd]/] end]
+    set out2 [file join [file dirname [file normalize [info script]]] .. .. morning_outside_[pid].md]
+    set out2 [file normalize $out2]
+    file delete $out $out2
 } -body {
     set r [report_ageing SDFHx1 -ages {41mV} -stress dc -file $out]
     set h [open $log]; set lines [lmap l [split [string trim [read $h]] \n] { regsub {^\S+ \S+ } $l "" }]; close $h
     set h [open $out]; set md [read $h]; close $h
+    set r2 [report_ageing SDFHx1 -ages {41mV} -stress dc -file $out2]
     list [string match "report_ageing SDFHx1: clock-to-output, setup and hold of D, min_pulse_width at 2 ages;*" [lindex $lines 0]] \
-         [lindex $lines end] [lindex [split [string trim $r] \n] end] \
-         [expr {[string first [string map [list "Written: $out\n" ""] $r] $md] > 0}]
+         [expr {[lindex $lines end] eq "report_ageing SDFHx1: written $rel"}] \
+         [expr {[lindex [split [string trim $r] \n] end] eq "Written: $rel"}] \
+         [expr {[string first [string map [list "Written: $rel\n" ""] $r] $md] > 0}] \
+         [expr {[lindex [split [string trim $r2] \n] end] eq "Written: $out2"}] [expr {[string index $rel 0] ne "/"}]
 } -cleanup {
     set scathe::log::logfile ""
     rename scathe::ageing_report::measure {}
     rename saved_measure scathe::ageing_report::measure
-} -result [list 1 "report_ageing SDFHx1: written [file join [scathe::env::cache_dir] morning_SDFHx1.md]" "Written: [file join [scathe::env::cache_dir] morning_SDFHx1.md]" 1]
+    file delete $out2
+} -result {1 1 1 1 1 1}
 
 test report-file-2 {the default file is build/reports/morning_<cell>_<flavour>_<corner><conditions>.md} -body {
     reset_scathe

@@ -46,7 +46,10 @@ proc report_ageing {args} {
     set text [scathe::ageing_report::text $cell $pin $slew $load $arcs $rows $shipped $q]
     file mkdir [file dirname $path]
     scathe::cache::write_atomic $path "# Morning answer: $cell\n\n```\n$text```\n"
-    append text "Written: $path\n"
-    scathe::log::msg "report_ageing $cell: written $path"
+    # Named from the working folder when it lies below it, as a user typed paths there.
+    set here [pwd]/
+    set shown [expr {[string first $here $path] == 0 ? [string range $path [string length $here] end] : $path}]
+    append text "Written: $shown\n"
+    scathe::log::msg "report_ageing $cell: written $shown"
     return $text
 }

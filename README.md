@@ -5,7 +5,7 @@ and setup are on an NBTI-aged die, and how much charge flips a storage node.
 
 ```sh
 make setup example      # installs what is missing (Debian: tcllib tcllib-critcl gnuplot-nox) and runs examples/default.tcl:
-                        # DFFHQNx1 clk-to-Q, setup and slave-node Qcrit fresh and at 22/41/77 mV DC and AC
+                        # DFFHQNx1 clk-to-Q, setup, hold, min_pulse_width and slave-node Qcrit fresh and at 22/41/77 mV DC and AC
 make test               # installs what is missing and runs the whole test suite (what .ci/run calls)
 ```
 
@@ -19,29 +19,14 @@ write_liberty -cells INVx1           ;# -> build/liberty/R_TT_fresh_dc/INVx1.lib
 merge_liberty                        ;# -> build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib
 puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib\nreport_lib_cell INVx1_ASAP7_75t_R"]
 ```
-**Mapping with Yosys ABC.** Each table names a template of its own grid (the full 7x7 grid keeps
-the shipped names; a 3x3 sample or custom grid gets e.g. `delay_template_3x3_1ea59384`, defined in
-the header), so `abc -liberty` reads Scathe's libraries. ABC maps only when the first library it is
-given holds three cell classes (functions) itself, the others being merged into it, and the whole
-holds an inverter and a buffer. The registry's combinational cells give INVBUF two classes
-(INVx1/INVx2, BUFx2) and SIMPLE two (NAND2x1, NOR2x1), so add a third SIMPLE function (the test
-defines AND2x2 with `define_cell`, tests/liberty_abc.test) and give SIMPLE first, the flops to
-`dfflibmap`:
-`yosys -p "read_verilog tests/cases/counter_en.v; synth -top counter_en -noabc; dfflibmap -liberty build/lib/scathe_asap7_SEQ_R_TT_fresh_dc.lib; abc -liberty build/lib/scathe_asap7_SIMPLE_R_TT_fresh_dc.lib -liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib; stat"`.
-Tried on 2026-12-17 (Yosys 0.69, 3x3 sample grid, fresh `TMPDIR` each run, as Yosys caches ABC's
-merged library there by file path and date): that command maps counter_en to 8 DFFHQNx1, 11
-INVx1, 8 NAND2x1, 12 NOR2x1, 5 AND2x2; with INVBUF first ABC crashes ("ABC failed with status B"),
-as it does for one library without BUFx2 (INVx1, INVx2, NAND2x1, NOR2x1) or without an inverter
-(BUFx2, NAND2x1, NOR2x1); INVBUF or SIMPLE of the registry alone, or both in either order, stop with
-"Library with only 2 cell classes cannot be used"; one library of INVx1, BUFx2 and NAND2x1 maps.
-
 Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
 -slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
 
-`make example` takes 2 min 16 s with an empty cache on 2 cores (`bin/scathe examples/default.tcl`,
-`taskset -c 6,7`, `SCATHE_JOBS=2`, 2026-12-17, while another 2-core run used the machine; 311
-ngspice decks) and 5 s when rerun (every deck read from the cache). Progress
-goes to stderr (a line per age, a line per Qcrit bisection step); the answer goes to stdout (below).
+`make example` takes 3 min 53 s with an empty cache on 2 cores (`bin/scathe examples/default.tcl`,
+`taskset -c 0,1`, `SCATHE_JOBS=2`, 2026-12-17, while two other runs used 4 of the 8 cores; 660
+ngspice decks). Progress goes to stderr (a line per batch of decks, a line per Qcrit bisection
+step, from the first second); the answer goes to stdout (below) and to
+build/reports/morning_DFFHQNx1_R_TT.md.
 `make test` took 47.1 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
 reports/ci_2core.txt, 2026-12-17: two test files side by side; 56.5 min one after another).
 ```
@@ -49,42 +34,64 @@ Scathe default example (ngspice-45)
 Cells: the kit's asynchronous flop is DFFASRHQNx1 (there is no ASYNC_DFFHx1 netlist).
 report_ageing DFFHQNx1: corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107
 (card_compat 107: the kit's BSIM-CMG 107 model cards, run in BSIM-CMG 111 with their 107 fin widths restored)
+Held: clock-to-output: no other input; setup: no other input; hold: no other input; min_pulse_width: D rising across the pulse
 
-Clock-to-Q (CLK->QN, clock slew 20 ps, load 1.44 fF) and setup of D (D and CLK slews 20 ps), in ps
-                   clk-to-Q rise           clk-to-Q fall           setup rise              setup fall
-age      dVth mV        ps   d ps     d%        ps   d ps     d%        ps   d ps     d%        ps   d ps     d%
-fresh        0.0     58.40      -      -     57.80      -      -      9.51      -      -      0.93      -      -
-22mV DC     22.0     61.32  +2.92  +5.0%     59.96  +2.16  +3.7%      9.83  +0.33  +3.4%      1.55  +0.62      -
-22mV AC     19.6     60.99  +2.59  +4.4%     59.71  +1.91  +3.3%      9.82  +0.31  +3.2%      1.51  +0.58      -
-41mV DC     41.0     64.07  +5.67  +9.7%     62.11  +4.31  +7.5%     10.17  +0.66  +6.9%      2.22  +1.29      -
-41mV AC     36.5     63.40  +5.00  +8.6%     61.58  +3.78  +6.5%     10.08  +0.58  +6.1%      2.06  +1.12      -
-77mV DC     77.0     70.05 +11.65 +20.0%     67.04  +9.24 +16.0%     10.98  +1.47 +15.5%      3.79  +2.86      -
-77mV AC     68.6     68.55 +10.15 +17.4%     65.77  +7.97 +13.8%     10.79  +1.29 +13.5%      3.40  +2.47      -
-  rise/fall: QN rising/falling for clk-to-Q (Liberty cell_rise/cell_fall), D rising/falling for setup
-  d ps, d%: change from fresh (no % where fresh is under 5 ps); dVth: the shift applied; DC/AC: stress ratio 1/0.5
-  setup: least D-to-CLK time with clk-to-Q pushed out <= 10% and QN settled (to 0.05 ps; full text: table files)
+Clock-to-output (CLK->QN, CLK slew 20 ps, load 1.44 fF) and setup of D (D and CLK slews 20 ps), in ps
+                   CLK->QN rise          CLK->QN fall         setup rise         setup fall
+age      dVth mV      ps   d ps     d%      ps  d ps     d%      ps  d ps   d%     ps  d ps d%
+shipped        -   56.75      -      -   55.64     -      -   10.00     -    -   3.15     -  -
+fresh        0.0   58.40      -      -   57.80     -      -    9.50     -    -   0.95     -  -
+22mV DC     22.0   61.32  +2.92  +5.0%   59.96 +2.16  +3.7%    9.85 +0.35  +4%   1.55 +0.60  -
+22mV AC     19.6   60.99  +2.59  +4.4%   59.71 +1.91  +3.3%    9.80 +0.30  +3%   1.50 +0.55  -
+41mV DC     41.0   64.07  +5.67  +9.7%   62.11 +4.31  +7.5%   10.15 +0.65  +7%   2.20 +1.25  -
+41mV AC     36.5   63.40  +5.00  +8.6%   61.58 +3.78  +6.5%   10.10 +0.60  +6%   2.05 +1.10  -
+77mV DC     77.0   70.05 +11.65 +19.9%   67.04 +9.24 +16.0%   11.00 +1.50 +16%   3.80 +2.85  -
+77mV AC     68.6   68.55 +10.15 +17.4%   65.77 +7.97 +13.8%   10.80 +1.30 +14%   3.40 +2.45  -
+
+Hold of D (D and CLK slews 20 ps) and min_pulse_width of CLK (slew 20 ps), in ps
+                   hold rise        hold fall          min_pulse_width high   min_pulse_width low
+age      dVth mV      ps  d ps d%      ps  d ps   d%          ps  d ps   d%         ps  d ps   d%
+shipped        -   -3.55     -  -   12.45     -    -       35.40     -    -      28.10     -    -
+fresh        0.0   -4.15     -  -   12.75     -    -       36.75     -    -      24.80     -    -
+22mV DC     22.0   -4.30 -0.15  -   12.15 -0.60  -5%       37.85 +1.10  +3%      26.25 +1.45  +6%
+22mV AC     19.6   -4.25 -0.10  -   12.20 -0.55  -4%       37.70 +0.95  +3%      26.10 +1.30  +5%
+41mV DC     41.0   -4.35 -0.20  -   11.55 -1.20  -9%       39.00 +2.25  +6%      27.65 +2.85 +11%
+41mV AC     36.5   -4.35 -0.20  -   11.75 -1.00  -8%       38.75 +2.00  +5%      27.30 +2.50 +10%
+77mV DC     77.0   -4.40 -0.25  -   10.35 -2.40 -19%       41.85 +5.10 +14%      30.55 +5.75 +23%
+77mV AC     68.6   -4.35 -0.20  -   10.65 -2.10 -16%       41.15 +4.40 +12%      29.80 +5.00 +20%
+  shipped: the kit's Liberty (asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib) at the same point, for scale; not a Scathe run;
+  the worst of its `when` groups where it has no unconditional one; none: no such table
+  rise/fall: QN rising/falling for clock-to-output (Liberty cell_rise/cell_fall), D rising/falling for setup and hold;
+  high/low: the clock pulse; dVth: the shift applied; DC/AC: stress ratio 1/0.5
+  d ps, d%: change from fresh; -: no change to show (the fresh and shipped rows; a % of a value under 5 ps)
+  setup, hold: least D-to-CLK (setup) or CLK-to-D (hold) time with QN pushed out <= 10% and settled;
+  min_pulse_width: narrowest clock pulse with the same criterion; all three to 0.05 ps (search resolution),
+  clock-to-output to 0.01 ps; a change in % to 1% where the resolution is coarser than 0.1%
 
 Critical charge Qcrit of SS storing 1: smallest strike charge that flips it, bisected to 0.01 fC up to 80 fC
 (double-exponential strike current, time constants tr 1 ps, tf 50 ps)
-node  clock  age       Qcrit fC   change   SERR
-SS    high   fresh     no upset        -      -
-SS    high   22mV DC   no upset        -      -
-SS    high   22mV AC   no upset        -      -
-SS    high   41mV DC   no upset        -      -
-SS    high   41mV AC   no upset        -      -
-SS    high   77mV DC   no upset        -      -
-SS    high   77mV AC   no upset        -      -
-SS    low    fresh         2.10        -      -
-SS    low    22mV DC       2.05    -2.3%   1.05
-SS    low    22mV AC       2.05    -2.3%   1.05
-SS    low    41mV DC       2.00    -4.7%   1.10
-SS    low    41mV AC       2.01    -4.2%   1.09
-SS    low    77mV DC       1.90    -9.3%   1.22
-SS    low    77mV AC       1.92    -8.4%   1.19
+node  clock  age      Qcrit fC  change  SERR
+SS    high   fresh    no upset       -     -
+SS    high   22mV DC  no upset       -     -
+SS    high   22mV AC  no upset       -     -
+SS    high   41mV DC  no upset       -     -
+SS    high   41mV AC  no upset       -     -
+SS    high   77mV DC  no upset       -     -
+SS    high   77mV AC  no upset       -     -
+SS    low    fresh        2.10       -     -
+SS    low    22mV DC      2.05     -2%  1.05
+SS    low    22mV AC      2.05     -2%  1.05
+SS    low    41mV DC      2.00     -5%  1.10
+SS    low    41mV AC      2.01     -4%  1.09
+SS    low    77mV DC      1.90     -9%  1.22
+SS    low    77mV AC      1.92     -8%  1.19
   SS: slave latch storage node; clock: clock level during the strike (high: slave follows master; low: it holds)
-  no upset: no flip up to 80 fC; change: against fresh at the same clock level
+  no upset: no flip up to 80 fC; change: against fresh at the same clock level, to 1% where one
+  search step (0.01 fC) is over 0.1% of the fresh value; -: no change to show (fresh, or no upset)
   SERR: soft-error rate against fresh, exp((Qcrit_fresh - Qcrit_aged)/Qs); Qs = 1 fC, the charge scale
   of SER ~ exp(-Qcrit/Qs) that the references' formula implies (no measured 7 nm value is published)
+Written: build/reports/morning_DFFHQNx1_R_TT.md
+
 ```
 
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
@@ -99,6 +106,23 @@ core, `set_jobs N` or `$SCATHE_JOBS` to change, a whole number from 1 to 1024: a
 error 1101 or 1104 naming it; no user or system init file and a clean environment,
 so a `~/.spiceinit` cannot move a result), caches results by deck hash, and writes Liberty that
 OpenSTA and Yosys read.
+
+## Mapping with Yosys ABC
+Each table names a template of its own grid (the full 7x7 grid keeps
+the shipped names; a 3x3 sample or custom grid gets e.g. `delay_template_3x3_1ea59384`, defined in
+the header), so `abc -liberty` reads Scathe's libraries. ABC maps only when the first library it is
+given holds three cell classes (functions) itself, the others being merged into it, and the whole
+holds an inverter and a buffer. The five combinational cells of cells/comb.tcl give INVBUF two classes
+(INVx1/INVx2, BUFx2) and SIMPLE two (NAND2x1, NOR2x1), so add a third SIMPLE function (the test
+defines AND2x2 with `define_cell`, tests/liberty_abc.test) and give SIMPLE first, the flops to
+`dfflibmap`:
+`yosys -p "read_verilog tests/cases/counter_en.v; synth -top counter_en -noabc; dfflibmap -liberty build/lib/scathe_asap7_SEQ_R_TT_fresh_dc.lib; abc -liberty build/lib/scathe_asap7_SIMPLE_R_TT_fresh_dc.lib -liberty build/lib/scathe_asap7_INVBUF_R_TT_fresh_dc.lib; stat"`.
+Tried on 2026-12-17 (Yosys 0.69, 3x3 sample grid, fresh `TMPDIR` each run, as Yosys caches ABC's
+merged library there by file path and date): that command maps counter_en to 8 DFFHQNx1, 11
+INVx1, 8 NAND2x1, 12 NOR2x1, 5 AND2x2; with INVBUF first ABC crashes ("ABC failed with status B"),
+as it does for one library without BUFx2 (INVx1, INVx2, NAND2x1, NOR2x1) or without an inverter
+(BUFx2, NAND2x1, NOR2x1); INVBUF or SIMPLE of those five alone, or both in either order, stop with
+"Library with only 2 cell classes cannot be used"; one library of INVx1, BUFx2 and NAND2x1 maps.
 
 ## What it reads from the machine
 Everything is read through environment variables; nothing of the kit is copied into this repository.
