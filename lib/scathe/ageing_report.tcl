@@ -167,21 +167,10 @@ proc scathe::ageing_report::shipped {cell arcs slew load} {
 # Timing groups of the shipped library for PIN related to RELATED with timing type TT: the
 # unconditional one when there is one, else every `when` group.
 proc scathe::ageing_report::shipped_groups {path full pin related tt} {
-    set lib [lindex [dict get [scathe::liberty::tree $path] groups] 0]
-    set c [lindex [scathe::liberty::find_groups $lib cell $full] 0]
-    if {$c eq ""} { return {} }
-    set p [lindex [scathe::liberty::find_groups $c pin $pin] 0]
-    if {$p eq ""} { return {} }
-    set plain {}
-    set when {}
-    foreach tg [scathe::liberty::find_groups $p timing] {
-        set ta [dict get $tg attrs]
-        if {![dict exists $ta related_pin] || [dict get $ta related_pin] ne $related} continue
-        set t [expr {[dict exists $ta timing_type] ? [dict get $ta timing_type] : "combinational"}]
-        if {$t ne $tt} continue
-        if {[dict exists $ta when]} { lappend when $tg } else { lappend plain $tg }
-    }
-    return [expr {[llength $plain] ? [lrange $plain 0 0] : $when}]
+    set all [scathe::liberty::timing_groups $path $full $pin $related $tt]
+    set plain [lsearch -all -inline -index 0 -exact $all ""]
+    if {[llength $plain]} { return [list [lindex $plain 0 1]] }
+    return [lmap c $all {lindex $c 1}]
 }
 
 # X rounded to a multiple of RES (both s), in ps with two decimals.

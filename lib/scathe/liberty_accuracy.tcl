@@ -34,20 +34,7 @@ proc scathe::accuracy::is_constraint {type} {
 # Reference timing group: same pin, related_pin and timing_type; the one with our `when` if we
 # have one, else the unconditional one, else the first.
 proc scathe::accuracy::ref_group {path cell pin related timing_type when} {
-    set lib [lindex [dict get [scathe::liberty::tree $path] groups] 0]
-    set c [lindex [scathe::liberty::find_groups $lib cell $cell] 0]
-    if {$c eq ""} { return "" }
-    set p [lindex [scathe::liberty::find_groups $c pin $pin] 0]
-    if {$p eq ""} { return "" }
-    set cands {}
-    foreach tg [scathe::liberty::find_groups $p timing] {
-        set ta [dict get $tg attrs]
-        if {![dict exists $ta related_pin] || [dict get $ta related_pin] ne $related} continue
-        set tt [expr {[dict exists $ta timing_type] ? [dict get $ta timing_type] : "combinational"}]
-        if {$tt ne $timing_type} continue
-        set w [expr {[dict exists $ta when] ? [dict get $ta when] : ""}]
-        lappend cands [list $w $tg]
-    }
+    set cands [scathe::liberty::timing_groups $path $cell $pin $related $timing_type]
     foreach want [list $when ""] {
         foreach c $cands { if {[lindex $c 0] eq $want} { return [lindex $c 1] } }
     }

@@ -153,6 +153,26 @@ proc scathe::liberty::find_groups {node type {arg "*"}} {
     return $out
 }
 
+# Timing groups of a shipped library's CELL/PIN related to RELATED with timing type TT (no
+# timing_type: combinational), in file order, as {when group} pairs (when "" for an unconditional
+# group); {} when the cell or pin is not there. For reference reading only.
+proc scathe::liberty::timing_groups {path cell pin related tt} {
+    set lib [lindex [dict get [tree $path] groups] 0]
+    set c [lindex [find_groups $lib cell $cell] 0]
+    if {$c eq ""} { return {} }
+    set p [lindex [find_groups $c pin $pin] 0]
+    if {$p eq ""} { return {} }
+    set out {}
+    foreach tg [find_groups $p timing] {
+        set ta [dict get $tg attrs]
+        if {![dict exists $ta related_pin] || [dict get $ta related_pin] ne $related} continue
+        set t [expr {[dict exists $ta timing_type] ? [dict get $ta timing_type] : "combinational"}]
+        if {$t ne $tt} continue
+        lappend out [list [expr {[dict exists $ta when] ? [dict get $ta when] : ""}] $tg]
+    }
+    return $out
+}
+
 # Reference table from a shipped library: returns dict {index_1 .. index_2 .. values {{row} ..}}
 # for cell/pin, timing group selected by related_pin and timing_type, table name (cell_rise ...).
 proc scathe::liberty::ref_table {path cell pin related timing_type table} {
