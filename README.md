@@ -94,6 +94,25 @@ Written: build/reports/morning_DFFHQNx1_R_TT.md
 
 ```
 
+**The morning answer for every sequential cell** (`make morning`, examples/morning_all.tcl;
+`MORNING_CELLS`, `MORNING_AGES` (default 41mV), `MORNING_STRESS` (default dc) choose): each
+cell's answer as above, one file each in build/reports/. Each arc is measured with its own held
+levels, stated in the answer's `Held:` line: an ICG's CLK->GCLK with ENA=1, SE=0 and the setup and
+hold of ENA with SE=0 (it has no min_pulse_width arc); the scan flop's D with SE=0 (worst over
+SI); the asynchronous flop's D with RESETN=SETN=1. At 41 mV DC, fresh -> aged (change) in ps, Qcrit
+of one storage node held high (`make morning`, 2026-12-17, empty cache, `taskset -c 0,1,6,7`,
+`SCATHE_JOBS=4`: 6 min 5 s, 1374 ngspice decks):
+
+| cell (data pin; held) | clock-to-output rise / fall | setup rise / fall | hold rise / fall | min_pulse_width high / low | Qcrit (node, clock) |
+|---|---|---|---|---|---|
+| DFFHQNx1 (D) | 58.40 → 64.07 (+5.67) / 57.80 → 62.11 (+4.31) | 9.50 → 10.15 (+0.65) / 0.95 → 2.20 (+1.25) | -4.15 → -4.35 (-0.20) / 12.75 → 11.55 (-1.20) | 36.75 → 39.00 (+2.25) / 24.80 → 27.65 (+2.85) | 2.10 → 2.00 fC (-5%), SS low |
+| DFFLQx4 (D) | 79.64 → 87.59 (+7.95) / 72.37 → 79.11 (+6.74) | -5.80 → -7.50 (-1.70) / 9.25 → 11.30 (+2.05) | 13.40 → 15.90 (+2.50) / -4.25 → -5.40 (-1.15) | 24.75 → 25.35 (+0.60) / 47.00 → 52.70 (+5.70) | 2.14 → 2.02 fC (-5%), SS high |
+| DHLx2 (D) | 45.21 → 48.40 (+3.19) / 44.08 → 47.40 (+3.32) | 0.90 → -0.90 (-1.80) / 19.85 → 22.55 (+2.70) | 3.35 → 5.05 (+1.70) / -11.45 → -12.90 (-1.45) | 22.75 → 23.05 (+0.30) | 1.88 → 1.79 fC (-5%), MH low |
+| DLLx1 (D) | 38.53 → 42.69 (+4.16) / 52.21 → 57.34 (+5.13) | 11.20 → 11.70 (+0.50) / 3.75 → 6.20 (+2.45) | -7.75 → -8.30 (-0.55) / 1.60 → -0.30 (-1.90) | 25.15 → 28.05 (+2.90) | 1.58 → 1.49 fC (-6%), MH high |
+| ICGx2 (ENA) | 19.60 → 20.83 (+1.23) / 19.94 → 21.80 (+1.86) | 44.40 → 49.45 (+5.05) / 35.10 → 38.45 (+3.35) | -20.70 → -22.25 (-1.55) / -22.45 → -24.90 (-2.45) | no arc | 1.82 → 1.74 fC (-4%), MH high |
+| SDFHx1 (D) | 60.02 → 65.89 (+5.87) / 59.74 → 64.31 (+4.57) | 20.65 → 21.35 (+0.70) / 15.55 → 18.80 (+3.25) | -12.35 → -12.25 (+0.10) / 4.25 → 2.65 (-1.60) | 37.75 → 40.15 (+2.40) / 34.35 → 38.20 (+3.85) | 2.08 → 1.98 fC (-5%), SS low |
+| DFFASRHQNx1 (D) | 64.04 → 70.32 (+6.28) / 65.82 → 70.99 (+5.17) | 14.65 → 16.10 (+1.45) / 2.60 → 3.90 (+1.30) | -6.85 → -6.90 (-0.05) / 14.00 → 12.90 (-1.10) | 42.20 → 44.85 (+2.65) / 29.60 → 33.15 (+3.55) | 2.29 → 2.20 fC (-4%), SS low |
+
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
 `char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
 `fitted_value`, `fit_tables`, `fit_qcrit`, ...) run by `bin/scathe SCRIPT.tcl [args]`;
@@ -277,6 +296,11 @@ fully cached rerun.
 | `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). The 180 s aim for a full fresh DFFHQNx1 on 8 processes is missed by 2-12% |
 
 ## Known gaps (measured)
+- min_pulse_width is measured with the data pin rising across the pulse only (mpw.tcl); DFFHQNx1's
+  low pulse at 5-10 ps slews is 20.58 ps that way and 26.37 ps with D falling (issue 16), so the
+  written value and the morning answer's `min_pulse_width low` can be optimistic. The answer says
+  so in its `Held:` line ("D rising across the pulse"); at 20 ps its fresh low pulse is 24.80 ps
+  against the shipped 28.10 ps (the worst of the kit's `when` groups).
 - Schematic view (`set_corner -view schematic`: the kit's .cdl netlists, no parasitics) against the
   shipped tables misses the specification's 25% median for plain netlists
   (tests/timing_schematic.test, in `make test-gaps`, not in the landing suite, which proves its
