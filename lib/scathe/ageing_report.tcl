@@ -143,7 +143,7 @@ proc scathe::ageing_report::shipped {cell arcs slew load} {
     set h [scathe::corner::header]
     set ts [scathe::liberty::time_scale $h]
     set x1 [expr {$slew / $ts}]
-    set x2 [expr {[dict get $arcs clock] ne "" ? $load / [scathe::liberty::cap_scale $h] : ""}]
+    set x2 [expr {$load / [scathe::liberty::cap_scale $h]}]
     set full [scathe::netlist::cell_name $cell $flavour]
     set out {}
     foreach {k tables} {clock {cell_rise clock_rise cell_fall clock_fall} setup {rise_constraint setup_rise fall_constraint setup_fall}
@@ -173,9 +173,9 @@ proc scathe::ageing_report::shipped_groups {path full pin related tt} {
     return [lmap c $all {lindex $c 1}]
 }
 
-# X rounded to a multiple of RES (both s), in ps with two decimals.
-proc scathe::ageing_report::ps {x res} {
-    return [format %.2f [expr {round($x / $res) * $res * 1e12}]]
+# X rounded to a multiple of RES (both s): a value as far as its search or display step knows it.
+proc scathe::ageing_report::snap {x res} {
+    return [expr {round($x / $res) * $res}]
 }
 
 # One aligned block of columns. COLS: list of {head key res}; ROWS: list of {label dVth_mV values
@@ -192,13 +192,13 @@ proc scathe::ageing_report::block {cols rows fresh} {
                 continue
             }
             set x [dict get $v $key]
-            lappend line [ps $x $res]
+            lappend line [format %.2f [expr {[snap $x $res] * 1e12}]]
             if {$kind ne "aged" || ![dict exists $fresh $key]} {
                 lappend line - -
                 continue
             }
             set x0 [dict get $fresh $key]
-            set dx [expr {round($x / $res) * $res - round($x0 / $res) * $res}]
+            set dx [expr {[snap $x $res] - [snap $x0 $res]}]
             lappend line [format %+.2f [expr {$dx * 1e12}]]
             # A change in % of a value under 5 ps (a setup or hold near zero) says nothing: ps only.
             if {abs($x0) < 5e-12} {

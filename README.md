@@ -227,7 +227,7 @@ write_liberty -fitted      ;# build/lib/scathe_asap7_SEQ_R_TT_dvt30mV_dc_0p66V_f
 ```
 Every output says `fitted` and names the training grid; outside the training box it refuses
 unless `-extrapolate` (then `extrapolated` with the distance). `verify_fit -tables` (`make
-fit-report`) proves the tables against direct `char_timing` runs at held-out points
+fit-report`) compares the tables with direct `char_timing` runs at held-out points
 (`reports/fit_R_TT.md`, 2026-12-16, made with the card as shipped and not regenerated since the card translation; DFFHQNx1/DHLx2/ICGx2 on the 3x3 sample grid at the four
 held-out points: clk-to-Q delay worst 0.50%, setup worst 4.82% relative and 0.45 ps where the
 value is under 5 ps, hold 3.42%, Qcrit of every entry 0.46%). The one setup point past the
