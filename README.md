@@ -27,8 +27,8 @@ Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INV
 ngspice decks). Progress goes to stderr (a line per batch of decks, a line per Qcrit bisection
 step, from the first second); the answer goes to stdout (below) and to
 build/reports/morning_DFFHQNx1_R_TT.md.
-`make test` took 36.4 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
-reports/ci_2core.txt, 2026-12-17, commit 36cb8e0: two test files side by side, 282 passed, 2 skipped;
+`make test` took 35.2 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
+reports/ci_2core.txt, 2026-12-17, commit 937272a: two test files side by side, 282 passed, 2 skipped;
 the same suite on d84a42f took 56.5 min with one file after another).
 ```
 Scathe default example (ngspice-45)
