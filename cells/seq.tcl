@@ -58,7 +58,7 @@ define_arc SDFHx1 -from CLK -to SI -timing_type setup_rising -side {SE 1}
 define_arc SDFHx1 -from CLK -to SI -timing_type hold_rising -side {SE 1}
 define_arc SDFHx1 -from CLK -to SE -timing_type setup_rising
 define_arc SDFHx1 -from CLK -to SE -timing_type hold_rising
-define_arc SDFHx1 -from CLK -to CLK -timing_type min_pulse_width -side {SE 0 SI 0}
+define_arc SDFHx1 -from CLK -to CLK -timing_type min_pulse_width
 
 # --- DFFASRHQNx1: rising-edge flop with active-low async RESETN/SETN (kit's stand-in for ASYNC_DFFHx1)
 # Output is QN, so RESETN low drives QN high (Liberty 'preset' of IQN) and SETN low drives QN low ('clear').

@@ -154,7 +154,7 @@ test report-arcs-2 {what is held is stated: SE of the scan flop, SETN/RESETN of 
     list [scathe::ageing_report::held_text SDFHx1 [scathe::ageing_report::arcs SDFHx1 D]] \
          [scathe::ageing_report::held_text DFFASRHQNx1 [scathe::ageing_report::arcs DFFASRHQNx1 D]] \
          [scathe::ageing_report::held_text ICGx2 [scathe::ageing_report::arcs ICGx2 ENA]]
-} -result {{clock-to-output: SE=0, SI=0; setup: SE=0, worst over SI at 0 and 1; hold: SE=0, worst over SI at 0 and 1; min_pulse_width: SE=0, SI=0, D rising across the pulse} {clock-to-output: RESETN=1, SETN=1; setup: RESETN=1, SETN=1; hold: RESETN=1, SETN=1; min_pulse_width: RESETN=1, SETN=1, D rising across the pulse} {clock-to-output: ENA=1, SE=0; setup: SE=0; hold: SE=0}}
+} -result {{clock-to-output: SE=0, SI=0; setup: SE=0, worst over SI at 0 and 1; hold: SE=0, worst over SI at 0 and 1; min_pulse_width: worst over SE, D, SI at 0 and 1 during the pulse} {clock-to-output: RESETN=1, SETN=1; setup: RESETN=1, SETN=1; hold: RESETN=1, SETN=1; min_pulse_width: RESETN=1, SETN=1, worst over D at 0 and 1 during the pulse} {clock-to-output: ENA=1, SE=0; setup: SE=0; hold: SE=0}}
 
 test report-arcs-3 {a cell without a setup arc on the pin asked for is a user error naming it} -body {
     list [catch {scathe::ageing_report::arcs SDFHx1 CLK} m] $m

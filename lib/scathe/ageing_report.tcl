@@ -68,8 +68,9 @@ proc scathe::ageing_report::held_text {cell arcs} {
             if {[llength $free]} { lappend parts "worst over [join $free {, }] at 0 and 1" }
         }
         if {$k eq "mpw"} {
-            set clk [dict get [scathe::seqdeck::clocking $cell] clock]
-            lappend parts "[scathe::seqdelay::data_pin $cell $clk [dict get $a side]] rising across the pulse"
+            set free {}
+            foreach c [scathe::mpw::conditions $cell $a] { foreach p [dict keys [dict get $c levels]] { if {$p ni $free} { lappend free $p } } }
+            lappend parts "worst over [join $free {, }] at 0 and 1 during the pulse"
         }
         if {![llength $parts]} { set parts [list "no other input"] }
         lappend out "$what: [join $parts {, }]"

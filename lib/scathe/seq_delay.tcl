@@ -81,7 +81,10 @@ proc scathe::seqdelay::clock_deck {cell side slew load} {
 # stores data 1 (or the level that leaves the output low), then PRE falls (output rises, the
 # 'preset' arc of the output pin), is released, then CLR falls (output falls, the 'clear' arc).
 # rise_pin / fall_pin: the async pins whose falling edge makes the output rise / fall.
-proc scathe::seqdelay::async_deck {cell rise_pin fall_pin side slew load} {
+# cond: the clock's level during the async edges (it returns to its idle level after H, or stays
+# at the level its capturing edge left) and the data level then (the data pin moves to it 1.5H
+# after the capturing edge, half a phase before the first async edge).
+proc scathe::seqdelay::async_deck {cell rise_pin fall_pin side slew load cond} {
     set ck [scathe::seqdeck::clocking $cell]
     set clk [dict get $ck clock]
     set act [dict get $ck active]
@@ -92,14 +95,17 @@ proc scathe::seqdelay::async_deck {cell rise_pin fall_pin side slew load} {
     set lv [dict merge $side $busy [dict create $dpin 0]]
     set dl [expr {[scathe::seqdeck::captured_output $cell $lv] ? 1 : 0}]
     set t0 $H
-    set drives [dict create $clk [list pwl [expr {$act eq "rise" ? 0 : 1}] [list $t0 $act [expr {$t0 + $H}] [scathe::seqdeck::other $act]] $slew]]
-    dict set drives $dpin [list const $dl]
+    set cedges [list $t0 $act]
+    if {[dict get $cond $clk] != [scathe::seqdeck::level_after $act]} { lappend cedges [expr {$t0 + $H}] [scathe::seqdeck::other $act] }
+    set drives [dict create $clk [list pwl [expr {$act eq "rise" ? 0 : 1}] $cedges $slew]]
+    set dc [dict get $cond $dpin]
+    dict set drives $dpin [expr {$dc == $dl ? [list const $dl] : [list pwl $dl [list [expr {$t0 + 1.5 * $H}] [expr {$dc ? "rise" : "fall"}]] $slew]}]
     set tr [expr {$t0 + 2 * $H}]
     set tf [expr {$t0 + 4 * $H}]
     dict set drives $rise_pin [list pwl 1 [list $tr fall [expr {$tr + $H}] rise] $slew]
     dict set drives $fall_pin [list pwl 1 [list $tf fall [expr {$tf + $H}] rise] $slew]
     dict for {p l} $side { if {$p ni [list $rise_pin $fall_pin]} { dict set drives $p [list const $l] } }
-    set v [scathe::seqdeck::common $cell [format "seq_async %s %s/%s->out slew %gps load %gfF" $cell $rise_pin $fall_pin [expr {$slew*1e12}] [expr {$load*1e15}]]]
+    set v [scathe::seqdeck::common $cell [format "seq_async %s %s/%s->out slew %gps load %gfF {%s}" $cell $rise_pin $fall_pin [expr {$slew*1e12}] [expr {$load*1e15}] $cond]]
     dict set v OPTIONS [scathe::seqdeck::options]
     dict set v SOURCES [scathe::seqdeck::sources $cell $drives]
     dict set v LOAD [format %.6g $load]
@@ -108,6 +114,16 @@ proc scathe::seqdelay::async_deck {cell rise_pin fall_pin side slew load} {
     set v [fill_measures $v [scathe::seqdeck::node $cell $rise_pin] fall [expr {$tr - 0.5 * $H}] \
         [scathe::seqdeck::node $cell $fall_pin] fall [expr {$tf - 0.5 * $H}]]
     return [scathe::deck::fill seq_delay $v]
+}
+
+# Conditions of the asynchronous arcs: the clock's and the data pin's levels during the async
+# edges, all four. A preset or clear arc without `when` must hold at each; measured on
+# DFFASRHQNx1 at 10 ps / 0.72 fF (2026-12-17): RESETN->QN cell_rise 50.6 ps with the clock low,
+# 64.4 ps with it high.
+proc scathe::seqdelay::async_conditions {cell rise_pin fall_pin side} {
+    set clk [dict get [scathe::seqdeck::clocking $cell] clock]
+    set dpin [data_pin $cell $clk [dict merge $side [list $rise_pin 1 $fall_pin 1]]]
+    return [scathe::pincap::combos [list $clk $dpin]]
 }
 
 proc scathe::seqdelay::values {m} { return [scathe::comb::values $m] }
@@ -121,10 +137,30 @@ proc scathe::seqdelay::measure_clock {cell side points} {
     return $out
 }
 
+# measure_async CELL RISE_PIN FALL_PIN SIDE POINTS -> list of value dicts (s), one per point: each
+# value the largest over async_conditions (the worst condition is logged per point).
 proc scathe::seqdelay::measure_async {cell rise_pin fall_pin side points} {
+    set conds [async_conditions $cell $rise_pin $fall_pin $side]
     set decks {}
-    foreach p $points { lassign $p s l; lappend decks [async_deck $cell $rise_pin $fall_pin $side $s $l] }
+    foreach p $points { lassign $p s l; foreach c $conds { lappend decks [async_deck $cell $rise_pin $fall_pin $side $s $l $c] } }
+    set res [lmap m [scathe::run::batch $decks "async->out $cell"] { values $m }]
     set out {}
-    foreach m [scathe::run::batch $decks "async->out $cell"] { lappend out [values $m] }
+    set n [llength $conds]
+    foreach p $points {
+        set group [lrange $res 0 [expr {$n - 1}]]
+        set res [lrange $res $n end]
+        set worst {}
+        foreach k [dict keys [lindex $group 0]] {
+            set vals [lmap g $group { dict get $g $k }]
+            set i [lindex [lsort -real -decreasing -indices $vals] 0]
+            dict set worst $k [lindex $vals $i]
+            if {$k in {cell_rise cell_fall}} {
+                scathe::log::msg [format "%s %s->out %s at %g ps / %g fF: worst {%s} %.2f ps, least %.2f ps" $cell \
+                    [expr {$k eq "cell_rise" ? $rise_pin : $fall_pin}] $k [expr {[lindex $p 0]*1e12}] [expr {[lindex $p 1]*1e15}] \
+                    [lindex $conds $i] [expr {[lindex $vals $i]*1e12}] [expr {[tcl::mathfunc::min {*}$vals]*1e12}]]
+            }
+        }
+        lappend out $worst
+    }
     return $out
 }
