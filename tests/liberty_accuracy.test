@@ -17,6 +17,40 @@ test acc-interp-1 {reference lookup: exact on grid points, bilinear between them
          [scathe::accuracy::interp {index_1 {5 10} values {{4 8}}} 7.5]
 } -result {10.0 60.0 30.0 6.0}
 
+# Pairing (issue 16): an unconditional arc of ours against the largest of the reference's groups
+# for that arc at each point; a conditional one against the group with the same `when`. The two
+# synthetic groups cross (each is the larger at one point), so a reference taken from one group,
+# or the smaller, is wrong at one of the two points; both orders of the groups.
+proc acc_groups {order} {
+    set g(a) {timing () { related_pin : "CLK"; timing_type : min_pulse_width; when : "D"; fall_constraint (t) { index_1 ("10, 20"); values ("1, 5"); } }}
+    set g(b) {timing () { related_pin : "CLK"; timing_type : min_pulse_width; when : "!D"; fall_constraint (t) { index_1 ("10, 20"); values ("4, 2"); } }}
+    set text "library (x) \{ cell (C) \{ pin (CLK) \{ "
+    foreach k $order { append text $g($k) " " }
+    append text "\} \} \}"
+    set f [file join [scathe::env::cache_dir] acc_when_[join $order ""].lib]
+    set h [open $f w]; puts $h $text; close $h
+    return $f
+}
+test acc-when-1 {unconditional arc: reference = the largest of the reference's groups at each point (crossing groups, both orders); with a when: that group only} -body {
+    set out {}
+    foreach order {{a b} {b a}} {
+        set f [acc_groups $order]
+        set all [scathe::accuracy::ref_groups $f C CLK CLK min_pulse_width ""]
+        lappend out [llength $all] [scathe::accuracy::ref_value $all fall_constraint 10] [scathe::accuracy::ref_value $all fall_constraint 20]
+        set nd [scathe::accuracy::ref_groups $f C CLK CLK min_pulse_width "!D"]
+        lappend out [llength $nd] [scathe::accuracy::ref_value $nd fall_constraint 10] [scathe::accuracy::ref_value $nd fall_constraint 20]
+    }
+    set out
+} -result {2 4.0 5.0 1 4.0 2.0 2 4.0 5.0 1 4.0 2.0}
+
+test acc-when-2 {DFFHQNx1 CLK min_pulse_width low pulse in the shipped library: our unconditional arc is compared with the larger of its D and !D groups} -body {
+    set path [scathe::libwriter::shipped_path SEQ R TT]
+    set all [scathe::accuracy::ref_groups $path DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width ""]
+    set each [lmap w {D !D} { scathe::accuracy::ref_value [scathe::accuracy::ref_groups $path DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width $w] fall_constraint 10 }]
+    list [llength $all] [expr {[scathe::accuracy::ref_value $all fall_constraint 10] == [tcl::mathfunc::max {*}$each]}] \
+        [expr {[lindex $each 0] != [lindex $each 1]}]
+} -result {2 1 1}
+
 test acc-mode-1 {a constraint whose reference is under 5 ps in magnitude is compared in ps; larger ones and delays relatively} -body {
     set out {}
     foreach {type ours ref} {setup 6.0 3.0 hold -1.0 -4.9 setup 22.0 20.0 cell_rise 3.3 3.0} {

@@ -134,9 +134,9 @@ proc scathe::ageing_report::pulse_width {cell arc slew} {
 # The kit's shipped value (s) of each quantity at the same point, for scale (never written into a
 # model): the table of the same pin, related pin and timing_type in the shipped Liberty of the
 # current flavour and corner, bilinear at (SLEW, LOAD) for the clock arc and (SLEW, SLEW) for
-# constraints. Where the shipped library holds several `when` groups and no unconditional one, the
-# worst (largest) of them, as our constraints are the worst over the other inputs. A key is
-# missing where the shipped library has no such table.
+# constraints: the largest over the arc's groups, `when` and unconditional (accuracy::ref_value),
+# as our arcs are the worst over the other inputs. A key is missing where the shipped library has
+# no such table.
 proc scathe::ageing_report::shipped {cell arcs slew load} {
     set flavour [scathe::corner::get flavour]
     set corner [scathe::corner::get corner]
@@ -151,27 +151,13 @@ proc scathe::ageing_report::shipped {cell arcs slew load} {
                          hold {rise_constraint hold_rise fall_constraint hold_fall} mpw {rise_constraint mpw_rise fall_constraint mpw_fall}} {
         set a [dict get $arcs $k]
         if {$a eq ""} continue
-        set groups [shipped_groups $path $full [dict get $a to] [dict get $a from] [dict get $a timing_type]]
+        set groups [scathe::accuracy::ref_groups $path $full [dict get $a to] [dict get $a from] [dict get $a timing_type] ""]
         foreach {tname key} $tables {
-            set vals {}
-            foreach tg $groups {
-                set ref [scathe::accuracy::ref_values $tg $tname]
-                if {$ref eq ""} continue
-                lappend vals [expr {[scathe::accuracy::interp $ref $x1 [expr {$k eq "clock" ? $x2 : $x1}]] * $ts}]
-            }
-            if {[llength $vals]} { dict set out $key [tcl::mathfunc::max {*}$vals] }
+            set v [scathe::accuracy::ref_value $groups $tname $x1 [expr {$k eq "clock" ? $x2 : $x1}]]
+            if {$v ne ""} { dict set out $key [expr {$v * $ts}] }
         }
     }
     return $out
-}
-
-# Timing groups of the shipped library for PIN related to RELATED with timing type TT: the
-# unconditional one when there is one, else every `when` group.
-proc scathe::ageing_report::shipped_groups {path full pin related tt} {
-    set all [scathe::liberty::timing_groups $path $full $pin $related $tt]
-    set plain [lsearch -all -inline -index 0 -exact $all ""]
-    if {[llength $plain]} { return [list [lindex $plain 0 1]] }
-    return [lmap c $all {lindex $c 1}]
 }
 
 # X rounded to a multiple of RES (both s): a value as far as its search or display step knows it.
@@ -282,7 +268,7 @@ proc scathe::ageing_report::text {cell pin slew load arcs rows shipped q} {
     set corner [scathe::corner::get corner]
     set lib [file tail [scathe::libwriter::shipped_path [scathe::libwriter::group_of $cell $flavour $corner] $flavour $corner]]
     append out "  shipped: the kit's Liberty ($lib) at the same point, for scale; not a Scathe run;\n"
-    append out "  the worst of its `when` groups where it has no unconditional one; none: no such table\n"
+    append out "  the worst (largest) of its groups for the arc, `when` and unconditional; none: no such table\n"
     append out "  rise/fall: $qo rising/falling for clock-to-output (Liberty cell_rise/cell_fall), $pin rising/falling for setup and hold;\n"
     append out "  high/low: the clock pulse; dVth: the shift applied; DC/AC: stress ratio 1/0.5\n"
     append out "  d ps, d%: change from fresh; -: no change to show (the fresh and shipped rows; a % of a value under 5 ps)\n"

@@ -31,14 +31,29 @@ proc scathe::accuracy::is_constraint {type} {
     return [expr {$type in $constraint_types}]
 }
 
-# Reference timing group: same pin, related_pin and timing_type; the one with our `when` if we
-# have one, else the unconditional one, else the first.
-proc scathe::accuracy::ref_group {path cell pin related timing_type when} {
-    set cands [scathe::liberty::timing_groups $path $cell $pin $related $timing_type]
-    foreach want [list $when ""] {
-        foreach c $cands { if {[lindex $c 0] eq $want} { return [lindex $c 1] } }
+# Reference timing groups of one arc (same pin, related_pin and timing_type): for an arc of ours
+# with a `when`, the reference's groups with the same `when`; for an unconditional one, every group
+# of the arc, its `when` groups and its unconditional one: ours holds whatever the other inputs do,
+# so its reference is their worst (ref_value: the largest), not the first `when` group (which
+# hid a min_pulse_width taken under one data level, issue 16). {} when the reference has none.
+proc scathe::accuracy::ref_groups {path cell pin related timing_type when} {
+    set out {}
+    foreach c [scathe::liberty::timing_groups $path $cell $pin $related $timing_type] {
+        if {$when eq "" || [lindex $c 0] eq $when} { lappend out [lindex $c 1] }
     }
-    return [lindex $cands 0 1]
+    return $out
+}
+
+# Reference value of table TABLE at (X1, X2) over GROUPS: the largest of the groups' interpolated
+# values (delays, transitions and constraints: the largest is the worst); "" when no group has it.
+proc scathe::accuracy::ref_value {groups table x1 {x2 ""}} {
+    set vals {}
+    foreach g $groups {
+        set ref [ref_values $g $table]
+        if {$ref ne ""} { lappend vals [interp $ref $x1 $x2] }
+    }
+    if {![llength $vals]} { return "" }
+    return [tcl::mathfunc::max {*}$vals]
 }
 
 proc scathe::accuracy::ref_values {tg table} {
@@ -99,27 +114,26 @@ proc scathe::accuracy::compare_table {t} {
         set rel [dict get $tg related_pin]
         set tt [dict get $tg timing_type]
         set when [expr {[dict exists $tg when] ? [dict get $tg when] : ""}]
-        set rg [ref_group $path $full $pin $rel $tt $when]
-        if {$rg eq ""} continue
+        set rgs [ref_groups $path $full $pin $rel $tt $when]
+        if {![llength $rgs]} continue
         dict for {tname tb} [dict get $tg tables] {
-            set ref [ref_values $rg $tname]
-            if {$ref eq ""} continue
+            if {![llength [lsearch -all -inline -not -exact [lmap g $rgs {ref_values $g $tname}] ""]]} continue
             set type [arc_type $tt $tname]
             set tpls [scathe::libwriter::templates $group $flavour $corner]
             set tpl [dict get $tpls [scathe::libwriter::resolve_template [dict get $tb template] $tpls $flavour $corner]]
             set i1 [expr {[dict exists $tb index_1] ? [dict get $tb index_1] : [dict get $tpl index_1]}]
             set vals [dict get $tb values]
-            if {![dict exists $ref index_2]} {
+            if {![dict exists $tb index_2] && ![dict exists $tpl index_2]} {
                 if {[llength $vals] == 1} { set vals [lindex $vals 0] }
                 foreach x $i1 v $vals {
-                    lappend out [point $cell $pin $rel $tt $tname $type $v [interp $ref $x]]
+                    lappend out [point $cell $pin $rel $tt $tname $type $v [ref_value $rgs $tname $x]]
                 }
                 continue
             }
             set i2 [expr {[dict exists $tb index_2] ? [dict get $tb index_2] : [dict get $tpl index_2]}]
             foreach x $i1 row $vals {
                 foreach y $i2 v $row {
-                    lappend out [point $cell $pin $rel $tt $tname $type $v [interp $ref $x $y]]
+                    lappend out [point $cell $pin $rel $tt $tname $type $v [ref_value $rgs $tname $x $y]]
                 }
             }
         }
