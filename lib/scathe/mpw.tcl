@@ -208,6 +208,14 @@ proc scathe::mpw::tables {cell arc slews g} {
 # (rise: high, fall: low) and each clock slew (s), pulses outer, to RESOLUTION: the largest over
 # the arc's conditions (the worst one is logged with the spread).
 proc scathe::mpw::solve {cell arc pulses slews resolution} {
+    lassign [solve_each $cell $arc $pulses $slews $resolution] searches x
+    return [worst $searches $x [llength [conditions $cell $arc]]]
+}
+
+# solve_each CELL ARC PULSES SLEWS RESOLUTION -> {searches values}: every condition's narrowest
+# passing pulse (s), pulses outer, then slews, then conditions (mpw::conditions order), with the
+# search dicts (their `cond` names the condition).
+proc scathe::mpw::solve_each {cell arc pulses slews resolution} {
     set conds [conditions $cell $arc]
     set searches {}
     foreach p $pulses { foreach s $slews { foreach c $conds { lappend searches [plan $cell $arc $p $s $c] } } }
@@ -237,7 +245,7 @@ proc scathe::mpw::solve {cell arc pulses slews resolution} {
         set found [scathe::search::bisect [dict values $open] scathe::mpw::deck scathe::constraint::judge $resolution $label]
         foreach {i -} $open r $found { lset x $i [dict get $r x] }
     }
-    return [worst $searches $x [llength $conds]]
+    return [list $searches $x]
 }
 
 # The largest width of each run of N condition values (searches in plan order), logged with

@@ -141,14 +141,8 @@ proc scathe::seqdelay::measure_clock {cell side points} {
 # value the largest over async_conditions (the worst condition is logged per point).
 proc scathe::seqdelay::measure_async {cell rise_pin fall_pin side points} {
     set conds [async_conditions $cell $rise_pin $fall_pin $side]
-    set decks {}
-    foreach p $points { lassign $p s l; foreach c $conds { lappend decks [async_deck $cell $rise_pin $fall_pin $side $s $l $c] } }
-    set res [lmap m [scathe::run::batch $decks "async->out $cell"] { values $m }]
     set out {}
-    set n [llength $conds]
-    foreach p $points {
-        set group [lrange $res 0 [expr {$n - 1}]]
-        set res [lrange $res $n end]
+    foreach p $points group [async_each $cell $rise_pin $fall_pin $side $points] {
         set worst {}
         foreach k [dict keys [lindex $group 0]] {
             set vals [lmap g $group { dict get $g $k }]
@@ -161,6 +155,22 @@ proc scathe::seqdelay::measure_async {cell rise_pin fall_pin side points} {
             }
         }
         lappend out $worst
+    }
+    return $out
+}
+
+# async_each CELL RISE_PIN FALL_PIN SIDE POINTS -> per point, the list of value dicts (s) of every
+# condition (async_conditions order).
+proc scathe::seqdelay::async_each {cell rise_pin fall_pin side points} {
+    set conds [async_conditions $cell $rise_pin $fall_pin $side]
+    set decks {}
+    foreach p $points { lassign $p s l; foreach c $conds { lappend decks [async_deck $cell $rise_pin $fall_pin $side $s $l $c] } }
+    set res [lmap m [scathe::run::batch $decks "async->out $cell"] { values $m }]
+    set out {}
+    set n [llength $conds]
+    foreach p $points {
+        lappend out [lrange $res 0 [expr {$n - 1}]]
+        set res [lrange $res $n end]
     }
     return $out
 }
