@@ -32,6 +32,7 @@ if {[info exists ::env(SCATHE_CI_KEEP)] && $::env(SCATHE_CI_KEEP)} {
 }
 load_cells seq
 load_cells comb
+source [file join $::T(root) tests cases entry_checks.tcl]
 testConstraint sta [expr {[auto_execok sta] ne ""}]
 testConstraint yosys [expr {[auto_execok yosys] ne ""}]
 
@@ -271,5 +272,35 @@ test ci-aged-1 {41 mV DC DFFHQNx1: clk-to-Q (cell_rise, cell_fall) larger than f
     }
     list $n $bad
 } -result {{clk_to_q 18 setup 12} {}}
+
+# ---- every entry type against decks written by hand (issue 16, docs/CHECKS.md) ----------------
+# Rows and tolerances: tests/cases/entry_checks.tcl (rows sample); the entry types these cells
+# lack are checked in tests/checks_entries.test. The `best` mutation takes the least condition's
+# value from Scathe's own per-condition runs, which the characterisation above already made
+# (cache hits).
+proc fresh_seq_lib {} { return [lsearch -inline [seq_libs] *_fresh_*] }
+
+test ci-entries-1 {every claim of the sample rows (fresh SEQ library) holds against the hand-written decks (claims printed)} -body {
+    need_char
+    set bad {}
+    foreach row [entries::rows sample] {
+        foreach cl [entries::check_row [fresh_seq_lib] $row] {
+            puts [format "entry %-18s %-32s written %-10s independent %s %s" [dict get $row id] [lindex $cl 0] [lindex $cl 1] [lindex $cl 2] [expr {[lindex $cl 3] ? "ok" : "FAILS"}]]
+            if {![lindex $cl 3]} { lappend bad "[dict get $row id] [lindex $cl 0]" }
+        }
+    }
+    set bad
+} -result {}
+
+test ci-entries-mut-1 {each of the four mutations of every sample entry is caught on value by its check, or does not apply (listed with its reason)} -body {
+    need_char
+    set bad {}
+    foreach r [entries::mutation_run [fresh_seq_lib] [entries::rows sample] [file join $::CI(root) mutants]] {
+        lassign $r id t kind status detail
+        puts [format "mutation %-18s %-18s %-8s %-7s %s" $id $t $kind $status $detail]
+        if {$status in {missed error}} { lappend bad "$id $t $kind $status" }
+    }
+    set bad
+} -result {}
 
 cleanupTests
