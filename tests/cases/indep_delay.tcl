@@ -117,11 +117,31 @@ proc indep::dly::timeline {spec G} {
             dict set src $rel [indep::pwl [expr {$a eq "rise" ? 0 : 1}] $edges $slew]
             set clk [dict get [scathe::cells::get $cell] clock]
             if {$clk eq "" || $clk eq $rel} { error "indep: $cell has no clock pin to set the state before its $type arc" }
-            set ck {}
-            foreach k {1 4 7 10} { lappend ck [expr {$k * $G}] rise [expr {($k + 1) * $G}] fall }
-            dict set src $clk [indep::pwl 0 $ck $slew]
-            foreach p [free_inputs $cell $rel $levels] {
-                if {$p ne $clk} { dict set src $p [indep::pwl 0 [list [expr {6.5 * $G}] rise] $slew] }
+            if {![dict exists $levels $clk]} {
+                set ck {}
+                foreach k {1 4 7 10} { lappend ck [expr {$k * $G}] rise [expr {($k + 1) * $G}] fall }
+                dict set src $clk [indep::pwl 0 $ck $slew]
+                foreach p [free_inputs $cell $rel $levels] {
+                    if {$p ne $clk} { dict set src $p [indep::pwl 0 [list [expr {6.5 * $G}] rise] $slew] }
+                }
+            } else {
+                # LEVELS name the clock's (and data's) level during the assertions: the clock
+                # rises at G and 7G (capturing data 0, then 1) and stays high through the next
+                # assertion (falling at 6.5G and 12.5G) or falls G after rising; each data input
+                # given a level moves to it 1.5G after the capture and back before the next one.
+                set hi [dict get $levels $clk]
+                set ck [list $G rise [expr {($hi ? 6.5 : 2) * $G}] fall [expr {7 * $G}] rise [expr {($hi ? 12.5 : 8) * $G}] fall]
+                dict set src $clk [indep::pwl 0 $ck $slew]
+                foreach p [dict get [scathe::cells::get $cell] inputs] {
+                    if {$p eq $clk || $p eq $rel} continue
+                    if {![dict exists $levels $p]} {
+                        dict set src $p [indep::pwl 0 [list [expr {6.5 * $G}] rise] $slew]
+                        continue
+                    }
+                    set l [dict get $levels $p]
+                    set e [expr {$l ? [list [expr {2.5 * $G}] rise] : [list [expr {6.5 * $G}] rise [expr {8.5 * $G}] fall]}]
+                    dict set src $p [indep::pwl 0 $e $slew]
+                }
             }
             set from [expr {3 * $G}]
             set stop [expr {13 * $G}]
