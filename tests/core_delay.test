@@ -53,4 +53,22 @@ test delay-age-1 {ageing the p-devices slows the INVx1 output rise and barely to
          [expr {[relerr [dict get $a cell_fall] [dict get $f cell_fall]] < 0.03}]
 } -result {1 1}
 
+# Reference: Liberty's definition of slew_derate_from_library (a table transition times the derate
+# is the time between the slew thresholds); with a derate of 0.5 a measured 10 ps is written 20 ps.
+test delay-derate-1 {transitions are the measured time divided by the header's slew_derate_from_library (derate 0.5 and 1), delays unchanged} -setup {
+    reset_scathe
+    rename scathe::comb::thresholds saved_thresholds
+    proc scathe::comb::thresholds {} { return [dict replace [saved_thresholds] derate $::derate] }
+} -cleanup {
+    rename scathe::comb::thresholds {}
+    rename saved_thresholds scathe::comb::thresholds
+} -body {
+    set m {cell_rise 30e-12 cell_fall 40e-12 rise_transition 10e-12 fall_transition 12e-12}
+    set out {}
+    foreach ::derate {0.5 1.0} {
+        lappend out [dict map {k v} [scathe::comb::values $m] {format %.4g [expr {$v * 1e12}]}]
+    }
+    set out
+} -result {{cell_rise 30 cell_fall 40 rise_transition 20 fall_transition 24} {cell_rise 30 cell_fall 40 rise_transition 10 fall_transition 12}}
+
 cleanupTests

@@ -295,7 +295,7 @@ proc scathe::chartiming::run {cell slews loads cslews1 cslews2 grid_name} {
         grid $grid_name \
         criterion [scathe::constraint::criterion_text] \
         constraint_load_fF [fmt [expr {[scathe::constraint::load] / [dict get $g cs]}]] \
-        stimulus "header normalized_driver_waveform; delays at input/output_threshold_pct; slews between slew_lower/upper_threshold_pct x slew_derate_from_library" \
+        stimulus "header normalized_driver_waveform; delays at input/output_threshold_pct; transitions: the time between slew_lower/upper_threshold_pct / slew_derate_from_library" \
         pin_capacitance [scathe::pincap::method_text] \
         area_source [file tail [scathe::env::lef [scathe::corner::get flavour]]] \
         decks_run [expr {$scathe::run::stats(ran) - $st0(ran)}] \

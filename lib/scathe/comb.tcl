@@ -73,13 +73,15 @@ proc scathe::comb::deck {cell from to sense side slew load} {
     return [scathe::deck::fill comb_delay $v]
 }
 
-# Turn one deck's measures into the arc's four values (s). Transitions carry the derate.
+# Turn one deck's measures into the arc's four values (s). A Liberty transition times
+# slew_derate_from_library is the time between the slew thresholds, so the table holds the
+# measured time divided by the derate (1 in the kits' headers here, where both agree).
 proc scathe::comb::values {m} {
     set der [dict get [thresholds] derate]
     return [dict create \
         cell_rise [dict get $m cell_rise] cell_fall [dict get $m cell_fall] \
-        rise_transition [expr {[dict get $m rise_transition] * $der}] \
-        fall_transition [expr {[dict get $m fall_transition] * $der}]]
+        rise_transition [expr {[dict get $m rise_transition] / $der}] \
+        fall_transition [expr {[dict get $m fall_transition] / $der}]]
 }
 
 # measure CELL FROM TO SENSE SIDE POINTS -> list of value dicts, one per {slew load} point.

@@ -166,7 +166,7 @@ proc scathe::pathsim::run_delay {nl tr r cs wires} {
     dict for {key x} $map {
         lassign $key qdir i
         lassign $x a sl net
-        dict lappend out $qdir [list $net [expr {[dict get $m $a] * 1e12}] [expr {[dict get $m $sl] * 1e12 * $der}]]
+        dict lappend out $qdir [list $net [expr {[dict get $m $a] * 1e12}] [expr {[dict get $m $sl] * 1e12 / $der}]]
     }
     return $out
 }
