@@ -29,6 +29,12 @@
 #   A wrong edge thus meets a clock that does not capture at tc (flop, ICG: no output transition,
 #   fail) or a latch that is open after tc (fail at the check time).
 # H grows (x 1.5) until x lies inside the timeline's window, so any separation gives a verdict.
+# Cells: the seven of cells/seq.tcl, their logic written out in cellinfo/logic (another cell is an
+# error: a caller's mistake, not a mutated value).
+# Measured 2026-12-17 (tests/cases/indep_check_compare.tcl all, TT fresh, 10 ps slews, 0.72 fF):
+# on every check of the seven cells under Scathe's worst condition the verdict flips within
+# 0.25 ps of Scathe's 1x1 value (0.5 ps grid), and so on DFFHQNx1, DHLx2 and ICGx2 at 80 ps; every
+# wrong-edge verdict fails. min_pulse_width likewise under Scathe's data condition.
 
 namespace eval indep {}
 namespace eval indep::ck {
