@@ -1,4 +1,4 @@
-# Reference: decks written by hand in tests/cases (indep_delay.tcl, indep_check.tcl), not Scathe's templates or judges, at the points and tolerances of tests/cases/entry_checks.tcl (docs/CHECKS.md); here the entry types the landing sample's cells lack (falling_edge, preset, clear, recovery_rising, removal_rising), characterised afresh on a 1x1 grid (5 ps, 46.08 fF).
+# Reference: decks written by hand in tests/cases (indep_delay.tcl, indep_check.tcl), not Scathe's templates or judges, at the points and tolerances of tests/cases/entry_checks.tcl (docs/CHECKS.md); here the entry types the landing sample's cells lack (falling_edge, preset, clear, recovery_rising, removal_rising), characterised afresh on a 1x1 grid (5 ps; 46.08 fF for DLLx1, 0.72 fF for DFFASRHQNx1), and DFFHQNx1's pulse widths at 10 ps.
 # The sample's entry types are checked in tests/ci_sample.test on its own written library.
 # Each of the four mutations (issue 16) of every entry is applied to a copy of the written
 # Liberty and must be caught by the same check on value; ngspice exits 0 in every check (a
@@ -13,7 +13,9 @@ set ::E(root) [scathe::env::cache_dir]
 set scathe::chartiming::out_root [file join $::E(root) tables]
 set ::E(error) ""
 if {[catch {
-    foreach c {DLLx1 DFFASRHQNx1} { char_timing $c -slews {5ps} -loads {46.08fF} }
+    char_timing DLLx1 -slews {5ps} -loads {46.08fF}
+    char_timing DFFASRHQNx1 -slews {5ps} -loads {0.72fF}
+    char_timing DFFHQNx1 -slews {10ps} -loads {0.72fF}
     write_liberty -tables [file join $::E(root) tables] -out [file join $::E(root) liberty]
     set ::E(lib) [lindex [merge_liberty -in [file join $::E(root) liberty] -out [file join $::E(root) lib]] 0]
 } msg]} { set ::E(error) $msg }

@@ -312,6 +312,7 @@ proc entries::mutate {text row kind target {value ""}} {
             }
         }
         swap_rf {
+            if {$target eq "capacitance"} { return "" }
             set other [partner $target]
             for {set i $first} {$i <= $last} {incr i} {
                 set l [lindex $lines $i]
@@ -377,7 +378,9 @@ proc entries::mutate {text row kind target {value ""}} {
 # rows SET -> list of row dicts. SET sample: groups of the landing sample's fresh SEQ library
 # (tests/ci_sample.test; grid indices 0 3 6: slews 5/40/320 ps, loads 0.72/5.76/46.08 fF);
 # SET extra: the entry types the sample's cells do not have (tests/checks_entries.test, a 1x1
-# grid at 5 ps, 46.08 fF). Points: delays at the largest load, where rise and fall differ most
+# grid at 5 ps; DLLx1 at 46.08 fF, DFFASRHQNx1 at 0.72 fF, where its preset and clear differ
+# most between the clock's levels: the worst and the least condition's transitions are 0.2%
+# apart at 46.08 fF, 11% at 0.72 fF). Points: delays at the largest load, where rise and fall differ most
 # (DFFHQNx1 CLK->QN at 5 ps / 46.08 fF: cell_rise 238 ps, cell_fall 210 ps, transitions 412 and
 # 319 ps); checks at constrained slew 40 ps and related slew 5 ps (DFFHQNx1 setup rise 17.2 ps,
 # fall 11.3 ps; hold rise -9.3 ps, fall 5.5 ps); pulse widths at 5 ps.
@@ -407,10 +410,11 @@ proc entries::rows {set} {
     set async {{SETN 1 RESETN 1 CLK 0 D 0} {SETN 1 RESETN 1 CLK 0 D 1} {SETN 1 RESETN 1 CLK 1 D 0} {SETN 1 RESETN 1 CLK 1 D 1}}
     return [list \
         [row -id falling_edge -kind timing -cell DLLx1 -pin Q -related CLK -x1 5 -x2 46.08 {*}$dly] \
-        [row -id preset -kind timing -cell DFFASRHQNx1 -pin QN -related RESETN -x1 5 -x2 46.08 -conds $async {*}$dly] \
-        [row -id clear -kind timing -cell DFFASRHQNx1 -pin QN -related SETN -x1 5 -x2 46.08 -conds $async {*}$dly] \
+        [row -id preset -kind timing -cell DFFASRHQNx1 -pin QN -related RESETN -x1 5 -x2 0.72 -conds $async {*}$dly] \
+        [row -id clear -kind timing -cell DFFASRHQNx1 -pin QN -related SETN -x1 5 -x2 0.72 -conds $async {*}$dly] \
         [row -id recovery_rising -kind timing -cell DFFASRHQNx1 -pin RESETN -related CLK -k 0 -x1 5 -x2 5 -conds {{SETN 1 D 1}} {*}$chk] \
-        [row -id removal_rising -kind timing -cell DFFASRHQNx1 -pin RESETN -related CLK -k 1 -x1 5 -x2 5 -conds {{SETN 1 D 1}} {*}$chk]]
+        [row -id removal_rising -kind timing -cell DFFASRHQNx1 -pin RESETN -related CLK -k 1 -x1 5 -x2 5 -conds {{SETN 1 D 1}} {*}$chk] \
+        [row -id min_pulse_width_10ps -kind timing -cell DFFHQNx1 -pin CLK -related CLK -x1 10 -conds {{D 0} {D 1}} {*}$chk]]
 }
 
 # The best (least) condition's value of TABLE at ROW's point, in Liberty units, for the `best`
@@ -438,8 +442,10 @@ proc entries::best_value {lib row table} {
         return [format %.4f [expr {[tcl::mathfunc::min {*}$xs] * 1e12}]]
     }
     if {$tt in {preset clear}} {
-        set rp [dict get [lsearch -inline -index 1 [lmap a [scathe::cells::arcs $cell] {list $a [dict get $a timing_type]}] preset] 0 from]
-        set fp [dict get [lsearch -inline -index 1 [lmap a [scathe::cells::arcs $cell] {list $a [dict get $a timing_type]}] clear] 0 from]
+        foreach a [scathe::cells::arcs $cell] {
+            if {[dict get $a timing_type] eq "preset"} { set rp [dict get $a from] }
+            if {[dict get $a timing_type] eq "clear"} { set fp [dict get $a from] }
+        }
         set each [lindex [scathe::seqdelay::async_each $cell $rp $fp {} [list [list [expr {[dict get $row x1] * 1e-12}] [expr {[dict get $row x2] * 1e-15}]]]] 0]
         return [format %.4f [expr {[tcl::mathfunc::min {*}[lmap e $each {dict get $e $table}]] * 1e12}]]
     }
@@ -475,7 +481,8 @@ proc entries::mutation_run {lib rows dir} {
                 }
                 set m [mutate $text $row $kind $t $value]
                 if {$m eq ""} {
-                    lappend out [list [dict get $row id] $t $kind na "no timing sense and no related clock edge to swap"]
+                    lappend out [list [dict get $row id] $t $kind na [expr {$kind eq "sense" ? "no timing sense and no related clock edge to swap"
+                        : "capacitance is the larger of rise and fall: exchanging them leaves it unchanged"}]]
                     continue
                 }
                 set f [file join $dir [dict get $row id]_${t}_$kind.lib]
@@ -484,8 +491,19 @@ proc entries::mutation_run {lib rows dir} {
                     lappend out [list [dict get $row id] $t $kind error $claims]
                     continue
                 }
+                # The entry's own claim; for a swapped sense, any claim of its group: a transition
+                # does not depend on which input edge caused it, so a group whose edge or sense is
+                # swapped is caught by its delay claims.
+                # A group with one direction only (preset, clear, recovery, removal) holds the
+                # swapped entry under its partner's name after swap_rf: that claim is checked.
                 set hit ""
                 foreach cl $claims { if {[lindex [lindex $cl 0] end] eq $t} { set hit $cl } }
+                if {$hit eq "" && $kind eq "swap_rf"} {
+                    foreach cl $claims { if {[lindex [lindex $cl 0] end] eq [partner $t]} { set hit $cl } }
+                }
+                if {$kind eq "sense" && $hit ne "" && [lindex $hit 3]} {
+                    foreach cl $claims { if {![lindex $cl 3]} { set hit $cl; break } }
+                }
                 if {$hit eq ""} {
                     lappend out [list [dict get $row id] $t $kind error "no claim on $t in the mutated file"]
                 } elseif {![lindex $hit 3]} {
