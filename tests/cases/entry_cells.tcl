@@ -16,3 +16,10 @@ define_arc DFFASRHQNx1 -from CLK -to RESETN -timing_type removal_rising -side {S
 define_cell DFFHQNx1 -kind flop -inputs {CLK D} -outputs {QN} -clock CLK -function {QN "IQN"}
 define_state DFFHQNx1 -ff {var1 IQN var2 IQNN clocked_on "CLK" next_state "!D"}
 define_arc DFFHQNx1 -from CLK -to CLK -timing_type min_pulse_width
+
+# SDFHx1's scan-enable checks: a setup and hold that Scathe takes as the worst of two conditions
+# (D 0 SI 1 and D 1 SI 0), for the best-for-worst mutation of a constraint.
+define_cell SDFHx1 -kind flop -inputs {CLK SE D SI} -outputs {QN} -clock CLK -function {QN "IQN"}
+define_state SDFHx1 -ff {var1 IQN var2 IQNN clocked_on "CLK" next_state "(!D * !SE) + (!D * !SI) + (SE * !SI)"}
+define_arc SDFHx1 -from CLK -to SE -timing_type setup_rising
+define_arc SDFHx1 -from CLK -to SE -timing_type hold_rising

@@ -414,12 +414,15 @@ proc entries::rows {set} {
         [row -id clear -kind timing -cell DFFASRHQNx1 -pin QN -related SETN -x1 5 -x2 0.72 -conds $async {*}$dly] \
         [row -id recovery_rising -kind timing -cell DFFASRHQNx1 -pin RESETN -related CLK -k 0 -x1 5 -x2 5 -conds {{SETN 1 D 1}} {*}$chk] \
         [row -id removal_rising -kind timing -cell DFFASRHQNx1 -pin RESETN -related CLK -k 1 -x1 5 -x2 5 -conds {{SETN 1 D 1}} {*}$chk] \
-        [row -id min_pulse_width_10ps -kind timing -cell DFFHQNx1 -pin CLK -related CLK -x1 10 -conds {{D 0} {D 1}} {*}$chk]]
+        [row -id min_pulse_width_10ps -kind timing -cell DFFHQNx1 -pin CLK -related CLK -x1 10 -conds {{D 0} {D 1}} {*}$chk] \
+        [row -id setup_rising_worst -kind timing -cell SDFHx1 -pin SE -related CLK -k 0 -x1 5 -x2 5 -conds {{D 0 SI 1} {D 1 SI 0}} {*}$chk] \
+        [row -id hold_rising_worst -kind timing -cell SDFHx1 -pin SE -related CLK -k 1 -x1 5 -x2 5 -conds {{D 0 SI 1} {D 1 SI 0}} {*}$chk]]
 }
 
 # The best (least) condition's value of TABLE at ROW's point, in Liberty units, for the `best`
 # mutation: what Scathe's own measurement gives under each condition (mpw::solve_each,
-# seqdelay::async_each; the same decks as the characterisation, so taken from the cache), or,
+# constraint::solve of each condition's plan, seqdelay::async_each; the same decks as the
+# characterisation, so mostly taken from the cache), or,
 # for a capacitance, the least of what the written pin group holds (its range, or the smaller of
 # rise and fall). "" where the entry is one measurement with no condition or range to choose from.
 proc entries::best_value {lib row table} {
@@ -439,6 +442,17 @@ proc entries::best_value {lib row table} {
     if {$tt eq "min_pulse_width"} {
         set pulse [expr {$table eq "rise_constraint" ? "rise" : "fall"}]
         lassign [scathe::mpw::solve_each $cell $arc [list $pulse] [list [expr {[dict get $row x1] * 1e-12}]] $scathe::constraint::resolution] - xs
+        return [format %.4f [expr {[tcl::mathfunc::min {*}$xs] * 1e12}]]
+    }
+    if {[regexp {^(setup|hold|recovery|removal)_} $tt]} {
+        set conds [scathe::constraint::conditions $cell $arc]
+        if {[llength $conds] < 2} { return "" }
+        set dir [expr {$table eq "rise_constraint" ? "rise" : "fall"}]
+        set xs {}
+        foreach c $conds {
+            set p [scathe::constraint::plan $cell $arc $dir [expr {[dict get $row x1] * 1e-12}] [expr {[dict get $row x2] * 1e-12}] $c]
+            lappend xs [dict get [lindex [scathe::constraint::solve [list $p] "best condition"] 0] x]
+        }
         return [format %.4f [expr {[tcl::mathfunc::min {*}$xs] * 1e12}]]
     }
     if {$tt in {preset clear}} {
