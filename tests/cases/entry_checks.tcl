@@ -130,55 +130,43 @@ proc entries::bracket {row v verdicts} {
 }
 
 proc entries::check_constraint {tg tt row} {
+    return [bracket_claims $tg $row $tt indep::check_verdicts [list apply {{tt row t x cond} {
+        dict create cell [dict get $row cell] pin [dict get $row pin] related [dict get $row related] \
+            timing_type $tt dir [expr {$t eq "rise_constraint" ? "rise" : "fall"}] levels $cond \
+            cslew [expr {[dict get $row x1] * 1e-12}] rslew [expr {[dict get $row x2] * 1e-12}] x $x \
+            load [scathe::constraint::load]
+    }} $tt $row]]
+}
+
+proc entries::check_mpw {tg row} {
+    return [bracket_claims $tg $row min_pulse_width indep::mpw_verdicts [list apply {{row t w cond} {
+        dict create cell [dict get $row cell] pin [dict get $row pin] pulse [expr {$t eq "rise_constraint" ? "high" : "low"}] \
+            levels $cond slew [expr {[dict get $row x1] * 1e-12}] w $w load [scathe::constraint::load]
+    }} $row]]
+}
+
+# The claims of a check or pulse-width group: for every table's value v, the verdicts of every
+# condition at v + tol and v - tol (SPEC: a command prefix taking table, x in s, condition and
+# returning one SPEC of VERDICTS), judged by bracket.
+proc entries::bracket_claims {tg row label verdicts spec} {
     set specs {}
     set claims {}
     foreach t [tables_of $tg] {
         set v [at $tg $t [dict get $row x1] [dict get $row x2]]
-        set dir [expr {$t eq "rise_constraint" ? "rise" : "fall"}]
         foreach sign {1 -1} {
             foreach cond [dict get $row conds] {
-                lappend specs [dict create cell [dict get $row cell] pin [dict get $row pin] related [dict get $row related] \
-                    timing_type $tt dir $dir levels $cond cslew [expr {[dict get $row x1] * 1e-12}] \
-                    rslew [expr {[dict get $row x2] * 1e-12}] x [expr {($v + $sign * [tol $row $v]) * 1e-12}] \
-                    load [scathe::constraint::load]]
+                lappend specs [{*}$spec $t [expr {($v + $sign * [tol $row $v]) * 1e-12}] $cond]
             }
         }
         lappend claims $t $v
     }
-    set verdicts [indep::check_verdicts $specs]
+    set got [{*}$verdicts $specs]
     set per [expr {2 * [llength [dict get $row conds]]}]
     set out {}
     set i 0
     foreach {t v} $claims {
-        lassign [bracket $row $v [lrange $verdicts $i [expr {$i + $per - 1}]]] ok text
-        lappend out [list "$tt $t" $v $text $ok]
-        incr i $per
-    }
-    return $out
-}
-
-proc entries::check_mpw {tg row} {
-    set specs {}
-    set claims {}
-    foreach t [tables_of $tg] {
-        set v [at $tg $t [dict get $row x1]]
-        foreach sign {1 -1} {
-            foreach cond [dict get $row conds] {
-                lappend specs [dict create cell [dict get $row cell] pin [dict get $row pin] \
-                    pulse [expr {$t eq "rise_constraint" ? "high" : "low"}] levels $cond \
-                    slew [expr {[dict get $row x1] * 1e-12}] w [expr {($v + $sign * [tol $row $v]) * 1e-12}] \
-                    load [scathe::constraint::load]]
-            }
-        }
-        lappend claims $t $v
-    }
-    set verdicts [indep::mpw_verdicts $specs]
-    set per [expr {2 * [llength [dict get $row conds]]}]
-    set out {}
-    set i 0
-    foreach {t v} $claims {
-        lassign [bracket $row $v [lrange $verdicts $i [expr {$i + $per - 1}]]] ok text
-        lappend out [list "min_pulse_width $t" $v $text $ok]
+        lassign [bracket $row $v [lrange $got $i [expr {$i + $per - 1}]]] ok text
+        lappend out [list "$label $t" $v $text $ok]
         incr i $per
     }
     return $out

@@ -205,6 +205,17 @@ card, flavour or corner (error 1715). calc_path also lists every lookup outside 
 range (an input slew of 8.28 ps against a lowest index of 10 ps) as extrapolated in its result
 and report (tests/core_conditions.test: 150 C and -60 C end to end).
 
+## Independent checks
+Every Liberty entry type Scathe writes (each table under each timing_type, min_pulse_width high
+and low, the three capacitances) is checked in the landing suite against decks written by hand in
+`tests/cases/` (their own stimulus, timeline, `.measure` lines and verdicts; only the kit and the
+ngspice pool are shared) at a point where a factor of 2, a rise/fall swap, a swapped timing sense
+or clock edge and the best condition written for the worst each fall outside the tolerance; each
+of those four mutations of the written Liberty is caught on value (tests/ci_sample.test
+ci-entries-*, tests/checks_entries.test). The list, the points, the tolerances, how far each
+mutation lands, and the checks of every reported figure (Qcrit, SERR, SET pulse width, calc_path
+arrival and slack, fitted values) are in docs/CHECKS.md.
+
 ## Ageing (NBTI)
 `set_age -dvt 41mV -stress dc` (or `-dnit 1e12/cm2`, mapped by the 14 nm p-FinFET table of Sill Torres
 et al., "Impact of NBTI on Increasing the Susceptibility of FinFET to Radiation": 5e11 -> 22 mV,
@@ -297,11 +308,20 @@ fully cached rerun.
 | `make bench-timing` | (prints) | full fresh DFFHQNx1 characterisation: wall time, decks and ngspice seconds per concern, decks per constraint point, pool use, the deck times replayed on 8 processes. 2026-12-16, cold cache. Before the one-lockstep-per-cell batches and the interpolating search: 2040 decks, 9.5 decks per constraint point, 1151 s on 2 processes, 528 s on 8. After: 1452 decks, 6.5 decks per constraint point, 668 s on 2 processes; on 8 processes (machine otherwise idle) 183.5 s and 202.1 s in two runs (0.92 and 1.01 ngspice s per deck, pool 91% busy). The 180 s aim for a full fresh DFFHQNx1 on 8 processes is missed by 2-12% |
 
 ## Known gaps (measured)
-- min_pulse_width is measured with the data pin rising across the pulse only (mpw.tcl); DFFHQNx1's
-  low pulse at 5-10 ps slews is 20.58 ps that way and 26.37 ps with D falling (issue 16), so the
-  written value and the morning answer's `min_pulse_width low` can be optimistic. The answer says
-  so in its `Held:` line ("D rising across the pulse"); at 20 ps its fresh low pulse is 24.80 ps
-  against the shipped 28.10 ps (the worst of the kit's `when` groups).
+- Conditions (docs/CHECKS.md, "Conditions"): min_pulse_width, preset and clear take the worst
+  over the other inputs' levels, as setup, hold, recovery, removal and pin capacitance did
+  (issue 16; DFFHQNx1's low pulse at 10 ps was written 20.25 ps from D rising alone, it is 25.87
+  ps with D falling, and a hand-written D-falling deck fails at 24.87 ps and passes at 26.87 ps,
+  tests/checks_entries.test). Clock-to-output and combinational arcs are still measured under one
+  level set of their `-side` pins (SDFHx1 SE 0 SI 0, ICGx2 ENA 1 SE 0); the other levels measured
+  2026-12-17 differ by at most 0.08 ps (0.16%). The FF and SS accuracy reports below predate this:
+  their min_pulse_width of DFFHQNx1 came from D rising alone and their reference was the first of
+  the kit's `when` groups.
+- Independent checks (docs/CHECKS.md): one listed miss. SDFHx1 SE hold_rising rise_constraint at
+  5/5 ps is -8.50 ps under its worst condition and -8.75 ps under the other, inside the check's
+  1 ps tolerance, so writing the best condition there is not caught (its fall_constraint is). The
+  morning answer's point (20 ps, 1.44 fF) has no hand-written check of its own: its figures come
+  from the procedures the entry checks test at the sample's points.
 - Schematic view (`set_corner -view schematic`: the kit's .cdl netlists, no parasitics) against the
   shipped tables misses the specification's 25% median for plain netlists
   (tests/timing_schematic.test, in `make test-gaps`, not in the landing suite, which proves its
