@@ -10,8 +10,9 @@
 # during the pulse (D; SE, SI and D of a scan flop), each reached by toggling one of them before
 # the pulse so that the cell starts from the opposite state; for a preset/clear pin the clock's
 # level during the pulse. A Liberty min_pulse_width without `when` must hold whatever those levels
-# are. Why: DFFHQNx1's low pulse at 10 ps clock slew needs 20.6 ps with D rising to 1 and 26.4 ps
-# with D falling to 0 (issue 16; tests/checks_entries.test checks it with a deck of its own).
+# are. Why: DFFHQNx1's low pulse at 10 ps clock slew needs 20.25 ps with D rising to 1 and
+# 25.87 ps with D falling to 0 (2026-12-17; tests/checks_entries.test checks it with decks of its
+# own), and its high pulse 35.62 ps with D 1 and 27.03 ps with D 0: no one level is the worst.
 # The clock is built with scathe::seqdeck::pulse_pwl, so a pulse narrower than its edges is the
 # two driver-waveform edges cut where they meet (it no longer reaches the rail). The search floor
 # is the pulse's own slew (a pulse narrower than one 10-90% edge is not characterised; the
