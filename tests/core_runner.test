@@ -213,6 +213,29 @@ test runner-lockwait-3 {the holder's entry, stored while this process waits, is 
     list [ngspice_runs $cnt] [expr {$v eq $body}]
 } -cleanup { unset ::env(SCATHE_NGSPICE) } -result {0 1}
 
+# The race of two processes on one cache: the hard link is refused because the lock exists, and
+# the holder removes it before this process looks again. Played by wrapping Tcl's `file` for the
+# one call: the real link is refused, then the lock is deleted, then the refusal is returned.
+test runner-lockrace-1 {a lock refused because it exists is held, not an error, even when its holder has released it since} -setup {
+    reset_scathe; set dir [fresh_cache lockrace]
+    rename ::file ::file_real
+    proc ::file {args} {
+        if {[lrange $args 0 1] eq {link -hard}} {
+            set rc [catch {::file_real {*}$args} res opts]
+            ::file_real delete -force [lindex $args 2]
+            return -options $opts $res
+        }
+        return [uplevel 1 [list ::file_real {*}$args]]
+    }
+} -body {
+    set k [scathe::cache::key [inv_deck 0.5]]
+    put_file [scathe::cache::lock_path $k] "[info hostname] 1\n"
+    list [catch {scathe::cache::lock_acquire $k} r] $r
+} -cleanup {
+    rename ::file {}
+    rename ::file_real ::file
+} -result {0 0}
+
 # bin/scathe on a script with SCATHE_CACHE set; with AS other, as a user who cannot write the
 # cache (root writes anyway: then as nobody). Returns {exit_code output}.
 proc run_scathe {cache script {as self} {root ""}} {

@@ -160,7 +160,9 @@ proc scathe::cache::lock_acquire {key} {
     write_atomic $tmp "[me]\n"
     set ok [expr {![catch {file link -hard $p $tmp} err opts]}]
     file delete -force $tmp
-    if {!$ok && ![file exists $p]} {
+    # A link refused because the lock exists is a held lock, even when its holder has released it
+    # since (two make tables processes on one cache met this once in ~10000 decks).
+    if {!$ok && [lindex [dict get $opts -errorcode] 1] ne "EEXIST" && ![file exists $p]} {
         scathe_error 904 "cache: cannot create the lock file $p ([os_reason $opts]): make its folder writable, or set SCATHE_CACHE to another folder."
     }
     return $ok
