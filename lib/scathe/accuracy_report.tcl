@@ -94,6 +94,9 @@ proc scathe::accuracy::write_report {tables flavour corner outdir {before ""}} {
     append o "Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is"
     append o " under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and"
     append o " transition arcs, 10% for constraint arcs.\n"
+    append o "Shipped value: an arc of ours without `when` (the worst over the other inputs' levels) against the"
+    append o " largest, at each point, of the shipped library's groups for the same arc (its `when` groups and its"
+    append o " unconditional one); an arc with a `when` against the group with the same `when`.\n"
     set cards {}
     foreach t $ft { if {[dict exists $t meta card] && [dict get $t meta card] ni $cards} { lappend cards [dict get $t meta card] } }
     append o "Model card: [expr {[llength $cards] ? [join $cards {; }] : {the kit's card as shipped (tables without a card entry)}}].\n"
