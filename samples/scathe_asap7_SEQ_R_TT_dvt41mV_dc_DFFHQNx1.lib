@@ -1,5 +1,5 @@
 /*
-  scathe_asap7_SEQ_R_TT_dvt41mV_dc: written by Scathe 0.1 on 2026-12-17 02:11:41 UTC
+  scathe_asap7_SEQ_R_TT_dvt41mV_dc: written by Scathe 0.1 on 2026-12-17 17:53:00 UTC
   Every table value is from Scathe's own ngspice runs; the header (units, thresholds,
   derate, PVT, templates, driver waveforms) is the shipped library's, unchanged.
   ngspice version:     ngspice-45
@@ -13,10 +13,10 @@
   constraint criterion: output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels
   cells: DFFHQNx1
 */
-/* scathe-provenance cell DFFHQNx1 ngspice ngspice-45 corner {R TT} describe {corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107} card {7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md)} age dvt41mV stress dc age_describe {NBTI dVth: DC-equivalent shift 41.0 mV, DC stress (ratio 1), law dVth_AC = dVth_DC * alpha^(1/6) (reaction-diffusion, Bhardwaj et al. CICC 2006), applied 41.00 mV on p-devices via DELVTRAND} stress_law {dVth_AC = dVth_DC * alpha^(1/6), alpha = 1 (DC), 0.5 (AC); reaction-diffusion, Bhardwaj et al. CICC 2006} criterion {output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels} group SEQ */
+/* scathe-provenance cell DFFHQNx1 ngspice ngspice-45 corner {R TT} describe {corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107} card {7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md)} age dvt41mV stress dc age_describe {NBTI dVth: DC-equivalent shift 41.0 mV, DC stress (ratio 1), law dVth_AC = dVth_DC * alpha^(1/6) (reaction-diffusion, Bhardwaj et al. CICC 2006), applied 41.00 mV on p-devices via DELVTRAND} stress_law {dVth_AC = dVth_DC * alpha^(1/6), alpha = 1 (DC), 0.5 (AC); reaction-diffusion, Bhardwaj et al. CICC 2006} criterion {output transition within 10% of its relaxed delay (clock-to-output for flops/ICG, data-to-output for latch setup) and settled within 10% of VDD of its rail; checks with no output transition (latch hold, removal, gated ICG): output stays within 10% of VDD of its rail; ICG hold checks: both latch storage nodes also within 10% of VDD of their relaxed excursion; separation between 50% crossings, smallest passing one to 0.25 ps (bracketed by two judged decks); worst value over the other inputs' levels} conditions {view extracted vdd 0.7 temp 25 card_compat 107} group SEQ */
 library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
-  comment : "Scathe 0.1 NLDM model from its own ngspice runs; header of SEQ copied from the shipped library";
-  date : "2026-12-17 02:11:41 UTC";
+  comment : "Scathe 0.1 NLDM model from its own ngspice runs at VDD 0.7 V, 25 C; header of SEQ copied from the shipped library";
+  date : "2026-12-17 17:53:00 UTC";
   revision : "scathe-0.1";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
@@ -232,7 +232,7 @@ library (scathe_asap7_SEQ_R_TT_dvt41mV_dc) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "21.2138, 22.5643, 27.7345, 40, 80, 160, 320" \
+            "28.2294, 28.8465, 31.6018, 41.331, 80, 160, 320" \
           );
         }
       }

@@ -35,7 +35,7 @@ Scathe default example (ngspice-45)
 Cells: the kit's asynchronous flop is DFFASRHQNx1 (there is no ASYNC_DFFHx1 netlist).
 report_ageing DFFHQNx1: corner TT flavour R view extracted VDD 0.7 V temp 25 C card_compat 107
 (card_compat 107: the kit's BSIM-CMG 107 model cards, run in BSIM-CMG 111 with their 107 fin widths restored)
-Held: clock-to-output: no other input; setup: no other input; hold: no other input; min_pulse_width: D rising across the pulse
+Held: clock-to-output: no other input; setup: no other input; hold: no other input; min_pulse_width: worst over D at 0 and 1 during the pulse
 
 Clock-to-output (CLK->QN, CLK slew 20 ps, load 1.44 fF) and setup of D (D and CLK slews 20 ps), in ps
                    CLK->QN rise          CLK->QN fall         setup rise         setup fall
@@ -53,15 +53,15 @@ Hold of D (D and CLK slews 20 ps) and min_pulse_width of CLK (slew 20 ps), in ps
                    hold rise        hold fall          min_pulse_width high   min_pulse_width low
 age      dVth mV      ps  d ps d%      ps  d ps   d%          ps  d ps   d%         ps  d ps   d%
 shipped        -   -3.55     -  -   12.45     -    -       35.40     -    -      28.10     -    -
-fresh        0.0   -4.15     -  -   12.75     -    -       36.75     -    -      24.80     -    -
-22mV DC     22.0   -4.30 -0.15  -   12.15 -0.60  -5%       37.85 +1.10  +3%      26.25 +1.45  +6%
-22mV AC     19.6   -4.25 -0.10  -   12.20 -0.55  -4%       37.70 +0.95  +3%      26.10 +1.30  +5%
-41mV DC     41.0   -4.35 -0.20  -   11.55 -1.20  -9%       39.00 +2.25  +6%      27.65 +2.85 +11%
-41mV AC     36.5   -4.35 -0.20  -   11.75 -1.00  -8%       38.75 +2.00  +5%      27.30 +2.50 +10%
-77mV DC     77.0   -4.40 -0.25  -   10.35 -2.40 -19%       41.85 +5.10 +14%      30.55 +5.75 +23%
-77mV AC     68.6   -4.35 -0.20  -   10.65 -2.10 -16%       41.15 +4.40 +12%      29.80 +5.00 +20%
+fresh        0.0   -4.15     -  -   12.75     -    -       36.75     -    -      28.25     -    -
+22mV DC     22.0   -4.30 -0.15  -   12.15 -0.60  -5%       37.85 +1.10  +3%      30.00 +1.75  +6%
+22mV AC     19.6   -4.25 -0.10  -   12.20 -0.55  -4%       37.70 +0.95  +3%      29.80 +1.55  +5%
+41mV DC     41.0   -4.35 -0.20  -   11.55 -1.20  -9%       39.00 +2.25  +6%      31.60 +3.35 +12%
+41mV AC     36.5   -4.35 -0.20  -   11.75 -1.00  -8%       38.75 +2.00  +5%      31.25 +3.00 +11%
+77mV DC     77.0   -4.40 -0.25  -   10.35 -2.40 -19%       41.85 +5.10 +14%      35.20 +6.95 +25%
+77mV AC     68.6   -4.35 -0.20  -   10.65 -2.10 -16%       41.15 +4.40 +12%      34.25 +6.00 +21%
   shipped: the kit's Liberty (asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib) at the same point, for scale; not a Scathe run;
-  the worst of its `when` groups where it has no unconditional one; none: no such table
+  the worst (largest) of its groups for the arc, `when` and unconditional; none: no such table
   rise/fall: QN rising/falling for clock-to-output (Liberty cell_rise/cell_fall), D rising/falling for setup and hold;
   high/low: the clock pulse; dVth: the shift applied; DC/AC: stress ratio 1/0.5
   d ps, d%: change from fresh; -: no change to show (the fresh and shipped rows; a % of a value under 5 ps)
@@ -92,7 +92,6 @@ SS    low    77mV AC      1.92     -8%  1.19
   SERR: soft-error rate against fresh, exp((Qcrit_fresh - Qcrit_aged)/Qs); Qs = 1 fC, the charge scale
   of SER ~ exp(-Qcrit/Qs) that the references' formula implies (no measured 7 nm value is published)
 Written: build/reports/morning_DFFHQNx1_R_TT.md
-
 ```
 
 **The morning answer for every sequential cell** (`make morning`, examples/morning_all.tcl;
@@ -100,19 +99,21 @@ Written: build/reports/morning_DFFHQNx1_R_TT.md
 cell's answer as above, one file each in build/reports/. Each arc is measured with its own held
 levels, stated in the answer's `Held:` line: an ICG's CLK->GCLK with ENA=1, SE=0 and the setup and
 hold of ENA with SE=0 (it has no min_pulse_width arc); the scan flop's D with SE=0 (worst over
-SI); the asynchronous flop's D with RESETN=SETN=1. At 41 mV DC, fresh -> aged (change) in ps, Qcrit
-of one storage node held high (`make morning`, 2026-12-17, empty cache, `taskset -c 0,1,6,7`,
-`SCATHE_JOBS=4`: 6 min 5 s, 1374 ngspice decks):
+SI); the asynchronous flop's D with RESETN=SETN=1; min_pulse_width is the worst over the other
+inputs' levels during the pulse. At 41 mV DC, fresh -> aged (change) in ps, Qcrit of one storage
+node held high (`make morning`, 2026-12-17, empty cache, `taskset -c 0,1,6,7`, `SCATHE_JOBS=4`:
+6 min 5 s, 1374 ngspice decks; the min_pulse_width column from `make morning` after issue 16,
+2026-12-17, 8 cores, partly cached, 2 min 50 s; the other columns did not change):
 
 | cell (data pin; held) | clock-to-output rise / fall | setup rise / fall | hold rise / fall | min_pulse_width high / low | Qcrit (node, clock) |
 |---|---|---|---|---|---|
-| DFFHQNx1 (D) | 58.40 → 64.07 (+5.67) / 57.80 → 62.11 (+4.31) | 9.50 → 10.15 (+0.65) / 0.95 → 2.20 (+1.25) | -4.15 → -4.35 (-0.20) / 12.75 → 11.55 (-1.20) | 36.75 → 39.00 (+2.25) / 24.80 → 27.65 (+2.85) | 2.10 → 2.00 fC (-5%), SS low |
-| DFFLQx4 (D) | 79.64 → 87.59 (+7.95) / 72.37 → 79.11 (+6.74) | -5.80 → -7.50 (-1.70) / 9.25 → 11.30 (+2.05) | 13.40 → 15.90 (+2.50) / -4.25 → -5.40 (-1.15) | 24.75 → 25.35 (+0.60) / 47.00 → 52.70 (+5.70) | 2.14 → 2.02 fC (-5%), SS high |
-| DHLx2 (D) | 45.21 → 48.40 (+3.19) / 44.08 → 47.40 (+3.32) | 0.90 → -0.90 (-1.80) / 19.85 → 22.55 (+2.70) | 3.35 → 5.05 (+1.70) / -11.45 → -12.90 (-1.45) | 22.75 → 23.05 (+0.30) | 1.88 → 1.79 fC (-5%), MH low |
-| DLLx1 (D) | 38.53 → 42.69 (+4.16) / 52.21 → 57.34 (+5.13) | 11.20 → 11.70 (+0.50) / 3.75 → 6.20 (+2.45) | -7.75 → -8.30 (-0.55) / 1.60 → -0.30 (-1.90) | 25.15 → 28.05 (+2.90) | 1.58 → 1.49 fC (-6%), MH high |
+| DFFHQNx1 (D) | 58.40 → 64.07 (+5.67) / 57.80 → 62.11 (+4.31) | 9.50 → 10.15 (+0.65) / 0.95 → 2.20 (+1.25) | -4.15 → -4.35 (-0.20) / 12.75 → 11.55 (-1.20) | 36.75 → 39.00 (+2.25) / 28.25 → 31.60 (+3.35) | 2.10 → 2.00 fC (-5%), SS low |
+| DFFLQx4 (D) | 79.64 → 87.59 (+7.95) / 72.37 → 79.11 (+6.74) | -5.80 → -7.50 (-1.70) / 9.25 → 11.30 (+2.05) | 13.40 → 15.90 (+2.50) / -4.25 → -5.40 (-1.15) | 25.25 → 26.10 (+0.85) / 47.00 → 52.70 (+5.70) | 2.14 → 2.02 fC (-5%), SS high |
+| DHLx2 (D) | 45.21 → 48.40 (+3.19) / 44.08 → 47.40 (+3.32) | 0.90 → -0.90 (-1.80) / 19.85 → 22.55 (+2.70) | 3.35 → 5.05 (+1.70) / -11.45 → -12.90 (-1.45) | 30.85 → 32.65 (+1.80) | 1.88 → 1.79 fC (-5%), MH low |
+| DLLx1 (D) | 38.53 → 42.69 (+4.16) / 52.21 → 57.34 (+5.13) | 11.20 → 11.70 (+0.50) / 3.75 → 6.20 (+2.45) | -7.75 → -8.30 (-0.55) / 1.60 → -0.30 (-1.90) | 25.90 → 29.40 (+3.50) | 1.58 → 1.49 fC (-6%), MH high |
 | ICGx2 (ENA) | 19.60 → 20.83 (+1.23) / 19.94 → 21.80 (+1.86) | 44.40 → 49.45 (+5.05) / 35.10 → 38.45 (+3.35) | -20.70 → -22.25 (-1.55) / -22.45 → -24.90 (-2.45) | no arc | 1.82 → 1.74 fC (-4%), MH high |
-| SDFHx1 (D) | 60.02 → 65.89 (+5.87) / 59.74 → 64.31 (+4.57) | 20.65 → 21.35 (+0.70) / 15.55 → 18.80 (+3.25) | -12.35 → -12.25 (+0.10) / 4.25 → 2.65 (-1.60) | 37.75 → 40.15 (+2.40) / 34.35 → 38.20 (+3.85) | 2.08 → 1.98 fC (-5%), SS low |
-| DFFASRHQNx1 (D) | 64.04 → 70.32 (+6.28) / 65.82 → 70.99 (+5.17) | 14.65 → 16.10 (+1.45) / 2.60 → 3.90 (+1.30) | -6.85 → -6.90 (-0.05) / 14.00 → 12.90 (-1.10) | 42.20 → 44.85 (+2.65) / 29.60 → 33.15 (+3.55) | 2.29 → 2.20 fC (-4%), SS low |
+| SDFHx1 (D) | 60.02 → 65.89 (+5.87) / 59.74 → 64.31 (+4.57) | 20.65 → 21.35 (+0.70) / 15.55 → 18.80 (+3.25) | -12.35 → -12.25 (+0.10) / 4.25 → 2.65 (-1.60) | 37.75 → 40.20 (+2.45) / 34.15 → 38.00 (+3.85) | 2.08 → 1.98 fC (-5%), SS low |
+| DFFASRHQNx1 (D) | 64.04 → 70.32 (+6.28) / 65.82 → 70.99 (+5.17) | 14.65 → 16.10 (+1.45) / 2.60 → 3.90 (+1.30) | -6.85 → -6.90 (-0.05) / 14.00 → 12.90 (-1.10) | 42.20 → 44.85 (+2.65) / 30.20 → 33.80 (+3.60) | 2.29 → 2.20 fC (-4%), SS low |
 
 Scathe is a Tcl command set (`define_cell`, `define_arc`, `set_corner`, `set_age`, `set_pulse`,
 `char_timing`, `char_qcrit`, `write_liberty`, `calc_path`, `report_ageing`, `verify_fit`,
@@ -341,14 +342,16 @@ fully cached rerun.
   rebuild of the kit's 111 source with the 107 forms put back (37.850 / 32.877 uA against the
   published 37.85 / 32.88). Neither is a width or geometry term, so no derived card value can
   restore them; Scathe uses the kit's own OSDI library as it is.
-- Accuracy against the shipped Liberate tables (reports/accuracy_R_TT.md, 2026-12-17, 12 cells,
-  full 7x7, every point): every arc type's median now meets the accuracy bounds (median |error| at
-  most 5% for delay and transition arcs and 10% for constraint arcs, 2 ps where the shipped
-  constraint is under 5 ps; the specification asks 10% for extracted netlists): cell_fall 3.07%
-  (5.94% with the card as shipped), cell_rise 2.86% (4.56%), fall_transition 1.82% (3.84%),
-  rise_transition 1.82% (2.17%), setup 4.75% (7.26%; 1.63 ps where the reference is under 5 ps),
-  hold 8.68% (14.16%; 1.33 ps), recovery 7.21% (10.67%), removal 3.24% (5.70%; 0.08 ps, was
-  3.65 ps), min_pulse_width 0.70%, capacitance 1.24%. What is left over 10% is per cell and per
+- Accuracy against the shipped Liberate tables (reports/accuracy_R_TT.md, `make tables` and `make
+  accuracy`, 2026-12-17, 12 cells, full 7x7, every point; an arc of ours against the largest of the
+  kit's groups for that arc, issue 16): every arc type's median meets the accuracy bounds (median
+  |error| at most 5% for delay and transition arcs and 10% for constraint arcs, 2 ps where the
+  shipped constraint is under 5 ps; the specification asks 10% for extracted netlists): cell_fall
+  3.00% (3.07% before issue 16's conditions and pairing), cell_rise 2.80% (2.86%), fall_transition
+  1.81%, rise_transition 1.81%, setup 4.75% (1.63 ps where the reference is under 5 ps), hold
+  8.68% (1.33 ps), recovery 7.21%, removal 3.24% (0.08 ps), min_pulse_width 0.70% (its worst point
+  -10.12%, DFFASRHQNx1 SETN low pulse, was -28.51%), capacitance 1.24%; the worst cell_rise point
+  is +4.60% (was -20.48% on DFFASRHQNx1's preset, measured with the clock low only). What is left over 10% is per cell and per
   table: SDFHx1 hold 12.5% and DFFHQNx1 setup 10.3% (per-cell medians); DFFHQNx1's 3x3 setup
   fall_constraint and hold rise_constraint tables (tests/timing_dffhqn.test, `make test-gaps`:
   median normalised errors 1.10 and 1.41 where 1 is 10% or 2 ps). INVx1 at 5 ps and 46.08 fF,

@@ -2,32 +2,33 @@
 
 Written by `make accuracy` (report_accuracy) on 2026-12-17 from `R_TT_fresh_dc` (12 cells: BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx2, INVx1, INVx2, NAND2x1, NOR2x1, SDFHx1; ngspice-45).
 Error per table point = (Scathe - shipped) / shipped; constraint points whose shipped value is under 5 ps in magnitude are compared in ps (bound 2 ps). Bounds: median |error| 5% for delay and transition arcs, 10% for constraint arcs.
+Shipped value: an arc of ours without `when` (the worst over the other inputs' levels) against the largest, at each point, of the shipped library's groups for the same arc (its `when` groups and its unconditional one); an arc with a `when` against the group with the same `when`.
 Model card: 7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md).
-Before: accuracy_R_TT.md as it stood before this run (the kit's card as shipped (no model card line)); its line: "Written by `make accuracy` (report_accuracy) on 2026-12-16 from `R_TT_fresh_dc` (12 cells: BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx2, INVx1, INVx2, NAND2x1, NOR2x1, SDFHx1; ngspice-45)."
+Before: accuracy_R_TT.md as it stood before this run (7nm_TT.pm with card_compat 107: GEOMOD 4, W_UFCM/ACH_UFCM/CINS_UFCM derived per model so 2*Ach/Weff = TFIN (docs/CARD_TRANSLATION.md).); its line: "Written by `make accuracy` (report_accuracy) on 2026-12-17 from `R_TT_fresh_dc` (12 cells: BUFx2, DFFASRHQNx1, DFFHQNx1, DFFLQx4, DHLx2, DLLx1, ICGx2, INVx1, INVx2, NAND2x1, NOR2x1, SDFHx1; ngspice-45)."
 
 | arc type | compared | points | median abs error | median before | worst error (at) | bound | pass |
 |---|---|---|---|---|---|---|---|
-| capacitance | relative | 78 | 1.24% | 1.59% | -17.09% (DFFASRHQNx1 RESETN) | 5% | yes |
-| cell_fall | relative | 833 | 3.07% | 5.94% | -11.32% (DFFASRHQNx1 QN <- SETN cell_fall) | 5% | yes |
-| cell_rise | relative | 833 | 2.86% | 4.56% | -20.48% (DFFASRHQNx1 QN <- RESETN cell_rise) | 5% | yes |
-| fall_transition | relative | 833 | 1.82% | 3.84% | -15.48% (DFFASRHQNx1 QN <- SETN fall_transition) | 5% | yes |
-| hold | ps | 205 | 1.33 ps | 1.53 ps | -3.53 ps (DLLx1 D <- CLK fall_constraint) | 2 ps | yes |
-| hold | relative | 775 | 8.68% | 14.16% | +59.83% (DLLx1 D <- CLK rise_constraint) | 10% | yes |
-| min_pulse_width | relative | 84 | 0.70% | 0.70% | -28.51% (DFFASRHQNx1 SETN <- SETN fall_constraint) | 10% | yes |
-| recovery | ps | 6 | 0.78 ps | 0.63 ps | -2.73 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
-| recovery | relative | 92 | 7.21% | 10.67% | -29.86% (DFFASRHQNx1 RESETN <- CLK rise_constraint) | 10% | yes |
-| removal | ps | 2 | 0.08 ps | 3.65 ps | +0.15 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
-| removal | relative | 96 | 3.24% | 5.70% | -12.74% (DFFASRHQNx1 SETN <- CLK rise_constraint) | 10% | yes |
-| rise_transition | relative | 833 | 1.82% | 2.17% | -9.55% (DFFASRHQNx1 QN <- RESETN rise_transition) | 5% | yes |
-| setup | ps | 104 | 1.63 ps | 1.94 ps | -4.18 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
-| setup | relative | 876 | 4.75% | 7.26% | -67.16% (DFFLQx4 D <- CLK fall_constraint) | 10% | yes |
+| capacitance | relative | 78 | 1.24% | 1.24% | -17.09% (DFFASRHQNx1 RESETN) | 5% | yes |
+| cell_fall | relative | 833 | 3.00% | 3.07% | +6.87% (NAND2x1 Y <- A cell_fall) | 5% | yes |
+| cell_rise | relative | 833 | 2.80% | 2.86% | +4.60% (DFFASRHQNx1 QN <- CLK cell_rise) | 5% | yes |
+| fall_transition | relative | 833 | 1.81% | 1.82% | +5.88% (INVx2 Y <- A fall_transition) | 5% | yes |
+| hold | ps | 205 | 1.33 ps | 1.33 ps | -3.53 ps (DLLx1 D <- CLK fall_constraint) | 2 ps | yes |
+| hold | relative | 775 | 8.68% | 8.68% | +59.83% (DLLx1 D <- CLK rise_constraint) | 10% | yes |
+| min_pulse_width | relative | 84 | 0.70% | 0.70% | -10.12% (DFFASRHQNx1 SETN <- SETN fall_constraint) | 10% | yes |
+| recovery | ps | 6 | 0.78 ps | 0.78 ps | -2.73 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
+| recovery | relative | 92 | 7.21% | 7.21% | -29.86% (DFFASRHQNx1 RESETN <- CLK rise_constraint) | 10% | yes |
+| removal | ps | 2 | 0.08 ps | 0.08 ps | +0.15 ps (DFFASRHQNx1 SETN <- CLK rise_constraint) | 2 ps | yes |
+| removal | relative | 96 | 3.24% | 3.24% | -12.74% (DFFASRHQNx1 SETN <- CLK rise_constraint) | 10% | yes |
+| rise_transition | relative | 833 | 1.81% | 1.82% | +6.40% (NOR2x1 Y <- A rise_transition) | 5% | yes |
+| setup | ps | 104 | 1.63 ps | 1.63 ps | -4.18 ps (DFFHQNx1 D <- CLK rise_constraint) | 2 ps | yes |
+| setup | relative | 876 | 4.75% | 4.75% | -67.16% (DFFLQx4 D <- CLK fall_constraint) | 10% | yes |
 
 Median |error| per cell (relative points only; ps-compared constraints are in the table above).
 
 | cell | cell_rise | cell_fall | rise_transition | fall_transition | setup | hold | recovery | removal |
 |---|---|---|---|---|---|---|---|---|
 | BUFx2 | 2.9% | 2.9% | 1.7% | 1.8% | - | - | - | - |
-| DFFASRHQNx1 | 4.1% | 4.2% | 2.2% | 3.4% | 6.4% | 5.6% | 7.2% | 3.2% |
+| DFFASRHQNx1 | 2.7% | 3.2% | 1.7% | 2.0% | 6.4% | 5.6% | 7.2% | 3.2% |
 | DFFHQNx1 | 2.8% | 3.4% | 1.9% | 2.0% | 10.3% | 5.3% | - | - |
 | DFFLQx4 | 3.1% | 3.0% | 2.4% | 2.7% | 9.0% | 7.9% | - | - |
 | DHLx2 | 2.9% | 3.2% | 1.8% | 1.8% | 6.8% | 9.1% | - | - |
@@ -56,23 +57,23 @@ capacitance (relative, 78 points)
 cell_fall (relative, 833 points)
   0-1%           6 
   1-2%          13 #
-  2-5%         767 #####################################
-  5-10%         30 #
-  10-20%        17 #
+  2-5%         810 #######################################
+  5-10%          4 
+  10-20%         0 
   >20%           0 
 cell_rise (relative, 833 points)
-  0-1%          14 #
+  0-1%          13 #
   1-2%          28 #
-  2-5%         762 #####################################
-  5-10%          9 
-  10-20%        19 #
-  >20%           1 
+  2-5%         792 ######################################
+  5-10%          0 
+  10-20%         0 
+  >20%           0 
 fall_transition (relative, 833 points)
-  0-1%          59 ###
-  1-2%         498 ########################
-  2-5%         247 ############
-  5-10%          8 
-  10-20%        21 #
+  0-1%          52 ##
+  1-2%         520 #########################
+  2-5%         260 ############
+  5-10%          1 
+  10-20%         0 
   >20%           0 
 hold (ps, 205 points)
   0-0.5ps       41 ########
@@ -88,12 +89,12 @@ hold (relative, 775 points)
   10-20%       202 ##########
   >20%         128 #######
 min_pulse_width (relative, 84 points)
-  0-1%          53 #########################
-  1-2%          10 #####
-  2-5%          12 ######
-  5-10%          3 #
-  10-20%         4 ##
-  >20%           2 #
+  0-1%          57 ###########################
+  1-2%           9 ####
+  2-5%          13 ######
+  5-10%          4 ##
+  10-20%         1 
+  >20%           0 
 recovery (ps, 6 points)
   0-0.5ps        1 #######
   0.5-1ps        3 ####################
@@ -121,10 +122,10 @@ removal (relative, 96 points)
   10-20%         4 ##
   >20%           0 
 rise_transition (relative, 833 points)
-  0-1%          56 ###
-  1-2%         521 #########################
-  2-5%         233 ###########
-  5-10%         23 #
+  0-1%          49 ##
+  1-2%         556 ###########################
+  2-5%         226 ###########
+  5-10%          2 
   10-20%         0 
   >20%           0 
 setup (ps, 104 points)
