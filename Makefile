@@ -23,7 +23,8 @@ example: setup
 # The landing suite (.ci/run): core, faults, fit proofs (single quantities, whole tables, Qcrit of
 # every entry), Liberty writer + OpenSTA/Yosys reading and ABC mapping, table contract, storage nodes, Qcrit (CI
 # sample, playback, faults), path calculator against OpenSTA and whole-path ngspice, aged DFFHQNx1
-# ordering. Two files run side by side (TEST_LANES, tests/all.tcl -lanes: longest first, each
+# ordering, every Liberty entry type against hand-written decks with its four mutations
+# (ci_sample.test ci-entries-*, checks_entries.test; docs/CHECKS.md). Two files run side by side (TEST_LANES, tests/all.tcl -lanes: longest first, each
 # with half the ngspice processes), so one file's idle pool slots run the other's decks.
 # Measured from a clean clone on 2 cores (make ci-log: taskset -c 0,1, SCATHE_JOBS=2, cold cache,
 # empty HOME, 2026-12-17, commit d84a42f) in one lane: 56.5 min, user 100.0 min (the 2 cores
@@ -39,7 +40,7 @@ example: setup
 # rise_constraint 1.41, where 1 is 10% or 2 ps); the landing check's bounds (5% delay, 10%
 # constraint per arc type over the sample) are asserted by ci_sample.test.
 CI_TESTS := core_*.test faults_*.test fit_*.test liberty_*.test timing_table.test timing_aged.test \
-	qcrit_nodes.test qcrit.test path_calc.test path_spice.test ci_*.test
+	qcrit_nodes.test qcrit.test path_calc.test path_spice.test ci_*.test checks_*.test
 TEST_LANES ?= 2
 test: setup
 	$(TCLSH) tests/all.tcl -file "$(CI_TESTS)" -lanes $(TEST_LANES)

@@ -34,7 +34,8 @@
 # Measured 2026-12-17 (tests/cases/indep_check_compare.tcl all, TT fresh, 10 ps slews, 0.72 fF):
 # on every check of the seven cells under Scathe's worst condition the verdict flips within
 # 0.25 ps of Scathe's 1x1 value (0.5 ps grid), and so on DFFHQNx1, DHLx2 and ICGx2 at 80 ps; every
-# wrong-edge verdict fails. min_pulse_width likewise under Scathe's data condition.
+# wrong-edge verdict fails. min_pulse_width likewise, measured when Scathe took D rising only
+# (its value then matched the D-rising condition here).
 
 namespace eval indep {}
 namespace eval indep::ck {

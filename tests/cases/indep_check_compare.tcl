@@ -3,7 +3,7 @@
 # independent verdicts at value -1, -0.5, 0, +0.5, +1 ps (expected fail, fail, either, pass, pass:
 # Scathe's value is the upper end of a 0.25 ps bracket), the flip point those give (to 0.5 ps), and
 # the verdicts for the wrong clock edge at value -1 / +1 ps (expected fail). Then DFFHQNx1
-# min_pulse_width at slew 10 ps, both data directions: Scathe simulates only the D-rising one.
+# min_pulse_width at slew 10 ps, both data levels (Scathe writes the worst of the two).
 # Run by hand (about 2-4 min on 2 cores with an empty cache):
 #   SCATHE_CACHE=/tmp/indep-check-cache taskset -c 4,5 env SCATHE_JOBS=2 tclsh tests/cases/indep_check_compare.tcl
 set here [file dirname [file normalize [info script]]]

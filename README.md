@@ -22,9 +22,9 @@ puts [exec sta -no_init -no_splash << "read_liberty build/lib/scathe_asap7_INVBU
 Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INVx1 -from A -to Y
 -slew 20ps -load 1.44fF`, `set_corner -voltage 0.66V`.
 
-`make example` takes 3 min 53 s with an empty cache on 2 cores (`bin/scathe examples/default.tcl`,
-`taskset -c 0,1`, `SCATHE_JOBS=2`, 2026-12-17, while two other runs used 4 of the 8 cores; 660
-ngspice decks). Progress goes to stderr (a line per batch of decks, a line per Qcrit bisection
+`make example` takes 3 min 1 s with an empty cache on 2 cores (`bin/scathe examples/default.tcl`,
+`taskset -c 2,3`, `SCATHE_JOBS=2`, 2026-12-17, while the landing suite ran on two other cores; 856
+ngspice decks, with min_pulse_width over both data levels). Progress goes to stderr (a line per batch of decks, a line per Qcrit bisection
 step, from the first second); the answer goes to stdout (below) and to
 build/reports/morning_DFFHQNx1_R_TT.md.
 `make test` took 35.2 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
