@@ -47,11 +47,14 @@ proc scathe::accuracy::ref_groups {path cell pin related timing_type when} {
 # Reference value of table TABLE at (X1, X2) over GROUPS: the largest of the groups' interpolated
 # values (delays, transitions and constraints: the largest is the worst); "" when no group has it.
 proc scathe::accuracy::ref_value {groups table x1 {x2 ""}} {
+    return [worst_interp [lmap g $groups {ref_values $g $table}] $x1 $x2]
+}
+
+# The largest of the tables REFS (ref_values dicts; "" entries, groups without the table, skipped)
+# interpolated at (X1, X2); "" when there is none.
+proc scathe::accuracy::worst_interp {refs x1 {x2 ""}} {
     set vals {}
-    foreach g $groups {
-        set ref [ref_values $g $table]
-        if {$ref ne ""} { lappend vals [interp $ref $x1 $x2] }
-    }
+    foreach ref $refs { if {$ref ne ""} { lappend vals [interp $ref $x1 $x2] } }
     if {![llength $vals]} { return "" }
     return [tcl::mathfunc::max {*}$vals]
 }
@@ -117,7 +120,9 @@ proc scathe::accuracy::compare_table {t} {
         set rgs [ref_groups $path $full $pin $rel $tt $when]
         if {![llength $rgs]} continue
         dict for {tname tb} [dict get $tg tables] {
-            if {![llength [lsearch -all -inline -not -exact [lmap g $rgs {ref_values $g $tname}] ""]]} continue
+            # The reference tables are read once per table, not once per point.
+            set refs [lsearch -all -inline -not -exact [lmap g $rgs {ref_values $g $tname}] ""]
+            if {![llength $refs]} continue
             set type [arc_type $tt $tname]
             set tpls [scathe::libwriter::templates $group $flavour $corner]
             set tpl [dict get $tpls [scathe::libwriter::resolve_template [dict get $tb template] $tpls $flavour $corner]]
@@ -126,14 +131,14 @@ proc scathe::accuracy::compare_table {t} {
             if {![dict exists $tb index_2] && ![dict exists $tpl index_2]} {
                 if {[llength $vals] == 1} { set vals [lindex $vals 0] }
                 foreach x $i1 v $vals {
-                    lappend out [point $cell $pin $rel $tt $tname $type $v [ref_value $rgs $tname $x]]
+                    lappend out [point $cell $pin $rel $tt $tname $type $v [worst_interp $refs $x]]
                 }
                 continue
             }
             set i2 [expr {[dict exists $tb index_2] ? [dict get $tb index_2] : [dict get $tpl index_2]}]
             foreach x $i1 row $vals {
                 foreach y $i2 v $row {
-                    lappend out [point $cell $pin $rel $tt $tname $type $v [ref_value $rgs $tname $x $y]]
+                    lappend out [point $cell $pin $rel $tt $tname $type $v [worst_interp $refs $x $y]]
                 }
             }
         }

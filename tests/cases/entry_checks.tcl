@@ -109,7 +109,8 @@ proc entries::check_delay {tg tt row} {
     foreach t $tabs {
         set v [at $tg $t [dict get $row x1] [dict get $row x2]]
         set ms [lmap ind $inds { expr {[dict exists $ind $t] ? [dict get $ind $t] : "none"} }]
-        if {[lsearch -exact $ms none] >= 0 || [lsearch -not -regexp $ms {^[-+0-9.eE]+$}] >= 0} {
+        # "none": the deck shows no such output edge.
+        if {[lsearch -not -regexp $ms {^[-+0-9.eE]+$}] >= 0} {
             lappend out [list "$tt $t" $v [join $ms /] 0]
             continue
         }
@@ -194,12 +195,6 @@ proc entries::check_pin {c row} {
     return $out
 }
 
-# Every claim of a row holds.
-proc entries::row_ok {claims} {
-    foreach cl $claims { if {![lindex $cl 3]} { return 0 } }
-    return 1
-}
-
 # --- mutations of a written Liberty text --------------------------------------------------------
 
 # Line span {first last} of the row's timing group (or of its pin group, kind pin) in LINES: the
@@ -207,8 +202,6 @@ proc entries::row_ok {claims} {
 proc entries::span {lines row} {
     set full [scathe::netlist::cell_name [dict get $row cell] [scathe::corner::get flavour]]
     set stack {}
-    set in_cell 0
-    set pin ""
     set k -1
     set n 0
     foreach l $lines {
@@ -217,7 +210,6 @@ proc entries::span {lines row} {
         } elseif {[regexp {^\s*\}\s*;?\s*$} $l]} {
             lassign [lindex $stack end] type args first
             set stack [lrange $stack 0 end-1]
-            set path [lmap s $stack {lindex $s 0}]
             set cellarg [lindex [lsearch -inline -index 0 $stack cell] 1]
             set pinarg [lindex [lsearch -inline -index 0 $stack pin] 1]
             if {$type eq "pin" && [dict get $row kind] eq "pin" && $args eq [dict get $row pin] && $cellarg eq $full} {
