@@ -27,10 +27,10 @@ Every quantity is written with its unit: `set_age -dvt 41mV`, `measure_delay INV
 ngspice decks, with min_pulse_width over both data levels). Progress goes to stderr (a line per batch of decks, a line per Qcrit bisection
 step, from the first second); the answer goes to stdout (below) and to
 build/reports/morning_DFFHQNx1_R_TT.md.
-`make test` took 45.2 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
-reports/ci_2core.txt, 2026-12-17, commit adb73f4: two test files side by side, 290 passed, 2 skipped;
-the entry checks of issue 16 added: ci_sample.test 2126 s, checks_entries.test 464 s, which ran
-last as the earlier log did not know it; on 937272a the suite took 35.2 min).
+`make test` took 45.6 min on 2 cores from a clean clone with an empty cache and HOME (`make ci-log`,
+reports/ci_2core.txt, 2026-12-17, commit bf135f7: two test files side by side, 290 passed, 2 skipped;
+the entry checks of issue 16 added: ci_sample.test 2435 s, checks_entries.test 416 s; on 937272a
+the suite took 35.2 min).
 ```
 Scathe default example (ngspice-45)
 Cells: the kit's asynchronous flop is DFFASRHQNx1 (there is no ASYNC_DFFHx1 netlist).
